@@ -1,0 +1,35 @@
+PYTHON ?= python3
+KLAYOUT ?= klayout
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+
+CELLS := $(shell $(PYTHON) -c 'import cells; print(*cells.CELLS)')
+SOURCES := $(wildcard protrace/*.py) cells/__init__.py
+
+.PHONY: all test views clean $(CELLS)
+.DELETE_ON_ERROR:
+.SECONDARY:
+
+all: $(CELLS)
+
+$(CELLS): %: build/report/%.json
+
+build/gds/%.gds build/spice/%.spice build/lef/%.lef: cells/%.py $(SOURCES)
+	$(KLAYOUT) -zz -rd cell_name=$* -rd out_dir=build -r protrace/build.py
+
+build/report/%.json: build/gds/%.gds
+	mkdir -p $(@D)
+	$(PYTHON) -m protrace.checks --gds $< --cell $* $(shell $(PYTHON) -c 'import cells; print(cells.matched_arguments("$*"))') --report $@
+
+views: all
+	mkdir -p views/spice views/lef
+	cp $(CELLS:%=build/spice/%.spice) views/spice/
+	cp $(CELLS:%=build/lef/%.lef) views/lef/
+
+test: all
+	$(PYTHON) -m pytest -q
+	signoff run signoff/amp.toml
+
+clean:
+	rm -rf build

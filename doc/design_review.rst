@@ -1,0 +1,59 @@
+Design review
+=============
+
+The architecture was reviewed before design work began, by reading and calculation without simulation, and only faults shown by a failing case were reported. A second reading of the plan added R9. The plan was corrected for every fault, and no limit of the specification was changed. The table keeps each failing case, its fix and the test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Follower at 2.7 V common mode. The cut-off PMOS pair hands its tail to the NMOS pair, whose devices then draw more than the 20 uA top sources supply, so the cascode branches starve and the output branch can rest at zero current.
+     - serious
+     - Each fixed summing source carries the largest input-device current after the hand-over plus its branch current: 12 uA tails and 34 uA sources, 190 uA in total.
+     - The cmsweep bench with its goal at every corner, the gbw and phase_margin rows at 0.6 V and 2.7 V, and a test of the sizing code. Not built yet.
+   * - R2
+     - Fast_cold at 2.7 V. Input gm counted for one pair, nulling resistors at half the value, and the folding-node pole left out of the budget give 51 to 53 degrees of phase margin.
+     - serious
+     - Gm is budgeted for both pairs and after the hand-over, the Miller capacitance is 1.2 pF, each nulling resistor is 1/gm of the output device it wraps, and the folding poles sit above 350 MHz.
+     - The phase_margin row at fast_cold and 2.7 V, and the sizing estimate compared with the loop bench at one point. Not built yet.
+   * - R3
+     - A PMOS cell in an ntap ring drawn like the kit's ntap1 (no nSD). A ring check that looks for nSD fails every PMOS cell, and nSD may not be drawn outside rhigh.
+     - serious
+     - A ptap is Activ under pSD outside NWell, and an ntap is Activ inside NWell not under pSD.
+     - Ring-check tests on kit-style rings of both kinds, and the dropped-ring-side faults on pair_hvn (ptap) and pair_hvp (ntap). In place.
+   * - R4
+     - Output devices, the floating class-AB pair, the floating source and the current switches are neither a pair nor a mirror, yet no device could stand outside a primitive.
+     - serious
+     - The matched transistor array is the engine, with the differential pair, the ratioed mirror and the device row as its forms, and each amplifier device maps to one primitive instance.
+     - The ring check on amp and a test of the mapping. The ring check is in place, the amplifier and its mapping test are not built yet.
+   * - R5
+     - The PMOS pair's own well was drawn inside the VDD well. One well is one net, so the common source is shorted to VDD.
+     - serious
+     - The PMOS pair has its own NWell on its common source, at least 1.8 um (NW.b1) from the VDD well.
+     - pair_hvp carries its own well on TAIL and is clean in sign-off's drc and lvs. The same checks on amp are not run yet.
+   * - R6
+     - TIA with a 1 MHz RC corner at tt. At slow_hot rppd and cmim rise by about 22% together, so the bandwidth is 0.82 MHz.
+     - minor
+     - The nominal corner is 1.3 MHz, and tia_ac measures with the amplifiers in place.
+     - The tia_bandwidth row at slow_hot. Not built yet.
+   * - R7
+     - Five faults, each rebuilding the whole project, against a sign-off budget of under 20 minutes.
+     - minor
+     - Each fault rebuilds only what it touches, and the first full run is timed and recorded.
+     - The time record of the first full run on the amplifier. Not made yet.
+   * - R8
+     - With the first budget, halving the Miller capacitance left 60 to 67 degrees of phase margin, so the planted fault would not be caught.
+     - minor
+     - The sizing code reports phase margin with the nominal and the halved capacitance at every corner and common mode.
+     - That report and the halved_miller_cap fault. Not built yet.
+   * - R9
+     - An rppd array of two resistors placed ABAB. The centroids lie a unit pitch apart, but a centroid check that finds units only as GatPoly over Activ sees no device and passes, and a ring check with no gate to test passes a resistor outside its ring. A cap_cmim array escapes in the same way.
+     - serious
+     - Both checks also find cmim units (MIM) and resistor units (GatPoly under SalBlock), and fail a cell with no device. Matched resistors are placed ABBA.
+     - Centroid-check tests with rppd and cmim arrays placed ABAB (fail) and ABBA (pass), ring-check tests with a resistor and a MIM outside the ring and with no device. In place. The rppd and cap_cmim arrays themselves are not built yet.

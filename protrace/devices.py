@@ -1,0 +1,71 @@
+from dataclasses import dataclass
+
+from protrace import tech
+
+PCELLS = {"sg13_hv_nmos": "nmosHV", "sg13_hv_pmos": "pmosHV"}
+LIBRARY = "SG13_dev"
+
+
+class DeviceError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Mos:
+    kind: str
+    w: float
+    l: float
+    ng: int = 1
+
+    def __post_init__(self):
+        check_mos(self.kind, self.w, self.l, self.ng)
+
+    @property
+    def finger_w(self):
+        return round(self.w / self.ng, 6)
+
+    @property
+    def pcell(self):
+        return PCELLS[self.kind]
+
+    def pcell_params(self):
+        return {"w": f"{self.w:g}u", "l": f"{self.l:g}u", "ng": str(self.ng)}
+
+    def spice_params(self):
+        return f"w={self.w:g}u l={self.l:g}u ng={self.ng}"
+
+
+def check_mos(kind, w, l, ng):
+    """refuse the sizes that the kit's PCells draw broken or that have no model"""
+    if kind not in PCELLS:
+        raise DeviceError(f"unknown device {kind!r}; expected one of {', '.join(PCELLS)}")
+    name = PCELLS[kind]
+    min_w = tech.um(tech.rule(f"{name}_minW"))
+    min_l = tech.um(tech.rule(f"{name}_minL"))
+    max_l = tech.um(tech.rule(f"{name}_maxL"))
+    if not isinstance(ng, int) or ng < 1:
+        raise DeviceError(f"{kind}: finger count {ng!r} must be a positive integer")
+    if not tech.on_grid(l) or not min_l <= l <= max_l:
+        raise DeviceError(f"{kind}: l = {l} um must lie on the 5 nm grid within {min_l} to {max_l} um")
+    finger = w / ng
+
+    # the PCell leaves out the contacts of such a finger and KLayout goes on
+    if finger < 0.3 and not tech.on_grid(finger, 0.01):
+        raise DeviceError(f"{kind}: finger width {finger:.4f} um under 0.3 um must be a multiple of 10 nm")
+    if finger < min_w - 1e-9:
+        raise DeviceError(f"{kind}: finger width {finger:.4f} um is below the minimum {min_w} um")
+    if not tech.on_grid(finger):
+        raise DeviceError(f"{kind}: finger width {finger:.4f} um is off the 5 nm grid")
+
+
+def pcell(layout, device):
+    """the kit's PCell for a device, as a static cell of layout; needs klayout -zz with the kit's KLAYOUT_PATH"""
+    import klayout.db as db
+
+    library = db.Library.library_by_name(LIBRARY)
+    if library is None:
+        raise DeviceError(f"PCell library {LIBRARY} is not loaded; run under klayout -zz with KLAYOUT_PATH at the kit")
+    variant = layout.create_cell(device.pcell, LIBRARY, device.pcell_params())
+    if variant is None:
+        raise DeviceError(f"PCell {device.pcell} could not be created")
+    return variant

@@ -1,0 +1,58 @@
+import klayout.db as db
+
+from protrace import tech
+
+
+class Canvas:
+    """a cell being drawn, in um, on the kit's layers"""
+
+    def __init__(self, layout, cell):
+        self.layout = layout
+        self.cell = cell
+        self._indexes = {}
+
+    def index(self, name, purpose="drawing"):
+        key = (name, purpose)
+        if key not in self._indexes:
+            number, datatype = tech.layer(name, purpose)
+            self._indexes[key] = self.layout.layer(number, datatype)
+        return self._indexes[key]
+
+    def box(self, name, x0, y0, x1, y1, purpose="drawing"):
+        shape = db.Box(tech.to_dbu(min(x0, x1)), tech.to_dbu(min(y0, y1)), tech.to_dbu(max(x0, x1)), tech.to_dbu(max(y0, y1)))
+        self.cell.shapes(self.index(name, purpose)).insert(shape)
+        return shape
+
+    def region(self, name, region, purpose="drawing"):
+        self.cell.shapes(self.index(name, purpose)).insert(region)
+
+    def text(self, name, label, x, y, purpose="pin"):
+        self.cell.shapes(self.index(name, purpose)).insert(db.Text(label, db.Trans(tech.to_dbu(x), tech.to_dbu(y))))
+
+    def place(self, child, x, y, mirror=False):
+        trans = db.Trans(db.Trans.M0 if mirror else db.Trans.R0, tech.to_dbu(x), tech.to_dbu(y))
+        return self.cell.insert(db.CellInstArray(child.cell_index(), trans))
+
+    def shapes_um(self, child, name, purpose="drawing"):
+        """boxes of one layer of a child cell, in um, sorted left to right"""
+        region = db.Region(child.begin_shapes_rec(self.index(name, purpose)))
+        boxes = [polygon.bbox() for polygon in region.each()]
+        return sorted(((b.left * tech.DBU_UM, b.bottom * tech.DBU_UM, b.right * tech.DBU_UM, b.top * tech.DBU_UM) for b in boxes))
+
+
+def snap_up(value, pitch=tech.ROUTING_PITCH_UM):
+    steps = value / pitch
+    return round(-(-round(steps, 6) // 1) * pitch, 6)
+
+
+def snap_down(value, pitch=tech.ROUTING_PITCH_UM):
+    return round((round(value / pitch, 6) // 1) * pitch, 6)
+
+
+def via_stack(canvas, x, y, lower, upper):
+    """a single via between two adjacent metals, with the kit's enclosures; upper and lower pads are square-ish"""
+    cut = {("Metal1", "Metal2"): "Via1", ("Metal2", "Metal3"): "Via2", ("Metal3", "Metal4"): "Via3", ("Metal4", "Metal5"): "Via4"}[(lower, upper)]
+    size = tech.rule("V1_a") if cut == "Via1" else tech.rule("Vn_a")
+    half = size / 2
+    canvas.box(cut, x - half, y - half, x + half, y + half)
+    return half

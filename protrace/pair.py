@@ -1,0 +1,55 @@
+from dataclasses import dataclass
+
+from protrace import array, devices
+
+PATTERNS = ("abba", "cross")
+
+
+@dataclass(frozen=True)
+class PairParams:
+    """a common-centroid differential pair: sides A (INP to DP) and B (INN to DN) on one common source"""
+
+    name: str
+    device: devices.Mos
+    units: int = 4
+    pattern: str = "abba"
+    dummies: int = 1
+    ring: str = "ptap"
+    ring_net: str = "VSS"
+    bulk: str = "VSS"
+    inputs: tuple = ("INP", "INN")
+    drains: tuple = ("DP", "DN")
+    source: str = "TAIL"
+
+    def __post_init__(self):
+        if self.pattern not in PATTERNS:
+            raise ValueError(f"{self.name}: pattern {self.pattern!r} is not one of {PATTERNS}")
+        if self.units < 2 or self.units % 2:
+            raise ValueError(f"{self.name}: {self.units} units per side cannot be placed in common centroid")
+
+    def rows(self):
+        line = ("ABBA" * self.units)[: self.units * (1 if self.pattern == "cross" else 2)]
+        if self.pattern == "abba":
+            return (line,)
+        return (line, line.translate(str.maketrans("AB", "BA")))
+
+    def ports(self):
+        nets = [*self.inputs, *self.drains, self.source, self.ring_net, self.bulk]
+        return tuple(dict.fromkeys(nets))
+
+    def array(self):
+        return array.ArrayParams(
+            name=self.name,
+            device=self.device,
+            rows=self.rows(),
+            groups=(
+                array.Group("A", self.drains[0], self.inputs[0], self.source),
+                array.Group("B", self.drains[1], self.inputs[1], self.source),
+            ),
+            ports=self.ports(),
+            dummies=self.dummies,
+            ring=self.ring,
+            ring_net=self.ring_net,
+            bulk=self.bulk,
+            matched=(tuple(self.drains),),
+        )

@@ -1,0 +1,439 @@
+import json
+import random
+import subprocess
+import sys
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from cases import layouts
+from cases.layouts import Sketch
+from protrace import checks
+from protrace.inspect import InspectError, inspect_gds
+
+ROOT = Path(__file__).resolve().parents[1]
+CELL = layouts.CELL
+
+
+def inspect(sketch, tmp_path, name="case"):
+    return inspect_gds(sketch.save(tmp_path, name), CELL)
+
+
+def centroid(sketch, tmp_path, *matched):
+    return checks.centroid_check(inspect(sketch, tmp_path), [list(nets) for nets in matched])
+
+
+def cli(*arguments):
+    command = [sys.executable, "-m", "protrace.checks", *map(str, arguments)]
+    return subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=60)
+
+
+def nm(value):
+    return value / 1000
+
+
+# inspection
+
+def test_labels_name_nets_from_top_cell_only(tmp_path):
+    sketch = Sketch()
+    inner = sketch.layout.create_cell("INNER")
+    sketch.box("Metal2", 0, 0, 1, 1, cell=inner)
+    sketch.text("Metal2", "pin", "INNER", 0.5, 0.5, cell=inner)
+    sketch.box("Metal1", 0.2, 0.2, 0.4, 0.4, "pin", cell=inner)
+    sketch.top.insert(db.CellInstArray(inner.cell_index(), db.Trans()))
+    sketch.box("Metal2", 0.5, 0, 3, 0.2)
+    sketch.text("Metal2", "drawing", "OUTER", 2.5, 0.1)
+
+    inspection = inspect(sketch, tmp_path)
+    assert [net.names for net in inspection.nets if net.names] == [("OUTER",)]
+    assert inspection.pins == []
+
+
+def test_drain_traced_through_via_stack(tmp_path):
+    sketch = Sketch()
+    x, y = layouts.mos(sketch, 0, 0)
+    stack = ["Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4", "Via4", "Metal5", "TopVia1", "TopMetal1", "TopVia2", "TopMetal2"]
+    for lower, via, upper in zip(stack[0::2], stack[1::2], stack[2::2]):
+        sketch.via(via, lower, upper, x, y, size=0.42, landing=0.9)
+    sketch.text("TopMetal2", "pin", "D", x, y)
+
+    (unit,) = inspect(sketch, tmp_path).units
+    assert unit.kind == "mos"
+    assert unit.centre == pytest.approx((0.0, 0.0))
+    assert unit.terminals["D"].names == ("D",)
+    assert unit.terminals["S"].names == ()
+
+
+@pytest.mark.parametrize("poly_body", [True, False])
+def test_rppd_unit(tmp_path, poly_body):
+    sketch = Sketch()
+    layouts.rppd(sketch, 0, poly_body=poly_body)
+    (unit,) = inspect(sketch, tmp_path).units
+    assert unit.kind == "rppd"
+    assert unit.centre == pytest.approx((0.0, 2.0))
+    assert unit.terminals["A"] != unit.terminals["B"]
+
+
+# the kit's PCell library imports pya, which the pip module serves as klayout.db
+KIT_LIBRARY = """
+import sys
+import klayout.db
+from protrace import tech
+sys.modules["pya"] = klayout.db
+python = tech.klayout_path() / "python"
+sys.path[:0] = [str(python), str(python / "pycell4klayout-api" / "source" / "python")]
+import sg13g2_pycell_lib
+"""
+
+
+def python(script):
+    run = subprocess.run([sys.executable, "-c", script], cwd=ROOT, capture_output=True, text=True, timeout=120)
+    assert run.returncode == 0, run.stderr
+    return run.stdout
+
+
+def test_stored_pcell_geometry_is_judged(tmp_path):
+    generated, edited = tmp_path / "generated.gds", tmp_path / "edited.gds"
+    python(KIT_LIBRARY + f"""
+layout = klayout.db.Layout()
+top = layout.create_cell("TOP")
+device = layout.create_cell("nmos", "SG13_dev", {{}})
+top.insert(klayout.db.CellInstArray(device.cell_index(), klayout.db.Trans()))
+layout.write({str(generated)!r})
+""")
+
+    # drop the gate poly from the stored cell, then inspect with the library loaded
+    stdout = python(f"""
+import klayout.db
+from protrace import tech
+layout = klayout.db.Layout()
+layout.read({str(generated)!r})
+layout.cell("nmos").shapes(layout.layer(*tech.layer("GatPoly"))).clear()
+layout.write({str(edited)!r})
+""" + KIT_LIBRARY + f"""
+from protrace.inspect import inspect_gds
+print(len(inspect_gds({str(edited)!r}, "TOP").units))
+""")
+    assert stdout.split() == ["0"]
+
+
+# centroid
+
+@pytest.mark.parametrize("shift_nm, offset_nm, passed", [(10, 5.0, True), (12, 6.0, False)])
+def test_centroid_abba_limit(tmp_path, shift_nm, offset_nm, passed):
+    sketch = Sketch()
+    layouts.mos_array(sketch, [("A", 0, 0), ("B", 2, 0), ("B", 4, 0), ("A", 6 + nm(shift_nm), 0)])
+    result = centroid(sketch, tmp_path, ("A", "B"))
+    assert result.passed is passed, result.message
+    assert result.figure == pytest.approx(offset_nm, abs=1e-3)
+
+
+def test_centroid_report_matches_unit_positions(tmp_path):
+    sketch = Sketch()
+    layouts.mos_array(sketch, [
+        ("A", 0, 0), ("B", 2, 0), ("A", 4, 0), ("B", 6, 0),
+        ("B", 0, -3), ("A", 2, -3), ("B", 6, -3),
+    ])
+    path = sketch.save(tmp_path)
+    report_path = tmp_path / "report.json"
+    run = cli("--gds", path, "--cell", CELL, "--matched", "A,B", "--report", report_path)
+    assert run.returncode == 1, run.stdout + run.stderr
+
+    # expected centroids from the gate centres
+    # A: x = (0 + 4 + 2) / 3 = 2.0, y = (0 + 0 - 3) / 3 = -1.0
+    # B: x = (2 + 6 + 0 + 6) / 4 = 3.5, y = (0 + 0 - 3 - 3) / 4 = -1.5
+    # offset = sqrt(1.5^2 + 0.5^2) = 1.581139 um
+    (matched,) = json.loads(report_path.read_text())["matched"]
+    assert matched["centroids_um"]["A"] == pytest.approx([2.0, -1.0], abs=0.001)
+    assert matched["centroids_um"]["B"] == pytest.approx([3.5, -1.5], abs=0.001)
+    assert matched["worst_offset_nm"] == pytest.approx(1581.139, abs=1)
+    assert matched["units"] == {"A": 3, "B": 4}
+
+
+@pytest.mark.parametrize("b_shift, c_shift, pair", [(12, 4, ["A", "B"]), (4, 12, ["A", "C"])])
+def test_centroid_reports_worst_pair_of_three(tmp_path, b_shift, c_shift, pair):
+    sketch = Sketch()
+    layouts.mos_array(sketch, [
+        ("A", 0, 0), ("B", 2 + nm(b_shift), 0), ("C", 4 + nm(c_shift), 0),
+        ("C", 6, 0), ("B", 8, 0), ("A", 10, 0),
+    ])
+    result = centroid(sketch, tmp_path, ("A", "B", "C"))
+    assert not result.passed
+    assert result.figure == pytest.approx(6.0, abs=1e-3)
+    assert result.details["sets"][0]["worst_pair"] == pair
+
+
+@pytest.mark.parametrize("matched", [["A,B", "C,D"], ["C,D", "A,B"]])
+def test_centroid_fails_if_any_set_fails(tmp_path, matched):
+    sketch = Sketch()
+    layouts.mos_array(sketch, [(net, 2 * position, 0) for position, net in enumerate("ABBACDCD")])
+    report_path = tmp_path / "report.json"
+    options = [item for nets in matched for item in ("--matched", nets)]
+    run = cli("--gds", sketch.save(tmp_path), "--cell", CELL, *options, "--report", report_path)
+    assert run.returncode == 1
+    assert run.stdout.startswith("centroid check FAILED: C,D: worst offset 2000.0 nm")
+
+    report = json.loads(report_path.read_text())
+    assert report["checks"]["centroid"]["figure"] == pytest.approx(2000.0, abs=1e-3)
+    verdicts = {",".join(item["nets"]): item["passed"] for item in report["matched"]}
+    assert verdicts == {"A,B": True, "C,D": False}
+    assert [",".join(item["nets"]) for item in report["matched"]] == matched
+
+
+@pytest.mark.parametrize("order, passed, offset_nm", [("ABAB", False, 2000.0), ("ABBA", True, 0.0)])
+@pytest.mark.parametrize("ends", [("A_P", "B_P"), ("A_N", "B_N")])
+def test_centroid_rppd_series_strings(tmp_path, order, passed, offset_nm, ends):
+    sketch = Sketch()
+    layouts.rppd_array(sketch, order)
+    result = centroid(sketch, tmp_path, ends)
+    assert result.passed is passed, result.message
+    assert result.figure == pytest.approx(offset_nm, abs=1e-3)
+    assert [group["units"] for group in result.details["sets"][0]["groups"].values()] == [2, 2]
+
+
+@pytest.mark.parametrize("order, passed, offset_nm", [("ABAB", False, 3000.0), ("ABBA", True, 0.0)])
+def test_centroid_cmim(tmp_path, order, passed, offset_nm):
+    sketch = Sketch()
+    layouts.cmim_array(sketch, order)
+    result = centroid(sketch, tmp_path, ("A", "B"))
+    assert result.passed is passed, result.message
+    assert result.figure == pytest.approx(offset_nm, abs=1e-3)
+
+
+def test_centroid_drops_shorted_dummy(tmp_path):
+    sketch = Sketch()
+    layouts.mos_array(sketch, [("A", 0, 0), ("B", 2, 0), ("B", 4, 0), ("A", 6, 0), ("A", 8, 0)], shorted={4})
+    result = centroid(sketch, tmp_path, ("A", "B"))
+    assert result.passed, result.message
+    assert result.details["sets"][0]["groups"]["A"]["units"] == 2
+
+
+def test_centroid_fails_on_unknown_net_and_empty_group(tmp_path):
+    sketch = Sketch()
+    layouts.mos_array(sketch, [("A", 0, 0), ("B", 2, 0)])
+    sketch.pin("Metal2", "E", 5.0, 5.0)
+    result = centroid(sketch, tmp_path, ("A", "X"), ("A", "E"))
+    assert not result.passed
+    assert "net X not found" in result.message
+    assert "no device unit on net E" in result.message
+
+
+def test_centroid_fails_on_malformed_gate(tmp_path):
+    sketch = Sketch()
+    layouts.mos_array(sketch, [("A", 0, 0), ("B", 2, 0), ("B", 4, 0), ("A", 6, 0)])
+    sketch.box("Activ", 10, -0.5, 11, 0.5)
+    sketch.box("GatPoly", 10.5, -0.7, 11.2, 0.7)
+    result = centroid(sketch, tmp_path, ("A", "B"))
+    assert not result.passed
+    assert "device extraction" in result.message
+
+
+def test_centroid_fails_without_device(tmp_path):
+    sketch = Sketch()
+    sketch.pin("Metal2", "A", 0, 0)
+    sketch.pin("Metal2", "B", 1, 0)
+    result = centroid(sketch, tmp_path, ("A", "B"))
+    assert not result.passed
+    assert "no device unit" in result.message
+
+
+# ring
+
+def ringed(kind="ptap", gap=None):
+    sketch = Sketch()
+    pmos = kind == "ntap"
+    layouts.mos_array(sketch, [("A", 0, 0), ("B", 2, 0), ("B", 4, 0), ("A", 6, 0)], pmos=pmos)
+    outline = layouts.around(sketch)
+    layouts.ring(sketch, *outline, kind=kind, gap=gap)
+    if pmos:
+        left, bottom, right, top = outline
+        sketch.box("NWell", left - 0.5, bottom - 0.5, right + 0.5, top + 0.5)
+    return sketch, outline
+
+
+@pytest.mark.parametrize("kind", ["ptap", "ntap"])
+def test_ring_closed_passes(tmp_path, kind):
+    sketch, _ = ringed(kind)
+    result = checks.ring_check(inspect(sketch, tmp_path))
+    assert result.passed, result.message
+    assert result.details["kind"] == kind
+
+
+@pytest.mark.parametrize("kind", ["ptap", "ntap"])
+def test_ring_with_gap_fails(tmp_path, kind):
+    sketch, _ = ringed(kind, gap="right")
+    result = checks.ring_check(inspect(sketch, tmp_path))
+    assert not result.passed
+    assert "no closed" in result.message
+
+
+@pytest.mark.parametrize("device", ["rppd", "cmim"])
+def test_ring_misses_device_outside(tmp_path, device):
+    sketch, (_, _, right, _) = ringed()
+    if device == "rppd":
+        layouts.rppd(sketch, right + 2)
+    else:
+        layouts.cmim(sketch, right + 3)
+    result = checks.ring_check(inspect(sketch, tmp_path))
+    assert not result.passed
+    assert result.figure == 1
+    assert f"1 {device}" in result.message
+
+
+def test_ring_fails_without_device(tmp_path):
+    sketch = Sketch()
+    layouts.ring(sketch, 0, 0, 5, 5)
+    result = checks.ring_check(inspect(sketch, tmp_path))
+    assert not result.passed
+    assert "no device" in result.message
+
+
+def test_ring_enclosing_some_gates_fails(tmp_path):
+    sketch = Sketch()
+    for x in (0, 2, 4):
+        layouts.mos(sketch, x, 0)
+    layouts.ring(sketch, -1.5, -1.5, 3.5, 1.5)
+    result = checks.ring_check(inspect(sketch, tmp_path))
+    assert not result.passed
+    assert result.figure == 1
+
+
+@pytest.mark.parametrize("closed_first", [True, False])
+def test_ring_closed_and_broken(tmp_path, closed_first):
+    sketch = Sketch()
+    for x in (0, 2):
+        layouts.mos(sketch, x, 0)
+    broken = dict(gap="top")
+    rings = [((-3.0, -3.0, 5.0, 3.0), {}), ((-1.5, -1.5, 3.5, 1.5), broken)]
+    for outline, options in rings if closed_first else reversed(rings):
+        layouts.ring(sketch, *outline, **options)
+    result = checks.ring_check(inspect(sketch, tmp_path))
+    assert result.passed, result.message
+    assert result.details["kind"] == "ptap"
+
+
+# pins
+
+def pins(offsets_nm):
+    sketch = Sketch()
+    for number, offset in enumerate(offsets_nm):
+        sketch.pin("Metal2", f"P{number}", 1.0 + nm(offset), 0.5 * number)
+    return sketch
+
+
+def test_pins_on_grid_pass(tmp_path):
+    sketch = pins([0, 0])
+    sketch.pin("Metal3", "Q", -2.5, 3.0)
+    result = checks.pin_check(inspect(sketch, tmp_path))
+    assert result.passed, result.message
+    assert result.figure == pytest.approx(0.0)
+    assert len(result.details["pins"]) == 3
+
+
+def test_pin_off_grid_fails(tmp_path):
+    result = checks.pin_check(inspect(pins([0, 5]), tmp_path))
+    assert not result.passed
+    assert result.figure == pytest.approx(5.0, abs=1e-3)
+    assert "P1" in result.message
+
+
+@pytest.mark.parametrize("offsets", [[5, 20], [20, 5]])
+def test_pin_worst_offset(tmp_path, offsets):
+    result = checks.pin_check(inspect(pins(offsets), tmp_path))
+    assert not result.passed
+    assert result.figure == pytest.approx(20.0, abs=1e-3)
+
+
+def test_no_pin_fails(tmp_path):
+    sketch = Sketch()
+    layouts.mos(sketch, 0, 0)
+    result = checks.pin_check(inspect(sketch, tmp_path))
+    assert not result.passed
+    assert "no pin" in result.message
+
+
+def test_subcell_pins_are_not_ports(tmp_path):
+    sketch = pins([0])
+    device = sketch.layout.create_cell("DEVICE")
+    sketch.box("Metal1", 0.013, 0.013, 0.2, 0.2, "pin", cell=device)
+    sketch.top.insert(db.CellInstArray(device.cell_index(), db.Trans()))
+    result = checks.pin_check(inspect(sketch, tmp_path))
+    assert result.passed, result.message
+    assert [pin["label"] for pin in result.details["pins"]] == ["P0"]
+
+
+# unreadable inputs
+
+def missing(tmp_path):
+    return tmp_path / "absent.gds", CELL
+
+
+def garbled(tmp_path):
+    path = tmp_path / "garbled.gds"
+    path.write_bytes(random.Random(7).randbytes(4096))
+    return path, CELL
+
+
+def garbled_after_header(tmp_path):
+    path = tmp_path / "garbled.gds"
+    path.write_bytes(b"\x00\x06\x00\x02" + random.Random(7).randbytes(4096))
+    return path, CELL
+
+
+def truncated(tmp_path):
+    sketch, _ = ringed()
+    path = sketch.save(tmp_path)
+    path.write_bytes(path.read_bytes()[: path.stat().st_size // 2])
+    return path, CELL
+
+
+def wrong_cell(tmp_path):
+    sketch, _ = ringed()
+    return sketch.save(tmp_path), "NOCELL"
+
+
+@pytest.mark.parametrize("case", [missing, garbled, garbled_after_header, truncated, wrong_cell])
+def test_unreadable_input_fails(tmp_path, case):
+    path, cell = case(tmp_path)
+    with pytest.raises(InspectError):
+        inspect_gds(path, cell)
+
+    report_path = tmp_path / "report.json"
+    run = cli("--gds", path, "--cell", cell, "--matched", "A,B", "--report", report_path)
+    assert run.returncode != 0
+    assert run.stdout.count("FAILED") == 3
+    assert json.loads(report_path.read_text())["passed"] is False
+
+
+# command line
+
+def test_cli_passes_and_reports(tmp_path):
+    sketch, (left, bottom, right, top) = ringed()
+    sketch.box("prBoundary", left, bottom, right, top)
+    path = sketch.save(tmp_path)
+    report_path = tmp_path / "report.json"
+    run = cli("--gds", path, "--cell", CELL, "--matched", "A,B", "--report", report_path)
+    assert run.returncode == 0, run.stdout + run.stderr
+    assert run.stdout.splitlines() == [
+        "centroid check: pass, worst offset 0.0 nm over A,B",
+        "ring check: pass, ptap ring encloses all 4 device bodies",
+        "pin check: pass, worst offset 0.0 nm over 2 pins",
+    ]
+
+    report = json.loads(report_path.read_text())
+    assert report["cell"] == CELL
+    assert report["area_um2"] == pytest.approx((right - left) * (top - bottom))
+    # pSD overhangs the ring by 0.1
+    assert report["bbox_um"] == pytest.approx([left - 0.1, bottom - 0.1, right + 0.1, top + 0.1])
+    assert report["matched"][0]["centroids_um"] == {"A": [3.0, 0.0], "B": [3.0, 0.0]}
+    assert report["matched"][0]["worst_offset_nm"] == 0.0
+    assert sorted(pin["label"] for pin in report["pins"]) == ["A", "B"]
+    assert all(len(pin["centre_um"]) == 2 for pin in report["pins"])
+
+
+@pytest.mark.parametrize("arguments", [[], ["--matched", "A,C"], ["--matched", "A"]])
+def test_cli_fails(tmp_path, arguments):
+    sketch, _ = ringed()
+    run = cli("--gds", sketch.save(tmp_path), "--cell", CELL, *arguments)
+    assert run.returncode != 0

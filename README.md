@@ -1,0 +1,60 @@
+# protrace
+
+protrace is a Python library of SG13G2 analog layout primitives written on klayout.db, and the blocks built from them. The first block is the 3.3 V rail-to-rail baseband amplifier of a 915 MHz direct-conversion receiver, built from sg13_hv_nmos and sg13_hv_pmos devices. Every cell is described by one frozen parameter object in `cells/`, and the same object gives the cell's layout, SPICE subcircuit, LEF abstract and report.
+
+Devices are the kit's SG13_dev PCells, so the layout generators run inside `klayout -zz -r` with `KLAYOUT_PATH` at the kit's klayout folder. Layer numbers and design rules are read from the kit's own files at run time.
+
+## Cells
+
+| Cell | Contents | Ring |
+| --- | --- | --- |
+| pair_hvn | sg13_hv_nmos differential pair, four units per side in ABBA with a dummy at each end | ptap on VSS |
+| pair_hvp | sg13_hv_pmos differential pair, four units per side in a two-row cross-coupled pattern, in its own NWell | ntap on TAIL, the pair's common source and bulk |
+
+| Port | pair_hvn | pair_hvp |
+| --- | --- | --- |
+| INP, INN | gates of sides A and B | gates of sides A and B |
+| DP, DN | drains of sides A and B | drains of sides A and B |
+| TAIL | common source | common source, bulk and ring |
+| VSS | bulk and ring | |
+
+## Commands
+
+| Command | What it does |
+| --- | --- |
+| `make` | builds every cell (GDS, SPICE, LEF) and runs the own checks, which write the report |
+| `make test` | runs `make`, the test suite (`python3 -m pytest`) and `signoff run signoff/amp.toml` |
+| `make views` | copies the built SPICE and LEF views into `views/` for committing |
+
+`.ci/run` installs what CI needs and calls `make test`.
+
+## Outputs
+
+| Output | Path |
+| --- | --- |
+| GDS | build/gds/CELL.gds |
+| SPICE subcircuit | build/spice/CELL.spice, committed in views/spice/ |
+| LEF abstract | build/lef/CELL.lef, committed in views/lef/ |
+| report | build/report/CELL.json: area, bounding box, centroid of every matched group, pin centres |
+
+## Checks
+
+| Invariant | Checked by |
+| --- | --- |
+| zero errors on the kit's KLayout DRC deck | `signoff`, check drc |
+| clean LVS with device sizes | `signoff`, check lvs (Magic and netgen) |
+| matched groups with centroids within 5 nm | `protrace.checks`, run by `make` |
+| every device inside a closed ptap or ntap ring | `protrace.checks`, run by `make` |
+| every pin centre on the 0.5 um routing grid | `protrace.checks`, run by `make` |
+
+LVS is sign-off's, done by Magic and netgen. The kit's KLayout LVS deck is not run by the project.
+
+The centroid check finds each unit from the drawn geometry (MOS gates as GatPoly over Activ, cmim units as MIM, resistor units as GatPoly under SalBlock) and assigns it to a group by the net of its drain or terminals, traced through the drawn metal with klayout.db's netlist extraction. A ptap is Activ under pSD outside NWell, and an ntap is Activ inside NWell not under pSD, as the kit's ptap1 and ntap1 draw them.
+
+## Sign-off
+
+Sign-off is the `signoff` command installed on the machine, which the project needs but does not contain. The project configures it in `signoff/amp.toml`, which includes the locked `signoff/amp.limits.toml`. Only a last line of `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, the list of rows, cells and faults not met or not built yet.
+
+## Requirements
+
+KLayout 0.30 with the IHP SG13G2 kit under `PDK_ROOT` (default /opt/pdk), Magic, netgen, ngspice, GNU make and Python 3.11 with the klayout module. pytest is installed from PyPI by `.ci/run`.
