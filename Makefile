@@ -5,6 +5,9 @@ export PDK_ROOT
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
 CELLS := $(shell $(PYTHON) -c 'import cells; print(*cells.CELLS)')
+ifeq ($(CELLS),)
+$(error the cell registry could not be read)
+endif
 SOURCES := $(wildcard protrace/*.py) cells/__init__.py
 
 .PHONY: all test views clean $(CELLS)

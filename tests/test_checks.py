@@ -338,6 +338,13 @@ def test_pin_off_grid_fails(tmp_path):
     assert "P1" in result.message
 
 
+@pytest.mark.parametrize("offset_nm, passed", [(1, True), (2, False)])
+def test_pin_limit_is_one_database_unit(tmp_path, offset_nm, passed):
+    result = checks.pin_check(inspect(pins([0, offset_nm]), tmp_path))
+    assert result.passed == passed
+    assert result.figure == pytest.approx(offset_nm, abs=1e-3)
+
+
 @pytest.mark.parametrize("offsets", [[5, 20], [20, 5]])
 def test_pin_worst_offset(tmp_path, offsets):
     result = checks.pin_check(inspect(pins(offsets), tmp_path))
