@@ -9,6 +9,10 @@ ifeq ($(CELLS),)
 $(error the cell registry could not be read)
 endif
 SOURCES := $(wildcard protrace/*.py) cells/__init__.py
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+ifeq ($(CONFIGS),)
+$(error no sign-off configuration in signoff/)
+endif
 
 .PHONY: all test views clean $(CELLS)
 .DELETE_ON_ERROR:
@@ -32,7 +36,9 @@ views: all
 
 test: all
 	$(PYTHON) -m pytest -q
-	signoff run signoff/amp.toml
+	@echo "open items (signoff/pending):"
+	@cat signoff/pending
+	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 clean:
 	rm -rf build

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture was reviewed before design work began, by reading and calculation without simulation, and only faults shown by a failing case were reported. A second reading of the plan added R9. The plan was corrected for every fault, and no limit of the specification was changed. The table keeps each failing case, its fix and the test or run that covers it.
+A design review of the architecture came before any design work. It worked by reading and calculation without simulation, and reported only faults shown by a failing case. A second reading of the plan added R9. The plan was corrected for every fault, and no limit of the specification was changed. The table keeps each failing case, its fix and the test or run that covers it.
 
 .. list-table::
    :header-rows: 1

@@ -86,111 +86,127 @@ class UnitShape:
         return "source" if index % 2 == 0 else "drain"
 
 
+class Dimensions:
+    """unit pitch and the heights of the gate strap, the bars and the via pads, from the kit's rules"""
+
+    def __init__(self, unit):
+        self.contact = tech.rule("Cnt_a")
+        self.cut = tech.rule("V1_a")
+        self.metal_endcap = tech.rule("M1_c1")
+        self.pad = self.cut / 2 + tech.rule("V1_c1")
+        self.wide = self.cut + 2 * tech.rule("V1_c")
+        self.pitch = snap_up(unit.width + 0.42, 0.05)
+        self.track = tech.ROUTING_PITCH_UM
+        self.wire = tech.rule("Mn_a")
+
+        poly_end = tech.rule("Gat_c")
+        poly_over_contact = tech.rule("Cnt_d")
+        self.strap = (-poly_end - self.contact - 2 * poly_over_contact, -poly_end)
+        self.gate_bar = (self.strap[0] + poly_over_contact, self.strap[0] + poly_over_contact + self.contact)
+        self.dummy_bar = (unit.height + poly_end + 0.07, unit.height + poly_end + 0.07 + self.contact)
+        self.sd_first = snap_up(unit.height + 0.45)
+
+
+def _via(canvas, cut, x, y, size):
+    canvas.box(cut, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+
+def _draw_row(canvas, params, unit_cell, unit, size, row_index, row, base, tracks, dummy_bars):
+    """one row of units with its gate tracks below and its source and drain tracks above; returns the next base"""
+    normal = [key for key in row if key != DUMMY]
+    gate_nets = list(dict.fromkeys(params.group(key).gate for key in normal))
+    sd_nets = list(dict.fromkeys(net for key in normal for net in (params.group(key).source, params.group(key).drain)))
+    gate_y = {net: base - size.track * (1 + index) for index, net in enumerate(gate_nets)}
+    sd_y = {net: base + size.sd_first + size.track * index for index, net in enumerate(sd_nets)}
+
+    for position, key in enumerate(row):
+        x = position * size.pitch
+        canvas.place(unit_cell, x, base)
+        drain, gate, source = params.unit_nets(key)
+
+        # strap under the fingers, contacted at each finger
+        canvas.box("GatPoly", x + unit.fingers[0][0], base + size.strap[0], x + unit.fingers[-1][1], base + size.strap[1])
+        centres = [x + (lo + hi) / 2 for lo, hi in unit.fingers]
+        for centre in centres:
+            canvas.box("Cont", centre - size.contact / 2, base + size.gate_bar[0], centre + size.contact / 2, base + size.gate_bar[1])
+        bar = (centres[0] - size.contact / 2 - size.metal_endcap, centres[-1] + size.contact / 2 + size.metal_endcap)
+        canvas.box("Metal1", bar[0], base + size.gate_bar[0], bar[1], base + size.gate_bar[1])
+        strips = [x + strip for strip in unit.strips]
+
+        if key == DUMMY:
+            top = base + size.dummy_bar[1]
+            for strip in strips:
+                canvas.box("Metal1", strip - size.wide / 2, base + unit.height - 0.1, strip + size.wide / 2, top)
+            span = (strips[0] - size.wide / 2, strips[-1] + size.wide / 2)
+            canvas.box("Metal1", span[0], base + size.dummy_bar[0], span[1], top)
+            outward = -1 if position < len(row) / 2 else 1
+            dummy_bars.append((outward, base + size.gate_bar[0], base + size.gate_bar[1], *bar))
+            dummy_bars.append((outward, base + size.dummy_bar[0], top, *span))
+            continue
+
+        # gate stub down to its track
+        centre = x + unit.width / 2
+        track_y = gate_y[gate]
+        canvas.box("Metal1", centre - size.wide / 2, track_y - size.pad, centre + size.wide / 2, base + size.gate_bar[1])
+        _via(canvas, "Via1", centre, track_y, size.cut)
+        tracks.setdefault((row_index, gate), (track_y, []))[1].append(centre)
+
+        # source and drain strips up to their tracks
+        for index, strip in enumerate(strips):
+            net = source if unit.strip_role(index) == "source" else drain
+            track_y = sd_y[net]
+            canvas.box("Metal1", strip - size.wide / 2, base + unit.height - 0.1, strip + size.wide / 2, track_y + size.pad)
+            _via(canvas, "Via1", strip, track_y, size.cut)
+            tracks.setdefault((row_index, net), (track_y, []))[1].append(strip)
+
+    # one implant over the row, since the units' own are closer than the pSD spacing
+    implant = canvas.shapes_um(unit_cell, "pSD")
+    if implant:
+        lo, bottom, hi, top = implant[0]
+        canvas.box("pSD", lo, base + bottom, (len(row) - 1) * size.pitch + hi, base + top)
+
+    row_top = max(sd_y.values()) if sd_y else base + unit.height
+    return row_top + size.track * (1 + max(1, len(gate_nets)))
+
+
+def _draw_tracks(canvas, params, size, tracks, units_right):
+    """metal2 tracks with the pins at their left end; a net on several tracks meets on a metal3 spine at the right"""
+    names = [net for _, net in tracks]
+    spine_nets = [net for net in dict.fromkeys(names) if names.count(net) > 1]
+    spine_x = {net: snap_up(units_right + 0.25) + size.track * index for index, net in enumerate(spine_nets)}
+    pin_x = snap_down(-0.6)
+    pinned = set()
+    half = size.wire / 2
+    for (_, net), (track_y, xs) in sorted(tracks.items()):
+        lo, hi = min(xs) - size.pad, max(xs) + size.pad
+        if net in spine_x:
+            hi = max(hi, spine_x[net] + size.pad)
+            _via(canvas, "Via2", spine_x[net], track_y, tech.rule("Vn_a"))
+        if net in params.ports and net not in pinned:
+            lo = min(lo, pin_x - 0.25)
+            canvas.box("Metal2", pin_x - 0.25, track_y - half, pin_x + 0.25, track_y + half, purpose="pin")
+            canvas.text("Metal2", net, pin_x, track_y)
+            pinned.add(net)
+        canvas.box("Metal2", lo, track_y - half, hi, track_y + half)
+    for net, x in spine_x.items():
+        ys = [track_y for (_, name), (track_y, _) in tracks.items() if name == net]
+        canvas.box("Metal3", x - half, min(ys) - size.pad, x + half, max(ys) + size.pad)
+    return pinned
+
+
 def draw(params, layout):
     cell = layout.create_cell(params.name)
     canvas = Canvas(layout, cell)
     unit_cell = devices.pcell(layout, params.device)
     unit = UnitShape(canvas, unit_cell)
+    size = Dimensions(unit)
 
-    contact = tech.rule("Cnt_a")
-    poly_over_contact = tech.rule("Cnt_d")
-    poly_end = tech.rule("Gat_c")
-    metal_endcap = tech.rule("M1_c1")
-    via_pad = tech.rule("V1_a") / 2 + tech.rule("V1_c1")
-    wide = tech.rule("V1_a") + 2 * tech.rule("V1_c")
-    pitch = snap_up(unit.width + 0.42, 0.05)
-    track_pitch = tech.ROUTING_PITCH_UM
-
-    strap_top = -poly_end
-    strap_bottom = strap_top - contact - 2 * poly_over_contact
-    contact_bottom = strap_bottom + poly_over_contact
-    gate_bar = (contact_bottom, contact_bottom + contact)
-    dummy_bar = (unit.height + poly_end + 0.07, unit.height + poly_end + 0.07 + contact)
-
-    placement = params.placement()
-    track_names = {}
-    tracks = {}
-    dummy_bars = []
+    tracks, dummy_bars = {}, []
     base = 0.0
-    row_bases = []
-    for row in placement:
-        normal = [key for key in row if key != DUMMY]
-        gate_nets = list(dict.fromkeys(params.group(key).gate for key in normal))
-        sd_nets = list(dict.fromkeys(net for key in normal for net in (params.group(key).source, params.group(key).drain)))
-        gate_y = {net: base - track_pitch * (1 + index) for index, net in enumerate(gate_nets)}
-        sd_first = base + snap_up(unit.height + 0.45)
-        sd_y = {net: sd_first + track_pitch * index for index, net in enumerate(sd_nets)}
-        row_bases.append(base)
-
-        for position, key in enumerate(row):
-            x = position * pitch
-            canvas.place(unit_cell, x, base)
-            drain, gate, source = params.unit_nets(key)
-            finger_lo = x + unit.fingers[0][0]
-            finger_hi = x + unit.fingers[-1][1]
-            canvas.box("GatPoly", finger_lo, base + strap_bottom, finger_hi, base + strap_top)
-            centres = [x + (lo + hi) / 2 for lo, hi in unit.fingers]
-            for centre in centres:
-                canvas.box("Cont", centre - contact / 2, base + gate_bar[0], centre + contact / 2, base + gate_bar[1])
-            bar_lo, bar_hi = centres[0] - contact / 2 - metal_endcap, centres[-1] + contact / 2 + metal_endcap
-
-            if key == DUMMY:
-                canvas.box("Metal1", bar_lo, base + gate_bar[0], bar_hi, base + gate_bar[1])
-                strips = [x + strip for strip in unit.strips]
-                for strip in strips:
-                    canvas.box("Metal1", strip - wide / 2, base + unit.height - 0.1, strip + wide / 2, base + dummy_bar[1])
-                canvas.box("Metal1", strips[0] - wide / 2, base + dummy_bar[0], strips[-1] + wide / 2, base + dummy_bar[1])
-                outward = -1 if position < len(row) / 2 else 1
-                dummy_bars.append((outward, base + gate_bar[0], base + gate_bar[1], bar_lo, bar_hi))
-                dummy_bars.append((outward, base + dummy_bar[0], base + dummy_bar[1], strips[0] - wide / 2, strips[-1] + wide / 2))
-                continue
-
-            # gate: bar over the strap contacts, one stub down to the gate track
-            centre = x + unit.width / 2
-            track_y = gate_y[gate]
-            canvas.box("Metal1", bar_lo, base + gate_bar[0], bar_hi, base + gate_bar[1])
-            canvas.box("Metal1", centre - wide / 2, track_y - via_pad, centre + wide / 2, base + gate_bar[1])
-            canvas.box("Via1", centre - 0.095, track_y - 0.095, centre + 0.095, track_y + 0.095)
-            tracks.setdefault((len(row_bases) - 1, "gate", gate), (track_y, []))[1].append(centre)
-
-            # source and drain strips up to their tracks
-            for index, strip in enumerate(unit.strips):
-                net = source if unit.strip_role(index) == "source" else drain
-                strip_x = x + strip
-                track_y = sd_y[net]
-                canvas.box("Metal1", strip_x - wide / 2, base + unit.height - 0.1, strip_x + wide / 2, track_y + via_pad)
-                canvas.box("Via1", strip_x - 0.095, track_y - 0.095, strip_x + 0.095, track_y + 0.095)
-                tracks.setdefault((len(row_bases) - 1, "sd", net), (track_y, []))[1].append(strip_x)
-
-        # one implant over the row, since the units' own are closer than the pSD spacing
-        implant = canvas.shapes_um(unit_cell, "pSD")
-        if implant:
-            canvas.box("pSD", implant[0][0], base + implant[0][1], (len(row) - 1) * pitch + implant[0][2], base + implant[0][3])
-
-        row_top = max(sd_y.values()) if sd_y else base + unit.height
-        base = row_top + track_pitch + track_pitch * max(1, len(gate_nets))
-
-    # nets on more than one track meet on a metal3 spine right of the units
-    units_right = max(len(row) for row in placement) * pitch
-    track_nets = [net for (_, _, net) in tracks]
-    spine_nets = [net for net in dict.fromkeys(track_nets) if track_nets.count(net) > 1]
-    spine_x = {net: snap_up(units_right + 0.25) + track_pitch * index for index, net in enumerate(spine_nets)}
-    pin_x = snap_down(-0.6)
-    pinned = set()
-    for (row_index, kind, net), (track_y, xs) in sorted(tracks.items(), key=lambda item: (item[0][0], item[1][0])):
-        lo, hi = min(xs) - via_pad, max(xs) + via_pad
-        if net in spine_x:
-            hi = max(hi, spine_x[net] + via_pad)
-            canvas.box("Via2", spine_x[net] - 0.095, track_y - 0.095, spine_x[net] + 0.095, track_y + 0.095)
-        if net in params.ports and net not in pinned:
-            lo = min(lo, pin_x - 0.25)
-            canvas.box("Metal2", pin_x - 0.25, track_y - 0.1, pin_x + 0.25, track_y + 0.1, purpose="pin")
-            canvas.text("Metal2", net, pin_x, track_y)
-            pinned.add(net)
-        canvas.box("Metal2", lo, track_y - 0.1, hi, track_y + 0.1)
-    for net, x in spine_x.items():
-        ys = [track_y for (_, _, name), (track_y, _) in tracks.items() if name == net]
-        canvas.box("Metal3", x - 0.1, min(ys) - via_pad, x + 0.1, max(ys) + via_pad)
+    placement = params.placement()
+    for row_index, row in enumerate(placement):
+        base = _draw_row(canvas, params, unit_cell, unit, size, row_index, row, base, tracks, dummy_bars)
+    pinned = _draw_tracks(canvas, params, size, tracks, max(len(row) for row in placement) * size.pitch)
 
     # guard ring around everything drawn so far
     content = db.Region()
@@ -201,24 +217,25 @@ def draw(params, layout):
     inner = (snap_down(box.left * tech.DBU_UM - clearance), snap_down(box.bottom * tech.DBU_UM - clearance),
              snap_up(box.right * tech.DBU_UM + clearance), snap_up(box.top * tech.DBU_UM + clearance))
     outer = ring.draw(canvas, params.ring, inner, params.ring_net)
+    ring_middle = ring.WIDTH_UM / 2
 
     # dummies and the ring net's tracks tie into the ring
     for outward, y0, y1, lo, hi in dummy_bars:
         if outward < 0:
-            canvas.box("Metal1", inner[0] - 0.5, y0, hi, y1)
+            canvas.box("Metal1", inner[0] - ring_middle, y0, hi, y1)
         else:
-            canvas.box("Metal1", lo, y0, inner[2] + 0.5, y1)
-    for (row_index, kind, net), (track_y, xs) in tracks.items():
+            canvas.box("Metal1", lo, y0, inner[2] + ring_middle, y1)
+    for (_, net), (track_y, xs) in tracks.items():
         if net == params.ring_net:
-            ring_x = inner[0] - 0.5
-            canvas.box("Metal2", ring_x - via_pad, track_y - 0.1, min(xs), track_y + 0.1)
-            canvas.box("Via1", ring_x - 0.095, track_y - 0.095, ring_x + 0.095, track_y + 0.095)
+            ring_x = inner[0] - ring_middle
+            canvas.box("Metal2", ring_x - size.pad, track_y - size.wire / 2, min(xs), track_y + size.wire / 2)
+            _via(canvas, "Via1", ring_x, track_y, size.cut)
     if params.ring_net in params.ports and params.ring_net not in pinned:
-        x, y = snap_down((inner[0] + inner[2]) / 2), inner[1] - 0.5
+        x, y = snap_down((inner[0] + inner[2]) / 2), inner[1] - ring_middle
         canvas.box("Metal1", x - 0.25, y - 0.25, x + 0.25, y + 0.25, purpose="pin")
         canvas.text("Metal1", params.ring_net, x, y)
 
-    # one thick-oxide region, wells, boundary; then the boundary's corner becomes the origin
+    # one thick-oxide region, the well of an ntap ring, and the boundary, whose corner becomes the origin
     oxide = tech.rule("TGO_a")
     canvas.box("ThickGateOx", outer[0] - oxide, outer[1] - oxide, outer[2] + oxide, outer[3] + oxide)
     margin = 0.5

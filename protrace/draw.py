@@ -23,9 +23,6 @@ class Canvas:
         self.cell.shapes(self.index(name, purpose)).insert(shape)
         return shape
 
-    def region(self, name, region, purpose="drawing"):
-        self.cell.shapes(self.index(name, purpose)).insert(region)
-
     def text(self, name, label, x, y, purpose="pin"):
         self.cell.shapes(self.index(name, purpose)).insert(db.Text(label, db.Trans(tech.to_dbu(x), tech.to_dbu(y))))
 
@@ -47,12 +44,3 @@ def snap_up(value, pitch=tech.ROUTING_PITCH_UM):
 
 def snap_down(value, pitch=tech.ROUTING_PITCH_UM):
     return round((round(value / pitch, 6) // 1) * pitch, 6)
-
-
-def via_stack(canvas, x, y, lower, upper):
-    """a single via between two adjacent metals, with the kit's enclosures; upper and lower pads are square-ish"""
-    cut = {("Metal1", "Metal2"): "Via1", ("Metal2", "Metal3"): "Via2", ("Metal3", "Metal4"): "Via3", ("Metal4", "Metal5"): "Via4"}[(lower, upper)]
-    size = tech.rule("V1_a") if cut == "Via1" else tech.rule("Vn_a")
-    half = size / 2
-    canvas.box(cut, x - half, y - half, x + half, y + half)
-    return half

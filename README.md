@@ -23,7 +23,7 @@ Devices are the kit's SG13_dev PCells, so the layout generators run inside `klay
 | Command | What it does |
 | --- | --- |
 | `make` | builds every cell (GDS, SPICE, LEF) and runs the own checks, which write the report |
-| `make test` | runs `make`, the test suite (`python3 -m pytest`) and `signoff run signoff/amp.toml` |
+| `make test` | runs `make`, the test suite (`python3 -m pytest`), prints `signoff/pending` and runs `signoff run` on every configuration in `signoff/` |
 | `make views` | copies the built SPICE and LEF views into `views/` for committing |
 
 `.ci/run` installs what CI needs and calls `make test`.
