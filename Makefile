@@ -22,8 +22,11 @@ all: $(CELLS)
 
 $(CELLS): %: build/report/%.json
 
+# the kit's PCell library writes its preprocessed modules under fixed names in the
+# temporary folder, so each run gets its own folder to keep parallel builds apart
 build/gds/%.gds build/spice/%.spice build/lef/%.lef: cells/%.py $(SOURCES)
-	$(KLAYOUT) -zz -rd cell_name=$* -rd out_dir=build -r protrace/build.py
+	scratch=$$(mktemp -d) && TMPDIR=$$scratch $(KLAYOUT) -zz -rd cell_name=$* -rd out_dir=build -r protrace/build.py; \
+	status=$$?; rm -rf $$scratch; exit $$status
 
 build/report/%.json: build/gds/%.gds
 	mkdir -p $(@D)
