@@ -1,21 +1,12 @@
-import math
-
 import klayout.db as db
 
 from protrace import tech
+from protrace.draw import snap_down, snap_up
 
 MOS_PITCH = 2.0
 RESISTOR_PITCH = 2.0
 CAP_PITCH = 3.0
 CELL = "TOP"
-
-
-def snap_down(value, pitch=tech.ROUTING_PITCH_UM):
-    return math.floor(round(value / pitch, 6)) * pitch
-
-
-def snap_up(value, pitch=tech.ROUTING_PITCH_UM):
-    return math.ceil(round(value / pitch, 6)) * pitch
 
 
 class Sketch:
