@@ -14,11 +14,11 @@ ifeq ($(CONFIGS),)
 $(error no sign-off configuration in signoff/)
 endif
 
-.PHONY: all test views clean $(CELLS)
+.PHONY: all test views clean amp $(CELLS)
 .DELETE_ON_ERROR:
 .SECONDARY:
 
-all: $(CELLS)
+all: $(CELLS) gmid amp
 
 $(CELLS): %: build/report/%.json
 
@@ -34,14 +34,46 @@ build/report/%.json: build/gds/%.gds
 
 views: all
 	mkdir -p views/spice views/lef
-	cp $(CELLS:%=build/spice/%.spice) views/spice/
+	cp $(CELLS:%=build/spice/%.spice) build/spice/amp.spice views/spice/
+	cp build/sizing/amp.py cells/amp.py
 	cp $(CELLS:%=build/lef/%.lef) views/lef/
+	mkdir -p protrace/sizing/tables
+	cp $(GMID_TABLES) protrace/sizing/tables/
 
 test: all
 	$(PYTHON) -m pytest -q
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
+
+# amplifier, schematic only: sized from the committed tables, netlisted from cells/amp.py
+
+SIZING := $(wildcard protrace/sizing/*.py) protrace/amplifier.py protrace/devices.py $(wildcard protrace/sizing/tables/*.csv)
+
+amp: build/spice/amp.spice build/sizing/amp.py
+
+build/sizing/amp.py build/sizing/amp.json &: $(SIZING)
+	mkdir -p build/sizing
+	$(PYTHON) -m protrace.sizing.amp --params build/sizing/amp.py --report build/sizing/amp.json
+
+build/spice/amp.spice: cells/amp.py protrace/amplifier.py protrace/sizing/topology.py protrace/devices.py
+	mkdir -p $(@D)
+	$(PYTHON) -m protrace.amplifier --cell amp --out $@
+
+# gm/ID tables
+
+GMID_DEVICES := sg13_hv_nmos sg13_hv_pmos
+GMID_CORNERS := tt ss ff
+GMID_TABLES := $(foreach device,$(GMID_DEVICES),$(GMID_CORNERS:%=build/gmid/$(device)_%.csv))
+
+.PHONY: gmid
+gmid: $(GMID_TABLES)
+
+gmid_corner = $(lastword $(subst _, ,$*))
+gmid_device = $(*:%_$(gmid_corner)=%)
+
+build/gmid/%.csv: protrace/sizing/gmid.sp protrace/sizing/sweep.py protrace/sizing/tables.py
+	$(PYTHON) -m protrace.sizing.sweep --device $(gmid_device) --corner $(gmid_corner) --out $@
 
 clean:
 	rm -rf build

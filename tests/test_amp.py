@@ -1,0 +1,192 @@
+import dataclasses
+import re
+from pathlib import Path
+
+import pytest
+
+from cells.amp import PARAMS
+from protrace.amplifier import Primitive, spice
+from protrace.sizing import amp, sweep
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+def replace_primitives(params, primitives):
+    return dataclasses.replace(params, primitives=tuple(primitives))
+
+
+def test_every_device_belongs_to_one_primitive():
+    PARAMS.check_primitives()
+    owners = PARAMS.owners()
+    assert len(owners) == len(PARAMS.transistors) + len(PARAMS.capacitors) + len(PARAMS.resistors)
+    assert all(len(names) == 1 for names in owners.values())
+
+
+def test_a_device_left_out_of_every_primitive_fails():
+    primitives = [item for item in PARAMS.primitives if item.name != "row_output_n"]
+    with pytest.raises(ValueError, match="MON is in 0 primitives"):
+        replace_primitives(PARAMS, primitives).check_primitives()
+
+
+def test_a_device_in_two_primitives_fails():
+    primitives = [*PARAMS.primitives, Primitive("row_extra", "row", ("MOP",))]
+    with pytest.raises(ValueError, match="MOP is in 2 primitives"):
+        replace_primitives(PARAMS, primitives).check_primitives()
+
+
+def test_a_member_that_is_not_a_device_fails():
+    primitives = [*PARAMS.primitives, Primitive("row_extra", "row", ("MX9",))]
+    with pytest.raises(ValueError, match="MX9 in row_extra is not a device"):
+        replace_primitives(PARAMS, primitives).check_primitives()
+
+
+def test_subcircuit_has_one_instance_per_unit_and_no_multiplier():
+    text = spice(PARAMS)
+    lines = text.splitlines()
+    assert lines[0] == ".subckt amp VDD VSS INP INN OUT IBIAS"
+    assert lines[-1] == ".ends amp"
+    assert not re.search(r"\bm\s*=", text)
+    for item in (*PARAMS.transistors, *PARAMS.capacitors, *PARAMS.resistors):
+        instances = [line for line in lines if re.match(rf"X{item.name}(_\d+)? ", line)]
+        assert len(instances) == item.units, item.name
+
+
+def test_netlist_refuses_an_unmapped_device():
+    primitives = [item for item in PARAMS.primitives if item.name != "miller_caps"]
+    with pytest.raises(ValueError, match="CM1 is in 0 primitives"):
+        spice(replace_primitives(PARAMS, primitives))
+
+
+def with_units(params, name, units):
+    transistors = tuple(
+        dataclasses.replace(item, units=units) if item.name == name else item for item in params.transistors
+    )
+    return dataclasses.replace(params, transistors=transistors)
+
+
+def test_summing_sources_keep_their_branch_after_the_hand_over():
+    figures = amp.check_r1(PARAMS)
+    assert set(figures) == {"tt", "slow_hot", "fast_cold"}
+    for figure in figures.values():
+        assert figure["branch_a"] > amp.BRANCH_MIN
+
+
+def test_a_top_source_just_short_of_the_rule_fails():
+    # 14 units of 2.5 uA leave under 10 uA next to 26 to 27 uA of input device
+    with pytest.raises(amp.SizingError, match="after the hand-over"):
+        amp.check_r1(with_units(PARAMS, "MT1", 14))
+    amp.check_r1(with_units(PARAMS, "MT1", 16))
+
+
+def test_sizing_reproduces_the_committed_parameters():
+    assert amp.module_text(amp.size()) == (ROOT / "cells/amp.py").read_text()
+
+
+def test_halved_miller_capacitance_falls_clearly_below_the_limit_at_fast_cold():
+    nominal = amp.estimate(PARAMS, "fast_cold", 2.7)
+    halved = amp.estimate(PARAMS, "fast_cold", 2.7, 0.5)
+    assert nominal["pm_deg"] > 55
+    assert halved["pm_deg"] < 50
+    assert halved["gbw_hz"] == pytest.approx(2 * nominal["gbw_hz"])
+
+
+def test_kit_passives_of_each_corner():
+    assert amp.kit_passives("tt") == pytest.approx((260.0, 1.5e-15))
+    assert amp.kit_passives("fast_cold") == pytest.approx((234.0, 1.35e-15))
+    assert amp.kit_passives("slow_hot") == pytest.approx((286.0, 1.65e-15))
+
+
+def test_kit_passives_refuse_a_missing_or_garbled_kit(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        amp.kit_passives("tt", root=tmp_path)
+    models = tmp_path / "ihp-sg13g2/libs.tech/ngspice/models"
+    models.mkdir(parents=True)
+    (models / "cornerRES.lib").write_text(".LIB res_typ\n  .param rsh_rhigh = 1360\n.ENDL res_typ\n")
+    (models / "cornerCAP.lib").write_text(".LIB cap_typ\n.param cap_carea = 1.5E-15\n.ENDL cap_typ\n")
+    with pytest.raises(amp.SizingError, match="missing"):
+        amp.kit_passives("tt", root=tmp_path)
+
+
+def test_density_outside_the_table_fails():
+    table = amp._table("sg13_hv_nmos", "tt")
+    with pytest.raises(amp.SizingError, match="outside the table"):
+        amp.at_density(table, 1.0, 0.8, 1.0, "gm_id_per_v")
+
+
+PASSIVES = """rppd and cmim at tt
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
+vr a 0 1
+xr a 0 0 rppd w=1u l=5u b=0
+vc c 0 dc 0 ac 1
+xc c 0 cap_cmim w=10u l=10u
+.control
+set num_threads=1
+op
+let resistance = -1 / i(vr)
+print resistance
+ac lin 1 1meg 1meg
+let capacitance = imag(-i(vc)) / (2 * pi * 1e6)
+print capacitance
+.endc
+.end
+"""
+
+
+def test_passive_formulas_match_a_simulation(tmp_path):
+    output = sweep.simulate(PASSIVES, tmp_path / "passives")
+    values = dict(re.findall(r"^(resistance|capacitance) = (\S+)", output, re.M))
+    assert amp.rppd_ohm(5, 1, 260.0) == pytest.approx(float(values["resistance"]), rel=0.02)
+    assert amp.cmim_farad(10, 10, 1.5e-15) == pytest.approx(float(values["capacitance"]), rel=0.02)
+
+
+TEMPERATURES = {"tt": 27, "slow_hot": 85, "fast_cold": -40}
+
+
+def bench_deck(name, corner, vcm=None, params=PARAMS):
+    """a bench as sign-off runs it: the corner's models, the sized subcircuit, the deck"""
+    process, resistor, capacitor = amp.CORNERS[corner]
+    models = "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models"
+    header = [
+        f"* {corner}",
+        f".lib {models}/cornerMOShv.lib mos_{process}",
+        f".lib {models}/cornerRES.lib {resistor}",
+        f".lib {models}/cornerCAP.lib {capacitor}",
+        f".temp {TEMPERATURES[corner]}",
+        ".param vdd=3.3",
+    ]
+    bench = (ROOT / f"benches/{name}.sp").read_text().splitlines(keepends=True)
+    body = "".join(bench[1:])
+    if vcm is not None:
+        body = body.replace(".param vcm=1.65\n", f".param vcm={vcm}\n")
+    return bench[0] + "\n".join(header) + "\n" + spice(params) + body
+
+
+def test_bench_deck_sets_the_common_mode():
+    assert ".param vcm=2.7\n" in bench_deck("loop", "fast_cold", 2.7)
+    assert ".param vcm=1.65\n" not in bench_deck("loop", "fast_cold", 2.7)
+
+
+@pytest.mark.parametrize("corner", ["tt", "slow_hot", "fast_cold"])
+def test_cascode_branches_keep_current_over_the_input_range(corner, tmp_path):
+    # sign-off runs no bench that no row uses, so this stands in for the goal on cmsweep
+    output = sweep.simulate(bench_deck("cmsweep", corner), tmp_path / "cmsweep")
+    least = re.findall(r"^min_branch_ua = (\S+)", output, re.M)
+    assert len(least) == 1
+    assert float(least[0]) > amp.BRANCH_MIN * 1e6
+
+
+def test_top_sources_just_short_starve_a_cascode_branch(tmp_path):
+    params = with_units(with_units(PARAMS, "MT1", 14), "MT2", 14)
+    output = sweep.simulate(bench_deck("cmsweep", "tt", params=params), tmp_path / "cmsweep")
+    least = re.findall(r"^min_branch_ua = (\S+)", output, re.M)
+    assert len(least) == 1
+    assert float(least[0]) < amp.BRANCH_MIN * 1e6
+
+
+def test_phase_margin_estimate_against_the_loop_bench(tmp_path):
+    output = sweep.simulate(bench_deck("loop", "fast_cold", 2.7), tmp_path / "loop")
+    figures = dict(re.findall(r"^(gbw_mhz|pm_deg) = (\S+)", output, re.M))
+    estimate = amp.estimate(PARAMS, "fast_cold", 2.7)
+    assert estimate["gbw_hz"] / 1e6 == pytest.approx(float(figures["gbw_mhz"]), rel=0.25)
+    assert estimate["pm_deg"] == pytest.approx(float(figures["pm_deg"]), abs=8)
