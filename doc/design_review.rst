@@ -16,12 +16,12 @@ A design review of the architecture came before any design work. It worked by re
      - Follower at 2.7 V common mode. The cut-off PMOS pair hands its tail to the NMOS pair, whose devices then draw more than the 20 uA top sources supply, so the cascode branches starve and the output branch can rest at zero current.
      - serious
      - Each fixed summing source carries the largest input-device current after the hand-over plus its branch current: 12 uA tails and 34 uA sources, 190 uA in total.
-     - The cmsweep bench with its goal at every corner, the gbw and phase_margin rows at 0.6 V and 2.7 V, and a test of the sizing code. Not built yet.
+     - The gbw and phase_margin rows at 0.6 V and 2.7 V on the schematic, the sizing code's refusal of a top source that leaves 10 uA or less at any corner, and the cmsweep bench at every corner in the test suite. Sign-off runs no bench that no row uses, so the goal on cmsweep stays open. The tails are 12.5 uA and the sources 40 uA.
    * - R2
      - Fast_cold at 2.7 V. Input gm counted for one pair, nulling resistors at half the value, and the folding-node pole left out of the budget give 51 to 53 degrees of phase margin.
      - serious
      - Gm is budgeted for both pairs and after the hand-over, the Miller capacitance is 1.2 pF, each nulling resistor is 1/gm of the output device it wraps, and the folding poles sit above 350 MHz.
-     - The phase_margin row at fast_cold and 2.7 V, and the sizing estimate compared with the loop bench at one point. Not built yet.
+     - The phase_margin row at fast_cold and 2.7 V (64.1 degrees on the schematic), and the sizing estimate (59.7 degrees) compared with the loop bench there in the test suite.
    * - R3
      - A PMOS cell in an ntap ring drawn like the kit's ntap1 (no nSD). A ring check that looks for nSD fails every PMOS cell, and nSD may not be drawn outside rhigh.
      - serious
@@ -31,7 +31,7 @@ A design review of the architecture came before any design work. It worked by re
      - Output devices, the floating class-AB pair, the floating source and the current switches are neither a pair nor a mirror, yet no device could stand outside a primitive.
      - serious
      - The matched transistor array is the engine, with the differential pair, the ratioed mirror and the device row as its forms, and each amplifier device maps to one primitive instance.
-     - The ring check on amp and a test of the mapping. The ring check is in place, the amplifier and its mapping test are not built yet.
+     - The ring check on amp and a test of the mapping. The mapping test and the netlister's refusal of an unmapped device are in place, the amplifier's layout is not built yet.
    * - R5
      - The PMOS pair's own well was drawn inside the VDD well. One well is one net, so the common source is shorted to VDD.
      - serious
@@ -51,7 +51,7 @@ A design review of the architecture came before any design work. It worked by re
      - With the first budget, halving the Miller capacitance left 60 to 67 degrees of phase margin, so the planted fault would not be caught.
      - minor
      - The sizing code reports phase margin with the nominal and the halved capacitance at every corner and common mode.
-     - That report and the halved_miller_cap fault. Not built yet.
+     - That report (31 degrees estimated with the halved capacitance at fast_cold and 2.7 V) and the halved_miller_cap fault, which sign-off's phase_margin row catches on the schematic at 33.9 degrees.
    * - R9
      - An rppd array of two resistors placed ABAB. The centroids lie a unit pitch apart, but a centroid check that finds units only as GatPoly over Activ sees no device and passes, and a ring check with no gate to test passes a resistor outside its ring. A cap_cmim array escapes in the same way.
      - serious

@@ -190,3 +190,18 @@ def test_phase_margin_estimate_against_the_loop_bench(tmp_path):
     estimate = amp.estimate(PARAMS, "fast_cold", 2.7)
     assert estimate["gbw_hz"] / 1e6 == pytest.approx(float(figures["gbw_mhz"]), rel=0.25)
     assert estimate["pm_deg"] == pytest.approx(float(figures["pm_deg"]), abs=8)
+
+
+def test_sizing_tables_refuse_a_garbled_values_file(tmp_path):
+    from protrace.sizing import doc
+
+    path = tmp_path / "values.csv"
+    path.write_text("row;where;value\n")
+    with pytest.raises(ValueError, match="not a sign-off values table"):
+        doc.measured(path)
+    path.write_text("row,where,value,unit,netlist\ngbw,tt,20,MHz,extracted\n")
+    with pytest.raises(ValueError, match="no schematic figures"):
+        doc.measured(path)
+    path.write_text("row,where,value,unit,netlist\ngbw,tt vcm=0.6,twenty,MHz,schematic\n")
+    with pytest.raises(ValueError):
+        doc.measured(path)

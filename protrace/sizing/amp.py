@@ -41,8 +41,7 @@ JUNCTION_F_UM = 0.3e-15
 HEADROOM_TOP_V = 0.35
 HEADROOM_MIRROR_V = 0.4
 
-# name: kind, L in um, gm/ID, vds in V, unit current or None, units
-# a unit current of None means the current follows from the branch budget
+# group: kind, L in um, gm/ID and vds in V at tt; the cascode bias diodes are sized for a gate voltage instead
 CHOICES = {
     "bias_n": (N, 2.0, 9.0, 0.8),
     "bias_p": (P, 1.0, 9.0, 0.8),
@@ -193,12 +192,12 @@ def size():
 
     # cascode bias diodes: top sources keep their headroom, the summing mirror its own
     pmos, nmos = _table(P, "tt"), _table(N, "tt")
-    kind, l_pc, *_ = CHOICES["bias_pc"]
+    l_pc = CHOICES["bias_pc"][1]
     mc = widths["MC1"][0] * units.get("MC1", 1)
     vsg_cascode = at_density(pmos, CHOICES["cascode_p"][1], 0.8, branch_mid / mc, "vgs_v")
     density = tables.at_vgs(pmos, l_pc, 1.0, vsg_cascode + HEADROOM_TOP_V, "id_per_w_a_um")
     widths["MPC"] = (_round(2 * UNIT / density, 0.05), "bias_pc")
-    kind, l_nc, *_ = CHOICES["bias_nc"]
+    l_nc = CHOICES["bias_nc"][1]
     mc = widths["MC3"][0] * units.get("MC3", 1)
     vgs_cascode = at_density(nmos, CHOICES["cascode_n"][1], 0.8, branch_mid / mc, "vgs_v")
     density = tables.at_vgs(nmos, l_nc, 1.0, vgs_cascode + HEADROOM_MIRROR_V, "id_per_w_a_um")
@@ -215,12 +214,15 @@ def size():
     worst = 0.0
     for corner in CORNERS:
         sheet, _ = kit_passives(corner)
-        for choice, name in (("output_p", "MOP"), ("output_n", "MON")):
+        for name in ("MOP", "MON"):
             gm = IQ_OUT * _gm_id(corner, transistors[name], IQ_OUT)
             worst = max(worst, sheet_tt / sheet / gm)
     length = _round((worst - 2 * 35e-6 / (RPPD_W_UM * 1e-6)) * (RPPD_W_UM + 0.006) / sheet_tt, 0.5)
 
-    notes = {"tail_a": tail, "top_a": top, "branch_mid_a": branch_mid, "rz_target_ohm": worst}
+    notes = {
+        "tail_a": tail, "top_a": top, "branch_mid_a": branch_mid, "rz_target_ohm": worst,
+        "choices": {name: choice for name, (_, choice) in widths.items()},
+    }
     return topology.build(
         transistors, (CMIM_UNIT_UM, CMIM_UNIT_UM, capacitor_units), (RPPD_W_UM, length, 1), notes=notes
     )
@@ -250,7 +252,7 @@ def mirror_gain(corner, sized, current, vds_in, vds_out):
 
 
 def rule_r1(params, corner):
-    """branch current left by each top source after the 1:3 hand-over"""
+    """branch current left by each top source after the 1:3 hand-over at 2.7 V"""
     unit = UNIT
     mpb, mtp, mt = (_device(params, name) for name in ("MPB", "MTP", "MT1"))
     mxn1 = _device(params, "MXN1")

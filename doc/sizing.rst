@@ -1,0 +1,113 @@
+Amplifier sizing
+================
+
+The amplifier is a two-stage rail-to-rail amplifier. An NMOS and a PMOS input pair feed a folded-cascode summing circuit, whose top sources are fixed and whose bottom is a cascoded NMOS mirror. The mirror branch holds a floating current source and the output branch a floating class-AB pair, both biased from two diode stacks, so the translinear loop of each stack sets the quiescent current of the output devices. Two Miller branches, each a cmim capacitor in series with an rppd nulling resistor, connect OUT to the gates of the two output devices. A current switch with a 1:3 mirror moves the tail current of whichever pair is cut off near a rail to the other pair.
+
+The sizing code, ``python3 -m protrace.sizing.amp``, reads the gm/ID tables in ``protrace/sizing/tables``, chooses gm/ID and L per device group, computes the widths at tt and writes the parameter object ``cells/amp.py``. The netlister writes the subcircuit ``build/spice/amp.spice`` from that object, one instance per unit. ``make`` runs both, and sign-off's ``rebuilt`` check holds the committed object, tables and subcircuit equal to the ones just built.
+
+gm/ID tables
+------------
+
+``make gmid`` sweeps one sg13_hv_nmos and one sg13_hv_pmos of 10 um width at lengths of 0.45, 0.6, 1, 2 and 4 um, over gate voltage in 25 mV steps at drain voltages of 0.3, 0.8 and 1.65 V, at tt 27 °C, ss 85 °C and ff -40 °C. Each table holds ID/W, gm/ID, gm/gds, fT, threshold voltage and gate capacitance per width. The gate capacitance includes the overlap capacitances, so fT is lower than the intrinsic figure (0.42 GHz against 0.57 GHz for the NMOS at L = 1 um, gm/ID 14 and 1 V). The point at L = 1 um, 0.7 V gate and 0.8 V drain of the tt NMOS table is compared with a direct ngspice operating point in ``tests/test_gmid.py`` within 1%.
+
+Budget
+------
+
+All currents are drawn from the 3.3 V supply and scale with the 5 uA of IBIAS. The bias mirrors use a unit of 2.5 uA.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Current at tt
+     - Units of 2.5 uA
+   * - bias reference and three bias legs
+     - 20 uA
+     - 2 each
+   * - PMOS tail (the NMOS tail is drawn through the top sources)
+     - 12.5 uA
+     - 5
+   * - summing-circuit top sources
+     - 2 x 40 uA
+     - 16 each
+   * - class-AB bias stacks
+     - 2 x 5 uA
+     - 2 each
+   * - output devices, quiescent
+     - 80 uA
+     -
+   * - total
+     - 192.5 uA
+     -
+
+After the hand-over one pair carries four times its tail, 50 uA, so each input device carries 25 uA. Each top source must carry more than that plus the branch current, because a starved cascode branch gives the output branch a stable state with no current. The sizing code therefore sets the top sources to 40 uA, leaving 15 uA in each cascode branch at tt, and at every corner it refuses a design whose top source leaves 10 uA or less. That check uses the tables' output conductance to estimate the error of the 1:3 mirror and of the top sources at their drain voltages. The cmsweep bench measures the least cascode-branch current over an input sweep from 0 to 3.3 V. It gave 12.5, 12.3 and 12.6 uA at tt, slow_hot and fast_cold in the runs of ``tests/test_amp.py``, against the sizing code's estimate of 13.1, 13.3 and 12.7 uA. The same test with 14 units per top source gives 7.3 uA and is refused.
+
+Sign-off's op bench measured 219.9, 221.7 and 213.2 uA of quiescent current at tt, slow_hot and fast_cold, against the limit of 250 uA. In the operating point of that tt run the output devices carry 90.5 uA and each top source 42.2 uA, above the 80 uA and 40 uA of the budget. The bias mirror units carry 2.64 uA against 2.5 uA at their larger drain voltages.
+
+Compensation
+------------
+
+The Miller capacitance is 1.2 pF in total, four cmim units of 10 um by 10 um in each branch. Each nulling resistor is sized to 1/gm of the output device it wraps at the corner where that is largest, scaled by the rppd corner spread, so the zero stays in the left half plane at every corner. The kit's corner files give the rppd sheet resistance and the cmim area capacitance that the sizing code uses, and ``tests/test_amp.py`` compares both formulas with an ngspice run of one unit within 2%.
+
+The phase margin is estimated at every corner and common mode (0.6, 1.65 and 2.7 V) from the input gm of the pairs that conduct there, the second pole of the output stage with the Miller capacitance and the 2 pF load, the nulling zero of each branch, the folding-node poles weighted by the share of each pair, and the doublet of the summing mirror. The output currents under the 105 uA load of the 0.6 V and 2.7 V points follow the square-root law of the translinear loop. The estimate is repeated with half the Miller capacitance, and at fast_cold and 2.7 V it falls to 31 deg, clearly below the 55 deg limit. Sign-off measured 33.9 deg there with the halved_miller_cap fault planted, so the fault is caught by the phase_margin row on the schematic.
+
+The estimate at fast_cold and 2.7 V is compared with the loop bench in ``tests/test_amp.py`` within 8 deg and 25% of GBW. The folding-node junction capacitance is taken as 0.3 fF per um of device width, the PSP drain junction of a 10 um device at 1 V of reverse bias.
+
+Measured on the schematic
+-------------------------
+
+The figures below were measured by ``signoff run signoff/amp.toml`` (sign-off 1.6c) on the schematic at commit 12b45d0, with the benches in ``benches/``. Every binding row is met at every corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Worst figure
+     - Corner
+     - Limit
+   * - quiescent_current
+     - 221.7 uA
+     - slow_hot
+     - at most 250 uA
+   * - dc_gain
+     - 80.2 dB
+     - slow_hot
+     - at least 70 dB
+   * - gbw
+     - 17.4 MHz
+     - slow_hot, 1.65 V
+     - at least 15 MHz
+   * - phase_margin
+     - 64.1 deg
+     - fast_cold, 2.7 V
+     - at least 55 deg
+   * - swing_high
+     - 0.020 V
+     - slow_hot
+     - at most 0.3 V
+   * - swing_low
+     - 0.018 V
+     - slow_hot
+     - at most 0.3 V
+   * - noise_1mhz (stretch)
+     - 32.5 nV/rtHz
+     - slow_hot
+     - at most 20 nV/rtHz, missed
+   * - flicker_corner (stretch)
+     - 132.4 kHz
+     - tt
+     - at most 30 kHz, missed
+   * - offset_sigma (stretch)
+     - 3.02 mV
+     - tt, 40 samples
+     - at most 2 mV, missed
+   * - psrr (stretch)
+     - 90.1 dB
+     - slow_hot
+     - none
+
+The three stretch misses come from the summing circuit. Its top sources and bottom mirror carry more current than the input devices, at lower gm/ID, so their noise and mismatch reach the input with a gain above one. The sizing code does not aim at noise or offset yet.
+
+The offset, noise, psrr and op benches and the loop bench set the output node to 1.65 V as a nodeset. Without it one mismatch sample of the offset run converged to a spurious solution with internal nodes at -185 V and the output at the supply.
+
+.. include:: sizing_figures.rst

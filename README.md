@@ -11,6 +11,10 @@ Devices are the kit's SG13_dev PCells, so the layout generators run inside `klay
 | pair_hvn | sg13_hv_nmos differential pair, four units per side in ABBA with a dummy at each end | ptap on VSS |
 | pair_hvp | sg13_hv_pmos differential pair, four units per side in a two-row cross-coupled pattern, in its own NWell | ntap on TAIL, the pair's common source and bulk |
 
+| amp | the 3.3 V rail-to-rail amplifier, schematic only so far: sized by `protrace.sizing.amp`, parameter object in `cells/amp.py` | none yet |
+
+The amplifier's ports are VDD, VSS, INP, INN, OUT and IBIAS (5 uA sourced into the cell from VDD). Its sizing, budget and measured figures are in `doc/sizing.rst`.
+
 | Port | pair_hvn | pair_hvp |
 | --- | --- | --- |
 | INP, INN | gates of sides A and B | gates of sides A and B |
@@ -24,7 +28,9 @@ Devices are the kit's SG13_dev PCells, so the layout generators run inside `klay
 | --- | --- |
 | `make` | builds every cell (GDS, SPICE, LEF) and runs the own checks, which write the report |
 | `make test` | runs `make`, the test suite (`python3 -m pytest`), prints `signoff/pending` and runs `signoff run` on every configuration in `signoff/` |
-| `make views` | copies the built SPICE and LEF views into `views/` for committing |
+| `make views` | copies the built SPICE and LEF views into `views/`, the gm/ID tables into `protrace/sizing/tables/` and the sized parameter object into `cells/amp.py`, for committing |
+| `make gmid` | sweeps the gm/ID tables, one single-threaded ngspice run per device and corner |
+| `make amp` | sizes the amplifier from the committed tables and writes its subcircuit |
 
 `.ci/run` installs what CI needs and calls `make test`.
 
@@ -36,6 +42,22 @@ Devices are the kit's SG13_dev PCells, so the layout generators run inside `klay
 | SPICE subcircuit | build/spice/CELL.spice, committed in views/spice/ |
 | LEF abstract | build/lef/CELL.lef, committed in views/lef/ |
 | report | build/report/CELL.json: area, bounding box, centroid of every matched group, pin centres |
+| gm/ID tables | build/gmid/DEVICE_CORNER.csv, committed in protrace/sizing/tables/ |
+| sizing report | build/sizing/amp.json: the branch currents after the hand-over and the phase-margin estimates at every corner and common mode |
+
+## Benches
+
+The benches in `benches/` are plain ngspice decks that sign-off runs on the amplifier at tt, slow_hot and fast_cold. Sources, loads and probes in them are ideal. Each prints its figures as `name = value`.
+
+| Bench | Circuit | Figures |
+| --- | --- | --- |
+| op | follower at 1.65 V, 10 kOhm and 2 pF to 1.65 V | iq_ua |
+| loop | the same follower with a loop-gain probe at the output (double injection), at 0.6, 1.65 and 2.7 V | dc_gain_db, gbw_mhz, pm_deg |
+| swing | open loop, 100 mV of overdrive each way | high_headroom_v, low_headroom_v |
+| noise | follower, `.noise` | en_1mhz_nv, flicker_corner_khz |
+| offset | follower, one run per mismatch sample | vos_mv |
+| psrr | follower, AC on VDD | vdd_1khz_db |
+| cmsweep | follower, input swept from 0 to 3.3 V | min_branch_ua, the least summing-circuit cascode current |
 
 ## Checks
 
