@@ -19,9 +19,6 @@ cloadi outi 0 2p
 vinji inni outi dc 0
 iinji 0 outi dc 0 ac 1
 
-* keeps the operating point off a spurious solution
-.nodeset v(outv)=1.65 v(outi)=1.65
-
 .control
 set num_threads=1
 ac dec 40 1 1g

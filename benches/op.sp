@@ -8,9 +8,6 @@ rload out cm 10k
 cload out 0 2p
 vcm cm 0 1.65
 
-* keeps the operating point off a spurious solution that a mismatch sample can reach
-.nodeset v(out)=1.65
-
 .control
 set num_threads=1
 op

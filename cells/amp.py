@@ -42,6 +42,7 @@ TRANSISTORS = {
     "MC4": (Mos(N, w=15, l=1, ng=2), 1),
     "MM1": (Mos(N, w=5, l=1.5, ng=1), 2),
     "MM2": (Mos(N, w=5, l=1.5, ng=1), 2),
+    "MSU": (Mos(P, w=1.5, l=1, ng=1), 1),
     "MOP": (Mos(P, w=8, l=0.45, ng=1), 8),
     "MON": (Mos(N, w=8.5, l=0.45, ng=1), 2),
 }

@@ -1,3 +1,4 @@
+import concurrent.futures
 import dataclasses
 import re
 from pathlib import Path
@@ -6,6 +7,7 @@ import pytest
 
 from cells.amp import PARAMS
 from protrace.amplifier import Primitive, spice
+from protrace.devices import Mos
 from protrace.sizing import amp, sweep
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -205,3 +207,68 @@ def test_sizing_tables_refuse_a_garbled_values_file(tmp_path):
     path.write_text("row,where,value,unit,netlist\ngbw,tt vcm=0.6,twenty,MHz,schematic\n")
     with pytest.raises(ValueError):
         doc.measured(path)
+
+
+def bench_figure(deck, folder, name):
+    output = sweep.simulate(deck, folder)
+    assert "Error" not in output and "aborted" not in output
+    values = re.findall(rf"^{name} = (\S+)", output, re.M)
+    assert len(values) == 1
+    return float(values[0])
+
+
+CORNERS = ("tt", "slow_hot", "fast_cold")
+
+
+def at_every_corner(bench, name, folder):
+    # one ngspice process per corner, run side by side
+    with concurrent.futures.ThreadPoolExecutor(len(CORNERS)) as pool:
+        figures = pool.map(lambda corner: bench_figure(bench_deck(bench, corner), folder / corner, name), CORNERS)
+        return dict(zip(CORNERS, figures))
+
+
+def test_follower_starts_up_at_every_corner(tmp_path):
+    errors = at_every_corner("startup", "startup_error_mv", tmp_path)
+    assert all(error < 10 for error in errors.values()), errors
+
+
+def test_follower_leaves_the_starved_state_at_every_corner(tmp_path):
+    errors = at_every_corner("latch", "latch_error_mv", tmp_path)
+    assert all(error < 10 for error in errors.values()), errors
+
+
+def test_follower_without_the_startup_device_stays_starved(tmp_path):
+    deck = bench_deck("latch", "tt")
+    assert deck.count("\nXMSU ") == 1
+    deck = re.sub(r"\nXMSU [^\n]*", "", deck)
+    assert bench_figure(deck, tmp_path / "latch", "latch_error_mv") > 100
+
+
+def test_follower_settles_after_rail_to_rail_steps(tmp_path):
+    errors = at_every_corner("step", "step_error_mv", tmp_path)
+    assert all(error < 10 for error in errors.values()), errors
+
+
+def test_startup_device_kicks_and_barely_leaks():
+    figures = amp.check_startup(PARAMS)
+    for figure in figures.values():
+        assert figure["kick_a"] > amp.STARTUP_KICK / 2
+        assert figure["leak_a"] < amp.STARTUP_LEAK
+
+
+def test_a_startup_device_too_wide_leaks_past_the_limit():
+    wide = tuple(
+        dataclasses.replace(item, unit=Mos(item.unit.kind, 40.0, item.unit.l, 4)) if item.name == "MSU" else item
+        for item in PARAMS.transistors
+    )
+    with pytest.raises(amp.SizingError, match="leaks"):
+        amp.check_startup(dataclasses.replace(PARAMS, transistors=wide))
+
+
+def test_a_startup_device_too_narrow_gives_too_little_kick():
+    narrow = tuple(
+        dataclasses.replace(item, unit=Mos(item.unit.kind, 0.3, 4.0, 1)) if item.name == "MSU" else item
+        for item in PARAMS.transistors
+    )
+    with pytest.raises(amp.SizingError, match="start-up device gives"):
+        amp.check_startup(dataclasses.replace(PARAMS, transistors=narrow))

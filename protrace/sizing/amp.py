@@ -41,6 +41,10 @@ JUNCTION_F_UM = 0.3e-15
 HEADROOM_TOP_V = 0.35
 HEADROOM_MIRROR_V = 0.4
 
+# start-up device: pull-up on the PMOS 1:3 mirror with the fold node at ground, leakage at the normal fold node
+STARTUP_KICK = 100e-6
+STARTUP_LEAK = 1e-9
+
 # group: kind, L in um, gm/ID and vds in V at tt; the cascode bias diodes are sized for a gate voltage instead
 CHOICES = {
     "bias_n": (N, 2.0, 9.0, 0.8),
@@ -60,6 +64,7 @@ CHOICES = {
     "output_n": (N, 0.45, 9.9, 1.65),
     "bias_pc": (P, 1.6, None, None),
     "bias_nc": (N, 3.0, None, None),
+    "startup": (P, 1.0, None, None),
 }
 
 UNITS = {
@@ -203,6 +208,11 @@ def size():
     density = tables.at_vgs(nmos, l_nc, 1.0, vgs_cascode + HEADROOM_MIRROR_V, "id_per_w_a_um")
     widths["MNC"] = (_round(2 * UNIT / density, 0.05), "bias_nc")
 
+    # start-up device, on with its gate at ground and off with the gate at the normal fold node
+    l_su = CHOICES["startup"][1]
+    density = tables.at_vgs(pmos, l_su, 1.65, VDD - 0.3, "id_per_w_a_um")
+    widths["MSU"] = (_round(STARTUP_KICK / density, 0.5), "startup")
+
     transistors = {}
     for name, (width, choice) in widths.items():
         kind, l_um = CHOICES[choice][:2]
@@ -267,6 +277,24 @@ def rule_r1(params, corner):
     device = tail_n / 2
     top = mt[1] * unit * mirror_gain(corner, mpb, 2 * unit, vsg_pb, HEADROOM_TOP_V)
     return {"top_a": top, "device_after_a": device, "branch_a": top - device}
+
+
+def check_startup(params):
+    """the start-up device overrides the PMOS 1:3 mirror when the fold node is low and leaks little otherwise"""
+    unit, units = _device(params, "MSU")
+    figures = {}
+    for corner in CORNERS:
+        table = _table(unit.kind, corner)
+        width = unit.w * units
+        kick = tables.at_vgs(table, unit.l, 1.65, VDD - 0.3, "id_per_w_a_um") * width
+        leak = tables.at_vgs(table, unit.l, 1.65, HEADROOM_TOP_V, "id_per_w_a_um") * width
+        figures[corner] = {"kick_a": kick, "leak_a": leak}
+        if kick < STARTUP_KICK / 2 or leak > STARTUP_LEAK:
+            raise SizingError(
+                f"{params.name} at {corner}: start-up device gives {kick * 1e6:.1f} uA with its gate low "
+                f"and leaks {leak * 1e9:.2f} nA at a fold node {HEADROOM_TOP_V} V below the supply"
+            )
+    return figures
 
 
 def check_r1(params):
@@ -359,6 +387,7 @@ def report(params):
     for corner in CORNERS:
         corners[corner] = {
             "r1": rule_r1(params, corner),
+            "startup": check_startup(params)[corner],
             "estimates": {
                 str(vcm): {
                     "nominal": estimate(params, corner, vcm),
@@ -410,6 +439,7 @@ def main():
     arguments = parser.parse_args()
     params = size()
     check_r1(params)
+    check_startup(params)
     Path(arguments.params).parent.mkdir(parents=True, exist_ok=True)
     Path(arguments.params).write_text(module_text(params))
     Path(arguments.report).write_text(json.dumps(report(params), indent=1, sort_keys=True) + "\n")

@@ -52,6 +52,10 @@ CONNECTIONS = {
     "MM1": (N, "G1", "D", "VSS", "VSS"),
     "MM2": (N, "G2", "D", "VSS", "VSS"),
 
+    # start-up: with the fold node pulled low, both switches can feed each other's 1:3 mirror
+    # and starve the summing circuit for good, so this device shuts the PMOS 1:3 mirror off
+    "MSU": (P, "XP", "F1", "VDD", "VDD"),
+
     # output devices
     "MOP": (P, "OUT", "A", "VDD", "VDD"),
     "MON": (N, "OUT", "B", "VSS", "VSS"),
@@ -69,7 +73,7 @@ PRIMITIVES = (
     ("mirror_switch_n", "mirror", ("MXN1", "MXN3")),
     ("mirror_switch_p", "mirror", ("MXP1", "MXP3")),
     ("mirror_sum_n", "mirror", ("MM1", "MM2", "MC3", "MC4")),
-    ("row_cascode_p", "row", ("MC1", "MC2", "MPC", "MSWP")),
+    ("row_cascode_p", "row", ("MC1", "MC2", "MPC", "MSWP", "MSU")),
     ("row_cascode_n", "row", ("MNC", "MSWN")),
     ("row_classab_p", "row", ("MFP", "MAP", "MSP1", "MSP2")),
     ("row_classab_n", "row", ("MFN", "MAN", "MSN1", "MSN2")),
