@@ -58,6 +58,11 @@ The benches in `benches/` are plain ngspice decks that sign-off runs on the ampl
 | offset | follower, one run per mismatch sample | vos_mv |
 | psrr | follower, AC on VDD | vdd_1khz_db |
 | cmsweep | follower, input swept from 0 to 3.3 V | min_branch_ua, the least summing-circuit cascode current |
+| startup | follower, supply ramps of 1, 10 and 100 us from zero | startup_error_mv |
+| latch | follower started from a starved summing circuit | latch_error_mv |
+| step | follower, input steps between 0.1 V and 3.2 V | step_error_mv |
+
+Sign-off runs only the benches that a specification row uses. The test suite runs cmsweep, startup, latch and step at the three corners and holds their figures to the bounds given in `doc/sizing.rst`.
 
 ## Checks
 
