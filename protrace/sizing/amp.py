@@ -23,7 +23,7 @@ MID = 1.65
 
 # budget at tt, currents in A
 IBIAS = 5e-6
-UNIT = 2.5e-6
+UNIT = IBIAS / 2
 TAIL_UNITS = 5
 HANDOVER = 3
 BRANCH_MIN = 10e-6
