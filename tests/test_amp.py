@@ -145,7 +145,7 @@ def test_passive_formulas_match_a_simulation(tmp_path):
 TEMPERATURES = {"tt": 27, "slow_hot": 85, "fast_cold": -40}
 
 
-def bench_deck(name, corner, vcm=None, params=PARAMS):
+def bench_deck(name, corner, vcm=None, params=PARAMS, cell=None):
     """a bench as sign-off runs it: the corner's models, the sized subcircuit, the deck"""
     process, resistor, capacitor = amp.CORNERS[corner]
     models = "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models"
@@ -161,7 +161,7 @@ def bench_deck(name, corner, vcm=None, params=PARAMS):
     body = "".join(bench[1:])
     if vcm is not None:
         body = body.replace(".param vcm=1.65\n", f".param vcm={vcm}\n")
-    return bench[0] + "\n".join(header) + "\n" + spice(params) + body
+    return bench[0] + "\n".join(header) + "\n" + (cell or spice(params)) + body
 
 
 def test_bench_deck_sets_the_common_mode():
@@ -184,6 +184,37 @@ def test_top_sources_just_short_starve_a_cascode_branch(tmp_path):
     least = re.findall(r"^min_branch_ua = (\S+)", output, re.M)
     assert len(least) == 1
     assert float(least[0]) < amp.BRANCH_MIN * 1e6
+
+
+@pytest.mark.parametrize("side", ["MT1", "MT2"])
+def test_either_starved_side_is_the_least(side, tmp_path):
+    params = with_units(PARAMS, side, 12)
+    output = sweep.simulate(bench_deck("cmsweep", "tt", params=params), tmp_path / "cmsweep")
+    least = re.findall(r"^min_branch_ua = (\S+)", output, re.M)
+    assert len(least) == 1
+    assert float(least[0]) < amp.BRANCH_MIN * 1e6
+
+
+def ideal_follower(error):
+    """a stand-in for amp whose output misses its input by error, an expression in volts"""
+    return (
+        ".subckt amp VDD VSS INP INN OUT IBIAS\n"
+        "rbias IBIAS VSS 100k\n"
+        f"bout OUT VSS v = v(INP) + {error}\n"
+        ".ends amp\n"
+    )
+
+
+@pytest.mark.parametrize("error", ["(time < 40e-6 ? 0.05 : 0)", "(time > 80e-6 ? 0.05 : 0)"])
+def test_step_bench_takes_the_worst_window_early_or_late(error, tmp_path):
+    deck = bench_deck("step", "tt", cell=ideal_follower(error))
+    assert bench_figure(deck, tmp_path / "step", "step_error_mv") == pytest.approx(50, abs=0.5)
+
+
+@pytest.mark.parametrize("error", ["(ramp < 5e-6 ? 0.05 : 0)", "(ramp > 50e-6 ? 0.05 : 0)"])
+def test_startup_bench_takes_the_worst_ramp_first_or_last(error, tmp_path):
+    deck = bench_deck("startup", "tt", cell=ideal_follower(error))
+    assert bench_figure(deck, tmp_path / "startup", "startup_error_mv") == pytest.approx(50, abs=0.5)
 
 
 def test_phase_margin_estimate_against_the_loop_bench(tmp_path):
