@@ -17,10 +17,6 @@ class Transistor:
     source: str
     bulk: str
 
-    @property
-    def w(self):
-        return self.unit.w * self.units
-
 
 @dataclass(frozen=True)
 class Capacitor:
@@ -102,16 +98,6 @@ class AmpParams:
                 faults.append(f"{name} is in {len(owners)} primitives ({', '.join(owners) or 'none'})")
         if faults:
             raise ValueError(f"{self.name}: " + "; ".join(faults))
-
-    def nets(self):
-        nets = set()
-        for item in self.transistors:
-            nets |= {item.drain, item.gate, item.source, item.bulk}
-        for item in self.capacitors:
-            nets |= {item.plus, item.minus}
-        for item in self.resistors:
-            nets |= {item.a, item.b, item.bulk}
-        return nets
 
 
 def _instances(name, units):

@@ -145,6 +145,14 @@ def test_passive_formulas_match_a_simulation(tmp_path):
 TEMPERATURES = {"tt": 27, "slow_hot": 85, "fast_cold": -40}
 
 
+def bench_figure(deck, folder, name):
+    output = sweep.simulate(deck, folder)
+    assert "Error" not in output and "aborted" not in output
+    values = re.findall(rf"^{name} = (\S+)", output, re.M)
+    assert len(values) == 1
+    return float(values[0])
+
+
 def bench_deck(name, corner, vcm=None, params=PARAMS, cell=None):
     """a bench as sign-off runs it: the corner's models, the sized subcircuit, the deck"""
     process, resistor, capacitor = amp.CORNERS[corner]
@@ -172,27 +180,21 @@ def test_bench_deck_sets_the_common_mode():
 @pytest.mark.parametrize("corner", ["tt", "slow_hot", "fast_cold"])
 def test_cascode_branches_keep_current_over_the_input_range(corner, tmp_path):
     # sign-off runs no bench that no row uses, so this stands in for the goal on cmsweep
-    output = sweep.simulate(bench_deck("cmsweep", corner), tmp_path / "cmsweep")
-    least = re.findall(r"^min_branch_ua = (\S+)", output, re.M)
-    assert len(least) == 1
-    assert float(least[0]) > amp.BRANCH_MIN * 1e6
+    least = bench_figure(bench_deck("cmsweep", corner), tmp_path / "cmsweep", "min_branch_ua")
+    assert least > amp.BRANCH_MIN * 1e6
 
 
 def test_top_sources_just_short_starve_a_cascode_branch(tmp_path):
     params = with_units(with_units(PARAMS, "MT1", 14), "MT2", 14)
-    output = sweep.simulate(bench_deck("cmsweep", "tt", params=params), tmp_path / "cmsweep")
-    least = re.findall(r"^min_branch_ua = (\S+)", output, re.M)
-    assert len(least) == 1
-    assert float(least[0]) < amp.BRANCH_MIN * 1e6
+    least = bench_figure(bench_deck("cmsweep", "tt", params=params), tmp_path / "cmsweep", "min_branch_ua")
+    assert least < amp.BRANCH_MIN * 1e6
 
 
 @pytest.mark.parametrize("side", ["MT1", "MT2"])
 def test_either_starved_side_is_the_least(side, tmp_path):
     params = with_units(PARAMS, side, 12)
-    output = sweep.simulate(bench_deck("cmsweep", "tt", params=params), tmp_path / "cmsweep")
-    least = re.findall(r"^min_branch_ua = (\S+)", output, re.M)
-    assert len(least) == 1
-    assert float(least[0]) < amp.BRANCH_MIN * 1e6
+    least = bench_figure(bench_deck("cmsweep", "tt", params=params), tmp_path / "cmsweep", "min_branch_ua")
+    assert least < amp.BRANCH_MIN * 1e6
 
 
 def ideal_follower(error):
@@ -238,14 +240,6 @@ def test_sizing_tables_refuse_a_garbled_values_file(tmp_path):
     path.write_text("row,where,value,unit,netlist\ngbw,tt vcm=0.6,twenty,MHz,schematic\n")
     with pytest.raises(ValueError):
         doc.measured(path)
-
-
-def bench_figure(deck, folder, name):
-    output = sweep.simulate(deck, folder)
-    assert "Error" not in output and "aborted" not in output
-    values = re.findall(rf"^{name} = (\S+)", output, re.M)
-    assert len(values) == 1
-    return float(values[0])
 
 
 CORNERS = ("tt", "slow_hot", "fast_cold")

@@ -238,15 +238,13 @@ def size():
     )
 
 
-def _gm_id(corner, sized, current, vds=1.65):
-    unit, units = sized
-    table = _table(unit.kind, corner)
-    return at_density(table, unit.l, vds, current / (unit.w * units), "gm_id_per_v")
-
-
 def _op(corner, sized, current, vds, column):
     unit, units = sized
     return at_density(_table(unit.kind, corner), unit.l, vds, current / (unit.w * units), column)
+
+
+def _gm_id(corner, sized, current, vds=1.65):
+    return _op(corner, sized, current, vds, "gm_id_per_v")
 
 
 def _device(params, name):
