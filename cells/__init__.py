@@ -10,4 +10,4 @@ def params(name):
 
 
 def matched_arguments(name):
-    return " ".join("--matched " + ",".join(nets) for nets in params(name).array().matched)
+    return " ".join("--matched " + ",".join(f"{net}:{units}" for net, units in declared) for declared in params(name).array().matched)

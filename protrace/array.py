@@ -27,6 +27,7 @@ class ArrayParams:
     ring: str = "ptap"
     ring_net: str = "VSS"
     bulk: str = "VSS"
+    # matched sets, each a tuple of (drain net, unit count)
     matched: tuple = ()
 
     def __post_init__(self):
@@ -43,6 +44,11 @@ class ArrayParams:
         nets = {self.ring_net, self.bulk} | {getattr(group, pin) for group in self.groups for pin in ("drain", "gate", "source")}
         if set(self.ports) - nets or nets - set(self.ports):
             raise ValueError(f"{self.name}: ports {self.ports} differ from the nets {sorted(nets)}")
+        for declared in self.matched:
+            for net, units in declared:
+                placed = sum(self.group(key).drain == net for row in self.rows for key in row)
+                if placed != units:
+                    raise ValueError(f"{self.name}: matched net {net} declares {units} units but the rows place {placed}")
 
     def group(self, key):
         return next(group for group in self.groups if group.key == key)

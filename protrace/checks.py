@@ -57,25 +57,62 @@ def group_units(inspection, net_name):
     ]
 
 
-def matched_set(inspection, nets):
+def _size_text(unit):
+    fingers = ", ".join("x".join(f"{value:g}" for value in size) for size in unit.size)
+    return f"{unit.kind} [{fingers}]"
+
+
+def matched_set(inspection, declared):
+    """declared: net name -> the unit count its parameter object gives, in the set's order"""
+    nets = list(declared)
     groups, problems = {}, []
+    seen = {}
     for name in nets:
-        if not inspection.nets_named(name):
+        found = inspection.nets_named(name)
+        if not found:
             stray = any(label.text == name for label in inspection.labels)
             problems.append(f"net {name} not found" + (" (its label lies on no drawn metal)" if stray else ""))
             groups[name] = None
             continue
+        if len(found) > 1:
+            problems.append(f"label {name} names {len(found)} unconnected nets")
+            groups[name] = None
+            continue
+        (net,) = found
+        if net.index in seen:
+            problems.append(f"{seen[net.index]} and {name} are one net")
+            groups[name] = None
+            continue
+        seen[net.index] = name
         units = group_units(inspection, name)
         if not units:
             problems.append(f"no device unit on net {name}")
             groups[name] = None
             continue
+        if len(units) != declared[name]:
+            problems.append(f"{name} holds {len(units)} units, {declared[name]} declared")
         x = sum(unit.centre[0] for unit in units) / len(units)
         y = sum(unit.centre[1] for unit in units) / len(units)
-        groups[name] = {"centroid_um": (x, y), "units": len(units)}
+        groups[name] = {"centroid_um": (x, y), "units": len(units), "declared": declared[name], "members": units}
+
+    found = [name for name in nets if groups[name]]
+
+    # disjoint units: a unit with ends on two nets of the set belongs to neither side alone
+    for first, second in itertools.combinations(found, 2):
+        shared = sum(any(unit is other for other in groups[second]["members"]) for unit in groups[first]["members"])
+        if shared:
+            problems.append(f"{shared} units lie in both {first} and {second}")
+
+    # the centroid is the plain mean of unit centres, which holds only for units of one size
+    sizes = {}
+    for name in found:
+        for unit in groups[name]["members"]:
+            sizes.setdefault(_size_text(unit), []).append(name)
+    if len(sizes) > 1:
+        kinds = "; ".join(f"{len(names)} of {text}" for text, names in sorted(sizes.items()))
+        problems.append(f"units of unequal size ({kinds}); the centroid is the plain mean of unit centres and needs equal units")
 
     worst, pair = None, None
-    found = [name for name in nets if groups[name]]
     for first, second in itertools.combinations(found, 2):
         (x0, y0), (x1, y1) = groups[first]["centroid_um"], groups[second]["centroid_um"]
         distance = math.hypot(x1 - x0, y1 - y0) * 1000
@@ -84,9 +121,13 @@ def matched_set(inspection, nets):
     if worst is not None and worst > CENTROID_LIMIT_NM + NOISE_NM:
         problems.append(f"worst offset {worst:.1f} nm between {pair[0]} and {pair[1]} exceeds {CENTROID_LIMIT_NM:.1f} nm")
 
+    for name in found:
+        groups[name].pop("members")
     return {
-        "nets": list(nets),
+        "nets": nets,
+        "declared": dict(declared),
         "groups": groups,
+        "unit_sizes": sorted(sizes),
         "worst_offset_nm": worst,
         "worst_pair": list(pair) if pair else None,
         "passed": not problems,
@@ -116,7 +157,8 @@ def centroid_check(inspection, matched):
     over = ",".join(worst["nets"])
     if len(worst["nets"]) > 2:
         over += f" ({'-'.join(worst['worst_pair'])})"
-    return CheckResult("centroid", True, figure, f"worst offset {figure:.1f} nm over {over}", details)
+    counts = ", ".join(f"{name} {count}" for name, count in worst["declared"].items())
+    return CheckResult("centroid", True, figure, f"worst offset {figure:.1f} nm over {over}, units as declared ({counts})", details)
 
 
 # ring
@@ -126,31 +168,69 @@ def _taps(inspection):
     return {"ptap": (activ & implant) - well, "ntap": (activ & well) - implant}
 
 
+def closed_rings(taps):
+    """(kind, ring polygon, inside region) for every hole of every tap polygon; sides that meet
+    at a corner point only are not joined, so a ring closes through diffusion of nonzero width"""
+    rings = []
+    for kind, region in taps.items():
+        for polygon in region.merged(True, 0).each():
+            for hole in range(polygon.holes()):
+                inside = db.Region(db.Polygon(list(polygon.each_point_hole(hole))))
+                rings.append((kind, polygon, inside))
+    return rings
+
+
 def ring_check(inspection):
+    """every device body lies inside a closed ring of its kind: a ptap ring outside NWell, and
+    for a body in NWell an ntap ring that lies in the same well"""
     bodies = [(kind, polygon) for kind, region in inspection.bodies().items() for polygon in region.each()]
     if not bodies:
-        return _failed("ring", "no device body in the cell", kind=None, devices=0)
+        return _failed("ring", "no device body in the cell", rings={"ptap": 0, "ntap": 0}, devices=0, outside=0)
 
-    rings = []
-    for kind, taps in _taps(inspection).items():
-        for polygon in taps.merged().each():
-            if polygon.holes() != 1:
-                continue
-            hole = db.Region(db.Polygon(list(polygon.each_point_hole(0))))
-            outside = [body_kind for body_kind, body in bodies if not (db.Region(body) - hole).is_empty()]
-            rings.append((len(outside), kind, outside))
-    if not rings:
-        return _failed("ring", "no closed ptap or ntap ring (merged tap with exactly one hole)", kind=None, devices=len(bodies))
+    rings = closed_rings(_taps(inspection))
+    nwell = inspection.region("NWell")
+    wells = list(nwell.merged().each())
+    counts = {"ptap": 0, "ntap": 0}
+    outside = []
+    for body_kind, body in bodies:
+        region = db.Region(body)
+        well = [polygon for polygon in wells if (region - db.Region(polygon)).is_empty()]
+        if not well and not (region & nwell).is_empty():
+            outside.append((body_kind, "crosses the NWell edge"))
+            continue
+        kind = "ntap" if well else "ptap"
+        ok = any(
+            ring_kind == kind and (region - inside).is_empty()
+            and (kind == "ptap" or not (db.Region(ring) & db.Region(well[0])).is_empty())
+            for ring_kind, ring, inside in rings
+        )
+        if ok:
+            counts[kind] += 1
+        else:
+            where = "in NWell needs an ntap ring in its well" if well else "outside NWell needs a ptap ring"
+            outside.append((body_kind, where))
 
-    count, kind, outside = min(rings, key=lambda ring: ring[0])
-    details = {"kind": kind, "rings": len(rings), "devices": len(bodies), "outside": count}
-    if count == 0:
-        return CheckResult("ring", True, 0, f"{kind} ring encloses all {len(bodies)} device bodies", details)
+    details = {
+        "rings": {kind: sum(ring_kind == kind for ring_kind, _, _ in rings) for kind in counts},
+        "devices": len(bodies),
+        "inside": counts,
+        "outside": len(outside),
+    }
+    if not outside:
+        held = ", ".join(f"{count} in {kind}" for kind, count in counts.items() if count)
+        return CheckResult(
+            "ring", True, 0,
+            f"all {len(bodies)} device bodies in a closed ring of their kind ({held}; {plural(len(rings), 'ring')})", details,
+        )
 
-    kinds = ", ".join(f"{outside.count(name)} {name}" for name in sorted(set(outside)))
+    reasons = {}
+    for body_kind, where in outside:
+        reasons[(body_kind, where)] = reasons.get((body_kind, where), 0) + 1
+    text = "; ".join(f"{count} {body_kind} {where}" for (body_kind, where), count in sorted(reasons.items()))
     return CheckResult(
-        "ring", False, count,
-        f"best ring ({kind}) leaves {count} of {len(bodies)} device bodies outside ({kinds})", details,
+        "ring", False, len(outside),
+        f"{len(outside)} of {len(bodies)} device bodies not in a closed ring of their kind: {text} ({plural(len(rings), 'ring')})",
+        details,
     )
 
 
@@ -161,26 +241,63 @@ def pin_offset_nm(centre, pitch_um=tech.ROUTING_PITCH_UM):
 
 
 def pin_check(inspection):
+    """pin centres on the routing grid; every pin shape labelled and on drawn metal of its layer,
+    every pin label on a pin shape, and no label name on two unconnected nets"""
     pins = [
-        {"layer": pin.layer, "label": pin.label, "centre_um": pin.centre, "offset_nm": pin_offset_nm(pin.centre)}
+        {
+            "layer": pin.layer, "label": pin.label, "centre_um": pin.centre,
+            "offset_nm": pin_offset_nm(pin.centre), "on_metal": pin.on_metal,
+        }
         for pin in inspection.pins
     ]
+    loose = [
+        {"layer": label.layer, "label": label.label, "position_um": label.centre, "offset_nm": pin_offset_nm(label.centre)}
+        for label in inspection.loose_labels
+    ]
+    details = {"pins": pins, "loose_labels": loose}
     if not pins:
-        return _failed("pin", "no pin shape in the top cell", pins=[])
+        return _failed("pin", "no pin shape in the top cell", **details)
 
+    problems = []
     worst = max(pins, key=lambda pin: pin["offset_nm"])
     figure = worst["offset_nm"]
-    if figure <= PIN_LIMIT_NM + NOISE_NM:
-        return CheckResult("pin", True, figure, f"worst offset {figure:.1f} nm over {len(pins)} pins", {"pins": pins})
-
     off = sum(pin["offset_nm"] > PIN_LIMIT_NM + NOISE_NM for pin in pins)
-    x, y = worst["centre_um"]
-    return CheckResult(
-        "pin", False, figure,
-        f"{off} of {len(pins)} pins off the {tech.ROUTING_PITCH_UM} um grid, worst {figure:.1f} nm "
-        f"({worst['label'] or 'unlabelled'} on {worst['layer']} at {x:.4f},{y:.4f})",
-        {"pins": pins},
-    )
+    if off:
+        x, y = worst["centre_um"]
+        problems.append(
+            f"{off} of {len(pins)} pins off the {tech.ROUTING_PITCH_UM} um grid, worst {figure:.1f} nm "
+            f"({worst['label'] or 'unlabelled'} on {worst['layer']} at {x:.4f},{y:.4f})"
+        )
+    unlabelled = [pin for pin in pins if not pin["label"]]
+    if unlabelled:
+        x, y = unlabelled[0]["centre_um"]
+        problems.append(f"{len(unlabelled)} pin shapes without a label (first on {unlabelled[0]['layer']} at {x:.4f},{y:.4f})")
+    bare = [pin for pin in pins if not pin["on_metal"]]
+    if bare:
+        x, y = bare[0]["centre_um"]
+        problems.append(
+            f"{len(bare)} pin shapes not covered by drawn metal of their layer "
+            f"(first {bare[0]['label'] or 'unlabelled'} on {bare[0]['layer']} at {x:.4f},{y:.4f})"
+        )
+    for label in loose:
+        x, y = label["position_um"]
+        problems.append(f"pin label {label['label']} on {label['layer']} at {x:.4f},{y:.4f} has no pin shape under it")
+
+    nets = {}
+    for label in inspection.labels:
+        if label.net is not None:
+            nets.setdefault(label.text, set()).add(label.net.index)
+    for text, found in sorted(nets.items()):
+        if len(found) > 1:
+            problems.append(f"label {text} names {len(found)} unconnected nets")
+
+    if problems:
+        return CheckResult("pin", False, figure, "; ".join(problems), details)
+    return CheckResult("pin", True, figure, f"worst offset {figure:.1f} nm over {len(pins)} pins", details)
+
+
+def plural(count, word):
+    return f"{count} {word}" if count == 1 else f"{count} {word}s"
 
 
 # all checks
@@ -228,6 +345,8 @@ def report(inspection, results):
                     name: _rounded(group["centroid_um"]) if group else None for name, group in item["groups"].items()
                 },
                 "units": {name: group["units"] if group else 0 for name, group in item["groups"].items()},
+                "declared_units": item["declared"],
+                "unit_sizes": item["unit_sizes"],
                 "worst_offset_nm": _rounded(item["worst_offset_nm"], 3),
                 "worst_pair": item["worst_pair"],
                 "passed": item["passed"],
@@ -245,10 +364,16 @@ def report(inspection, results):
             }
             for pin in by_name["pin"].details.get("pins", [])
         ],
+        "loose_labels": [
+            {"layer": label["layer"], "label": label["label"], "position_um": _rounded(label["position_um"]), "offset_nm": _rounded(label["offset_nm"], 3)}
+            for label in by_name["pin"].details.get("loose_labels", [])
+        ],
         "units": [
             {
                 "kind": unit.kind,
                 "centre_um": _rounded(unit.centre),
+                "fingers": unit.fingers,
+                "size": [list(size) for size in unit.size],
                 "terminals": {name: net.name if net else None for name, net in unit.terminals.items()},
             }
             for unit in inspection.units
@@ -257,12 +382,18 @@ def report(inspection, results):
 
 
 def parse_matched(parser, values):
+    """each value as NET:UNITS,NET:UNITS,...; the unit counts are those the parameter object declares"""
     sets = []
     for value in values:
-        nets = [name.strip() for name in value.split(",")]
-        if len(nets) < 2 or not all(nets) or len(set(nets)) != len(nets):
-            parser.error(f"--matched {value!r}: give two or more distinct net names separated by commas")
-        sets.append(nets)
+        declared = {}
+        for item in value.split(","):
+            name, _, count = item.strip().partition(":")
+            if not name or name in declared or not count.isdigit() or int(count) < 1:
+                parser.error(f"--matched {value!r}: give two or more distinct NET:UNITS items separated by commas")
+            declared[name] = int(count)
+        if len(declared) < 2:
+            parser.error(f"--matched {value!r}: give two or more distinct NET:UNITS items separated by commas")
+        sets.append(declared)
     return sets
 
 
@@ -279,7 +410,10 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m protrace.checks", description="centroid, ring and pin checks on a GDS cell")
     parser.add_argument("--gds", required=True, help="GDS file to read")
     parser.add_argument("--cell", required=True, help="top cell name")
-    parser.add_argument("--matched", action="append", default=[], metavar="NETA,NETB", help="matched set of nets; repeatable")
+    parser.add_argument(
+        "--matched", action="append", default=[], metavar="NET:UNITS,NET:UNITS",
+        help="matched set of nets with the unit count declared for each; repeatable",
+    )
     parser.add_argument("--report", help="JSON report to write")
     arguments = parser.parse_args(argv)
     matched = parse_matched(parser, arguments.matched)

@@ -1,3 +1,4 @@
+import struct
 import tempfile
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -9,6 +10,7 @@ from protrace import tech
 METALS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2")
 LABEL_PURPOSES = ("pin", "drawing", "label", "text")
 GDS_HEADER = b"\x00\x06\x00\x02"
+GDS_ENDLIB = 0x04
 CONTEXT_CELL = b"$$$CONTEXT_INFO$$$"
 HIDDEN_CONTEXT_CELL = b"$$$CONTEXT_HIDE$$$"
 
@@ -41,10 +43,16 @@ class Net:
 
 @dataclass
 class Unit:
+    """one device: the gate fingers of a MOS on one poly, one diffusion and one pair of
+    source/drain nets, or one cmim or rppd body; size is each finger's (W, L) in um for a MOS,
+    (W, L) for a resistor and (area, perimeter) for a capacitor"""
+
     kind: str
     centre: tuple
     terminals: dict
     body: db.Region = field(repr=False, default=None)
+    fingers: int = 1
+    size: tuple = ()
 
     def nets(self, *terminal_names):
         names = terminal_names or tuple(self.terminals)
@@ -65,6 +73,7 @@ class Pin:
     centre: tuple
     box: db.Box = field(repr=False, default=None)
     label: str = None
+    on_metal: bool = True
 
 
 @dataclass
@@ -78,6 +87,7 @@ class Inspection:
     units: list
     nets: list
     pins: list
+    loose_labels: list
     labels: list
     errors: list
     layout: db.Layout = field(repr=False, default=None)
@@ -161,6 +171,25 @@ def _centroid(region, dbu):
     return (moment_x / area * dbu, moment_y / area * dbu)
 
 
+def check_stream(data, path):
+    """walk the GDS records to ENDLIB; after it only zero padding may follow"""
+    position = 0
+    while position + 4 <= len(data):
+        (length,) = struct.unpack(">H", data[position:position + 2])
+        if length < 4 or length % 2:
+            raise InspectError(f"{path} is garbled: record of {length} bytes at byte {position}")
+        if position + length > len(data):
+            raise InspectError(f"{path} is truncated: record at byte {position} runs past the end")
+        kind = data[position + 2]
+        position += length
+        if kind == GDS_ENDLIB:
+            rest = data[position:]
+            if rest.strip(b"\x00"):
+                raise InspectError(f"{path} is garbled: {len(rest)} bytes of data after the end of the library at byte {position}")
+            return
+    raise InspectError(f"{path} is truncated: no end of library record")
+
+
 def read_gds(path, cell_name):
     path = Path(path)
     if not path.is_file():
@@ -168,6 +197,7 @@ def read_gds(path, cell_name):
     data = path.read_bytes()
     if not data.startswith(GDS_HEADER):
         raise InspectError(f"{path} is not a GDS stream (no HEADER record)")
+    check_stream(data, path)
 
     # with a PCell library loaded in this process, klayout rebuilds library cells
     # from their context on read; rename the context cell so the stored geometry is judged
@@ -181,6 +211,11 @@ def read_gds(path, cell_name):
             layout.read(str(source))
         except RuntimeError as error:
             raise InspectError(f"cannot read {path}: {str(error).replace(str(source), str(path))}") from None
+
+    # the reader makes an empty ghost cell for a reference to a cell the file never defines
+    ghosts = sorted(cell.name for cell in layout.each_cell() if cell.is_ghost_cell())
+    if ghosts:
+        raise InspectError(f"{path} is garbled: cell {', '.join(ghosts)} referenced but not defined")
 
     cell = layout.cell(cell_name)
     if cell is None:
@@ -203,11 +238,13 @@ def _top_texts(layout, cell):
 
 
 def _top_pins(layout, cell, texts):
-    pins = []
+    """pin shapes with their labels, and the pin-purpose labels that lie on no pin shape"""
+    pins, placed = [], set()
     for metal in METALS:
         index = _layer_index(layout, metal, "pin")
         if index is None:
             continue
+        drawn = _flat_region(layout, cell, metal)
         for shape in cell.shapes(index).each():
             if shape.is_text() or not (shape.is_box() or shape.is_polygon() or shape.is_path()):
                 continue
@@ -216,12 +253,19 @@ def _top_pins(layout, cell, texts):
 
             # pin-purpose text wins over other purposes of the same metal
             found = sorted(
-                (purpose != "pin", text) for layer, purpose, text, position in texts
+                (purpose != "pin", text, number) for number, (layer, purpose, text, position) in enumerate(texts)
                 if layer == metal and polygon.inside(position)
             )
+            placed.update(number for pin_text, _, number in found if not pin_text)
             centre = ((box.left + box.right) / 2 * layout.dbu, (box.bottom + box.top) / 2 * layout.dbu)
-            pins.append(Pin(f"{metal}.pin", centre, box, found[0][1] if found else None))
-    return pins
+            on_metal = (db.Region(polygon) - drawn).is_empty()
+            pins.append(Pin(f"{metal}.pin", centre, box, found[0][1] if found else None, on_metal))
+    loose = [
+        Pin(f"{metal}.pin", (position.x * layout.dbu, position.y * layout.dbu), None, text)
+        for number, (metal, purpose, text, position) in enumerate(texts)
+        if purpose == "pin" and number not in placed
+    ]
+    return pins, loose
 
 
 def _area(layout, cell):
@@ -275,13 +319,44 @@ def _terminal_refs(circuit):
     return refs
 
 
+def _polygon_of(polygons, body):
+    """index of the polygon that holds the body's first point, or None"""
+    point = next(body.each()).bbox().center()
+    for index, polygon in enumerate(polygons):
+        if polygon.inside(point):
+            return index
+    return None
+
+
+def _units(found, poly, activ, dbu):
+    """MOS fingers that share one poly polygon, one diffusion polygon and their pair of source
+    and drain nets form one unit; every cmim or rppd body is a unit of its own"""
+    polys, islands = list(poly.merged().each()), list(activ.merged().each())
+    grouped, units = {}, []
+    for kind, terminals, body, size in found:
+        if kind != "mos":
+            units.append(Unit(kind, _centroid(body, dbu), terminals, body, 1, (size,)))
+            continue
+        ends = frozenset(net.index for net in (terminals["S"], terminals["D"]) if net is not None)
+        key = (_polygon_of(polys, body), _polygon_of(islands, body), ends)
+        grouped.setdefault(key, []).append((terminals, body, size))
+    for fingers in grouped.values():
+        body = db.Region()
+        for _, part, _ in fingers:
+            body += part
+        body = body.merged()
+        sizes = tuple(sorted(size for _, _, size in fingers))
+        units.append(Unit("mos", _centroid(body, dbu), fingers[0][0], body, len(fingers), sizes))
+    return units
+
+
 def inspect_gds(path, cell_name):
     layout, cell = read_gds(path, cell_name)
     dbu = layout.dbu
 
     # top-cell texts and pins, taken before the copy is flattened
     texts = _top_texts(layout, cell)
-    pins = _top_pins(layout, cell, texts)
+    pins, loose = _top_pins(layout, cell, texts)
     bbox, area, area_source = _area(layout, cell)
 
     cell.flatten(True)
@@ -316,9 +391,9 @@ def inspect_gds(path, cell_name):
         by_cluster[net.cluster_id] = item
     labels = [Label(text, layer, position, by_cluster.get(cluster)) for text, layer, position, cluster in labels]
 
-    # units with their bodies and terminal nets
+    # one extracted device per gate finger, cmim body or resistor body
     refs = _terminal_refs(circuit)
-    units = []
+    found = []
     for device in circuit.each_device():
         kind = KINDS[device.device_class().name]
         terminals, shapes = {}, {}
@@ -334,23 +409,28 @@ def inspect_gds(path, cell_name):
 
         if kind == "mos":
             body = shapes["G"]
+            size = (round(device.parameter("W"), 4), round(device.parameter("L"), 4))
         elif kind == "cmim":
             body = shapes["A"]
+            size = (round(device.parameter("A"), 6), round(device.parameter("P"), 4))
         else:
             body = resistor_bodies.interacting(shapes["A"]).interacting(shapes["B"])
+            size = (round(device.parameter("W"), 4), round(device.parameter("L"), 4))
         body = body.merged()
         if body.is_empty():
             errors.append(f"no body geometry for {kind} device {device.expanded_name()}")
             continue
-        units.append(Unit(kind, _centroid(body, dbu), terminals, body))
+        found.append((kind, terminals, body, size))
+
+    units = _units(found, _flat_region(layout, cell, "GatPoly") - resistor_bodies, _flat_region(layout, cell, "Activ"), dbu)
 
     inspection = Inspection(
         path=Path(path), cell=cell.name, dbu=dbu, bbox=bbox, area_um2=area,
-        area_source=area_source, units=units, nets=nets, pins=pins,
+        area_source=area_source, units=units, nets=nets, pins=pins, loose_labels=loose,
         labels=labels, errors=errors, layout=layout, top=cell,
     )
     for kind, region in inspection.bodies().items():
-        found = sum(unit.kind == kind for unit in units)
-        if found != region.count():
-            errors.append(f"{region.count()} {kind} bodies in the geometry but {found} extracted units")
+        extracted = sum(unit.fingers for unit in units if unit.kind == kind)
+        if extracted != region.count():
+            errors.append(f"{region.count()} {kind} bodies in the geometry but {extracted} extracted")
     return inspection

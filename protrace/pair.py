@@ -51,5 +51,5 @@ class PairParams:
             ring=self.ring,
             ring_net=self.ring_net,
             bulk=self.bulk,
-            matched=(tuple(self.drains),),
+            matched=(tuple((drain, self.units) for drain in self.drains),),
         )

@@ -21,7 +21,8 @@ def inspect(sketch, tmp_path, name="case"):
 
 
 def centroid(sketch, tmp_path, *matched):
-    return checks.centroid_check(inspect(sketch, tmp_path), [list(nets) for nets in matched])
+    """matched: dicts of net name to declared unit count"""
+    return checks.centroid_check(inspect(sketch, tmp_path), list(matched))
 
 
 def cli(*arguments):
@@ -124,7 +125,7 @@ print(len(inspect_gds({str(edited)!r}, "TOP").units))
 def test_centroid_abba_limit(tmp_path, shift_nm, offset_nm, passed):
     sketch = Sketch()
     layouts.mos_array(sketch, [("A", 0, 0), ("B", 2, 0), ("B", 4, 0), ("A", 6 + nm(shift_nm), 0)])
-    result = centroid(sketch, tmp_path, ("A", "B"))
+    result = centroid(sketch, tmp_path, {"A": 2, "B": 2})
     assert result.passed is passed, result.message
     assert result.figure == pytest.approx(offset_nm, abs=1e-3)
 
@@ -137,7 +138,7 @@ def test_centroid_report_matches_unit_positions(tmp_path):
     ])
     path = sketch.save(tmp_path)
     report_path = tmp_path / "report.json"
-    run = cli("--gds", path, "--cell", CELL, "--matched", "A,B", "--report", report_path)
+    run = cli("--gds", path, "--cell", CELL, "--matched", "A:3,B:4", "--report", report_path)
     assert run.returncode == 1, run.stdout + run.stderr
 
     # expected centroids from the gate centres
@@ -149,6 +150,8 @@ def test_centroid_report_matches_unit_positions(tmp_path):
     assert matched["centroids_um"]["B"] == pytest.approx([3.5, -1.5], abs=0.001)
     assert matched["worst_offset_nm"] == pytest.approx(1581.139, abs=1)
     assert matched["units"] == {"A": 3, "B": 4}
+    assert matched["declared_units"] == {"A": 3, "B": 4}
+    assert matched["unit_sizes"] == ["mos [1x0.13]"]
 
 
 @pytest.mark.parametrize("b_shift, c_shift, pair", [(12, 4, ["A", "B"]), (4, 12, ["A", "C"])])
@@ -158,13 +161,13 @@ def test_centroid_reports_worst_pair_of_three(tmp_path, b_shift, c_shift, pair):
         ("A", 0, 0), ("B", 2 + nm(b_shift), 0), ("C", 4 + nm(c_shift), 0),
         ("C", 6, 0), ("B", 8, 0), ("A", 10, 0),
     ])
-    result = centroid(sketch, tmp_path, ("A", "B", "C"))
+    result = centroid(sketch, tmp_path, {"A": 2, "B": 2, "C": 2})
     assert not result.passed
     assert result.figure == pytest.approx(6.0, abs=1e-3)
     assert result.details["sets"][0]["worst_pair"] == pair
 
 
-@pytest.mark.parametrize("matched", [["A,B", "C,D"], ["C,D", "A,B"]])
+@pytest.mark.parametrize("matched", [["A:2,B:2", "C:2,D:2"], ["C:2,D:2", "A:2,B:2"]])
 def test_centroid_fails_if_any_set_fails(tmp_path, matched):
     sketch = Sketch()
     layouts.mos_array(sketch, [(net, 2 * position, 0) for position, net in enumerate("ABBACDCD")])
@@ -178,7 +181,7 @@ def test_centroid_fails_if_any_set_fails(tmp_path, matched):
     assert report["checks"]["centroid"]["figure"] == pytest.approx(2000.0, abs=1e-3)
     verdicts = {",".join(item["nets"]): item["passed"] for item in report["matched"]}
     assert verdicts == {"A,B": True, "C,D": False}
-    assert [",".join(item["nets"]) for item in report["matched"]] == matched
+    assert [",".join(f"{net}:2" for net in item["nets"]) for item in report["matched"]] == matched
 
 
 @pytest.mark.parametrize("order, passed, offset_nm", [("ABAB", False, 2000.0), ("ABBA", True, 0.0)])
@@ -186,7 +189,7 @@ def test_centroid_fails_if_any_set_fails(tmp_path, matched):
 def test_centroid_rppd_series_strings(tmp_path, order, passed, offset_nm, ends):
     sketch = Sketch()
     layouts.rppd_array(sketch, order)
-    result = centroid(sketch, tmp_path, ends)
+    result = centroid(sketch, tmp_path, dict.fromkeys(ends, 2))
     assert result.passed is passed, result.message
     assert result.figure == pytest.approx(offset_nm, abs=1e-3)
     assert [group["units"] for group in result.details["sets"][0]["groups"].values()] == [2, 2]
@@ -196,7 +199,7 @@ def test_centroid_rppd_series_strings(tmp_path, order, passed, offset_nm, ends):
 def test_centroid_cmim(tmp_path, order, passed, offset_nm):
     sketch = Sketch()
     layouts.cmim_array(sketch, order)
-    result = centroid(sketch, tmp_path, ("A", "B"))
+    result = centroid(sketch, tmp_path, {"A": 2, "B": 2})
     assert result.passed is passed, result.message
     assert result.figure == pytest.approx(offset_nm, abs=1e-3)
 
@@ -204,7 +207,7 @@ def test_centroid_cmim(tmp_path, order, passed, offset_nm):
 def test_centroid_drops_shorted_dummy(tmp_path):
     sketch = Sketch()
     layouts.mos_array(sketch, [("A", 0, 0), ("B", 2, 0), ("B", 4, 0), ("A", 6, 0), ("A", 8, 0)], shorted={4})
-    result = centroid(sketch, tmp_path, ("A", "B"))
+    result = centroid(sketch, tmp_path, {"A": 2, "B": 2})
     assert result.passed, result.message
     assert result.details["sets"][0]["groups"]["A"]["units"] == 2
 
@@ -213,7 +216,7 @@ def test_centroid_fails_on_unknown_net_and_empty_group(tmp_path):
     sketch = Sketch()
     layouts.mos_array(sketch, [("A", 0, 0), ("B", 2, 0)])
     sketch.pin("Metal2", "E", 5.0, 5.0)
-    result = centroid(sketch, tmp_path, ("A", "X"), ("A", "E"))
+    result = centroid(sketch, tmp_path, {"A": 1, "X": 1}, {"A": 1, "E": 1})
     assert not result.passed
     assert "net X not found" in result.message
     assert "no device unit on net E" in result.message
@@ -224,7 +227,7 @@ def test_centroid_fails_on_malformed_gate(tmp_path):
     layouts.mos_array(sketch, [("A", 0, 0), ("B", 2, 0), ("B", 4, 0), ("A", 6, 0)])
     sketch.box("Activ", 10, -0.5, 11, 0.5)
     sketch.box("GatPoly", 10.5, -0.7, 11.2, 0.7)
-    result = centroid(sketch, tmp_path, ("A", "B"))
+    result = centroid(sketch, tmp_path, {"A": 2, "B": 2})
     assert not result.passed
     assert "device extraction" in result.message
 
@@ -233,7 +236,7 @@ def test_centroid_fails_without_device(tmp_path):
     sketch = Sketch()
     sketch.pin("Metal2", "A", 0, 0)
     sketch.pin("Metal2", "B", 1, 0)
-    result = centroid(sketch, tmp_path, ("A", "B"))
+    result = centroid(sketch, tmp_path, {"A": 1, "B": 1})
     assert not result.passed
     assert "no device unit" in result.message
 
@@ -257,7 +260,7 @@ def test_ring_closed_passes(tmp_path, kind):
     sketch, _ = ringed(kind)
     result = checks.ring_check(inspect(sketch, tmp_path))
     assert result.passed, result.message
-    assert result.details["kind"] == kind
+    assert result.details["inside"] == {"ptap": 0, "ntap": 0} | {kind: 4}
 
 
 @pytest.mark.parametrize("kind", ["ptap", "ntap"])
@@ -265,7 +268,8 @@ def test_ring_with_gap_fails(tmp_path, kind):
     sketch, _ = ringed(kind, gap="right")
     result = checks.ring_check(inspect(sketch, tmp_path))
     assert not result.passed
-    assert "no closed" in result.message
+    assert result.figure == 4
+    assert result.message.endswith("(0 rings)")
 
 
 @pytest.mark.parametrize("device", ["rppd", "cmim"])
@@ -310,7 +314,7 @@ def test_ring_closed_and_broken(tmp_path, closed_first):
         layouts.ring(sketch, *outline, **options)
     result = checks.ring_check(inspect(sketch, tmp_path))
     assert result.passed, result.message
-    assert result.details["kind"] == "ptap"
+    assert result.details["rings"] == {"ptap": 1, "ntap": 0}
 
 
 # pins
@@ -407,7 +411,7 @@ def test_unreadable_input_fails(tmp_path, case):
         inspect_gds(path, cell)
 
     report_path = tmp_path / "report.json"
-    run = cli("--gds", path, "--cell", cell, "--matched", "A,B", "--report", report_path)
+    run = cli("--gds", path, "--cell", cell, "--matched", "A:2,B:2", "--report", report_path)
     assert run.returncode != 0
     assert run.stdout.count("FAILED") == 3
     assert json.loads(report_path.read_text())["passed"] is False
@@ -420,11 +424,11 @@ def test_cli_passes_and_reports(tmp_path):
     sketch.box("prBoundary", left, bottom, right, top)
     path = sketch.save(tmp_path)
     report_path = tmp_path / "report.json"
-    run = cli("--gds", path, "--cell", CELL, "--matched", "A,B", "--report", report_path)
+    run = cli("--gds", path, "--cell", CELL, "--matched", "A:2,B:2", "--report", report_path)
     assert run.returncode == 0, run.stdout + run.stderr
     assert run.stdout.splitlines() == [
-        "centroid check: pass, worst offset 0.0 nm over A,B",
-        "ring check: pass, ptap ring encloses all 4 device bodies",
+        "centroid check: pass, worst offset 0.0 nm over A,B, units as declared (A 2, B 2)",
+        "ring check: pass, all 4 device bodies in a closed ring of their kind (4 in ptap; 1 ring)",
         "pin check: pass, worst offset 0.0 nm over 2 pins",
     ]
 
@@ -439,7 +443,10 @@ def test_cli_passes_and_reports(tmp_path):
     assert all(len(pin["centre_um"]) == 2 for pin in report["pins"])
 
 
-@pytest.mark.parametrize("arguments", [[], ["--matched", "A,C"], ["--matched", "A"]])
+@pytest.mark.parametrize("arguments", [
+    [], ["--matched", "A:2,C:2"], ["--matched", "A:2"], ["--matched", "A,B"], ["--matched", "A:0,B:2"],
+    ["--matched", "A:x,B:2"], ["--matched", "A:2,A:2"], ["--matched", "A:2,B:-2"], ["--matched", "A:2,:2"],
+])
 def test_cli_fails(tmp_path, arguments):
     sketch, _ = ringed()
     run = cli("--gds", sketch.save(tmp_path), "--cell", CELL, *arguments)

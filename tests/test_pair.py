@@ -71,3 +71,11 @@ def test_pmos_pair_bulk_is_its_common_source():
 def test_unknown_cell():
     with pytest.raises(KeyError):
         cells.params("no_such_cell")
+
+
+def test_matched_counts_must_match_the_rows():
+    groups = (array.Group("A", "D1", "G1", "S"), array.Group("B", "D2", "G2", "S"))
+    ports = ("D1", "D2", "G1", "G2", "S", "VSS")
+    array.ArrayParams("a", NMOS, rows=("ABBA",), groups=groups, ports=ports, matched=((("D1", 2), ("D2", 2)),))
+    with pytest.raises(ValueError, match="declares 3 units but the rows place 2"):
+        array.ArrayParams("a", NMOS, rows=("ABBA",), groups=groups, ports=ports, matched=((("D1", 3), ("D2", 2)),))

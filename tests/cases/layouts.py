@@ -52,10 +52,11 @@ class Sketch:
 
 # devices
 
-def mos(sketch, x, y, pmos=False, shorted=False):
-    """gate centred on (x, y); returns the drain contact"""
-    sketch.box("Activ", x - 0.6, y - 0.5, x + 0.6, y + 0.5)
-    sketch.box("GatPoly", x - 0.065, y - 0.7, x + 0.065, y + 0.7)
+def mos(sketch, x, y, pmos=False, shorted=False, width=1.0):
+    """gate of the given width (um) centred on (x, y); returns the drain contact"""
+    half = width / 2
+    sketch.box("Activ", x - 0.6, y - half, x + 0.6, y + half)
+    sketch.box("GatPoly", x - 0.065, y - half - 0.2, x + 0.065, y + half + 0.2)
     for side in (-0.4, 0.4):
         sketch.square("Cont", x + side, y, 0.16)
         sketch.box("Metal1", x + side - 0.1, y - 0.15, x + side + 0.1, y + 0.15)
@@ -99,8 +100,11 @@ def cmim(sketch, x, y=0.0, plate=True):
 
 # arrays with wiring and labels
 
-def mos_array(sketch, units, pmos=False, shorted=()):
-    """units: (net, x, y) per gate; drains run up (y >= 0) or down to one Metal2 bus per net"""
+def mos_array(sketch, units, pmos=False, shorted=(), floating=(), widths=None, labels=None):
+    """units: (net, x, y) per gate; drains run up (y >= 0) or down to one Metal2 bus per net.
+    floating: unit indexes whose drain is left unwired; widths: unit index -> gate width;
+    labels: net -> the text of its pin label, if not the net's own name"""
+    widths, labels = widths or {}, labels or {}
     nets = list(dict.fromkeys(net for net, _, _ in units))
     xs = [x for _, x, _ in units]
     above = snap_up(max(y for _, _, y in units) + 1.0)
@@ -114,7 +118,9 @@ def mos_array(sketch, units, pmos=False, shorted=()):
         for index, (name, x, y) in enumerate(units):
             if name != net:
                 continue
-            drain = mos(sketch, x, y, pmos, shorted=index in shorted)
+            drain = mos(sketch, x, y, pmos, shorted=index in shorted, width=widths.get(index, 1.0))
+            if index in floating:
+                continue
             level = upper if y >= 0 else lower
             sketch.wire("Metal1", drain, (drain[0], level), 0.2)
             sketch.via("Via1", "Metal1", "Metal2", drain[0], level)
@@ -128,7 +134,7 @@ def mos_array(sketch, units, pmos=False, shorted=()):
             for level in levels:
                 sketch.via("Via2", "Metal2", "Metal3", edge, level)
             sketch.wire("Metal3", (edge, levels[0]), (edge, levels[1]), 0.2)
-        sketch.pin("Metal2", net, edge, levels[-1])
+        sketch.pin("Metal2", labels.get(net, net), edge, levels[-1])
 
 
 def rppd_array(sketch, order):
@@ -180,14 +186,34 @@ def cmim_array(sketch, order):
         sketch.pin("TopMetal1", name, xs[0], level, 1.0)
 
 
-def ring(sketch, x0, y0, x1, y1, kind="ptap", width=0.3, gap=None):
-    """tap ring with outer edge on the box; gap names a side left open in its middle"""
+def tap(sketch, left, bottom, right, top, kind="ptap"):
+    """one tap rectangle as the kit's ptap1 or ntap1 draws it, contacts every 1 um along it"""
+    sketch.box("Activ", left, bottom, right, top)
+    sketch.box("Metal1", left, bottom, right, top)
+    if kind == "ptap":
+        sketch.box("pSD", left - 0.1, bottom - 0.1, right + 0.1, top + 0.1)
+    along = right - left > top - bottom
+    length = (right - left) if along else (top - bottom)
+    for step in range(int(length // 1.0)):
+        offset = step + 0.5
+        x = left + offset if along else (left + right) / 2
+        y = (bottom + top) / 2 if along else bottom + offset
+        sketch.square("Cont", x, y, 0.16)
+
+
+def ring(sketch, x0, y0, x1, y1, kind="ptap", width=0.3, gap=None, corner=None):
+    """tap ring with outer edge on the box; gap names a side left open in its middle.
+    corner: with a length given, the bottom side stops that far past the inner edge of the
+    right side, which starts above the bottom side, so at 0 the two meet at one corner point"""
     sides = {
         "bottom": (x0, y0, x1, y0 + width),
         "top": (x0, y1 - width, x1, y1),
         "left": (x0, y0, x0 + width, y1),
         "right": (x1 - width, y0, x1, y1),
     }
+    if corner is not None:
+        sides["bottom"] = (x0, y0, x1 - width + corner, y0 + width)
+        sides["right"] = (x1 - width, y0 + width, x1, y1)
     pieces = []
     for side, (left, bottom, right, top) in sides.items():
         if side != gap:
@@ -198,19 +224,8 @@ def ring(sketch, x0, y0, x1, y1, kind="ptap", width=0.3, gap=None):
         else:
             middle = (bottom + top) / 2
             pieces += [(left, bottom, right, middle - 0.5), (left, middle + 0.5, right, top)]
-
-    for left, bottom, right, top in pieces:
-        sketch.box("Activ", left, bottom, right, top)
-        sketch.box("Metal1", left, bottom, right, top)
-        if kind == "ptap":
-            sketch.box("pSD", left - 0.1, bottom - 0.1, right + 0.1, top + 0.1)
-        along = right - left > top - bottom
-        length = (right - left) if along else (top - bottom)
-        for step in range(int(length // 1.0)):
-            offset = step + 0.5
-            x = left + offset if along else (left + right) / 2
-            y = (bottom + top) / 2 if along else bottom + offset
-            sketch.square("Cont", x, y, 0.16)
+    for piece in pieces:
+        tap(sketch, *piece, kind=kind)
 
 
 def around(sketch, margin=1.0):

@@ -1,0 +1,70 @@
+Layout checks
+=============
+
+``python3 -m protrace.checks`` judges a cell's GDS in three checks, centroid, ring and pin, and fails all three on a file it cannot read. ``make`` runs it on every cell with the matched sets and unit counts of the cell's parameter object and writes the report to ``build/report/CELL.json``. The rules are listed in the README under Checks.
+
+Units
+-----
+
+A MOS unit is the set of gate fingers that share one poly polygon, one diffusion polygon and one pair of source and drain nets, so a kit PCell with ``ng=2`` is one unit of two fingers. A cmim unit is one MIM body, and a resistor unit one body under SalBlock. A unit belongs to a matched net when its drain or one of its terminals lies on that net. Resistor strings are followed through unnamed nets.
+
+A matched set passes when every net is found on exactly one drawn net, no two of its names are one net, no unit lies on two of its nets, every unit has the same size (W and L of each finger, or area and perimeter of a MIM body), every net holds the declared unit count, and the centroids lie within 5 nm of each other. The centroid is the plain mean of unit centres. It is not weighted by gate area, which is why unequal units fail.
+
+Rings
+-----
+
+Every hole of a merged tap polygon is the inside of a ring. Sides that meet only at a corner point are kept apart in the merge, so a ring is closed only through diffusion of nonzero width. A body outside NWell must lie inside a ptap ring. A body in NWell must lie inside an ntap ring that lies in the same NWell polygon, and a body across the well edge fails.
+
+Cases judged wrongly before
+---------------------------
+
+Ten kinds of layout were judged wrongly by an earlier version of the checks. Each has a case in ``tests/cases/review.py``, judged in ``tests/test_review.py`` together with its just-past neighbour and a garbled input for the rule that now judges it. All ten are judged right now, and no case is listed as a miss.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 16 48
+
+   * - Kind
+     - Layout
+     - Case
+     - Fix
+   * - 1
+     - A and B joined by one Metal2 strap, so both centroids hold every unit
+     - ``joined``
+     - Two names on one net fail, as does a unit on two nets of a set. Also drawn on a patched pair_hvn with DP and DN strapped on Metal3.
+   * - 2
+     - Two of A's four units left floating, centroids still equal
+     - ``floating_half``
+     - Each net must hold the unit count declared by the parameter object (``--matched A:4,B:4``), and the report gives found and declared counts.
+   * - 3
+     - One A unit 2.5 um wide, the others 1 um, centres equal
+     - ``unequal_width``
+     - Every unit of a set must have the same size. A finger 2 nm wider or narrower, or 10 nm longer, fails.
+   * - 4
+     - The A bus cut in two, an A label on each half
+     - ``cut_bus``
+     - One label name on two unconnected nets fails the pin check and any matched set that names it.
+   * - 5
+     - Ring sides that meet at one corner point
+     - ``corner_ring``
+     - Corner points do not join in the merge. A joint 1 nm long closes the ring.
+   * - 6
+     - A pin label off the grid with no pin shape under it
+     - ``loose_pin_label``
+     - A pin label on no pin shape of its metal fails and is reported. A pin shape without a label, or not covered by drawn metal, fails too. Also drawn on a patched pair_hvn with the DP label moved off its pin.
+   * - 7
+     - A reference to an undefined cell, and data after the end of the library
+     - ``undefined_cell``, ``trailing_data``
+     - Both fail as garbled input. Records are walked up to the end of the library, after which only zero padding may follow.
+   * - 8
+     - An ntap ring around NMOS units, a ptap ring around PMOS units, and an ntap ring on a well apart from the PMOS well
+     - ``ntap_around_nmos``, ``ptap_around_pmos``, ``ntap_ring_on_other_well``
+     - The ring kind follows the body's well, and an ntap ring must lie in the body's own well.
+   * - 9
+     - An NMOS pair in a ptap ring beside a PMOS pair in an ntap ring
+     - ``two_rings``
+     - Each body needs a ring of its kind, not one ring around all.
+   * - 10
+     - One ring with a middle bar, a pair in each hole
+     - ``barred_ring``
+     - Every hole of a tap polygon is a ring's inside.

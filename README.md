@@ -41,7 +41,7 @@ The amplifier's ports are VDD, VSS, INP, INN, OUT and IBIAS (5 uA sourced into t
 | GDS | build/gds/CELL.gds |
 | SPICE subcircuit | build/spice/CELL.spice, committed in views/spice/ |
 | LEF abstract | build/lef/CELL.lef, committed in views/lef/ |
-| report | build/report/CELL.json: area, bounding box, centroid of every matched group, pin centres |
+| report | build/report/CELL.json: area, bounding box, centroid and found and declared unit counts of every matched group, rings, pin centres, pin labels without a shape |
 | gm/ID tables | build/gmid/DEVICE_CORNER.csv, committed in protrace/sizing/tables/ |
 | sizing report | build/sizing/amp.json: the branch currents after the hand-over and the phase-margin estimates at every corner and common mode |
 
@@ -70,13 +70,18 @@ Sign-off runs only the benches that a specification row uses. The test suite run
 | --- | --- |
 | zero errors on the kit's KLayout DRC deck | `signoff`, check drc |
 | clean LVS with device sizes | `signoff`, check lvs (Magic and netgen) |
-| matched groups with centroids within 5 nm | `protrace.checks`, run by `make` |
-| every device inside a closed ptap or ntap ring | `protrace.checks`, run by `make` |
-| every pin centre on the 0.5 um routing grid | `protrace.checks`, run by `make` |
+| matched sets: distinct nets, disjoint units of one size, the declared unit count on each net, centroids within 5 nm | `protrace.checks`, run by `make` |
+| every device body inside a closed ring of its kind: ptap outside NWell, ntap in the same NWell as the body | `protrace.checks`, run by `make` |
+| every pin centre on the 0.5 um routing grid, every pin shape labelled, every pin label on a pin shape, no label name on two nets | `protrace.checks`, run by `make` |
+| a readable GDS: records intact up to the end of the library, only zero padding after it, every referenced cell defined | `protrace.checks`, run by `make` |
 
 LVS is sign-off's, done by Magic and netgen. The kit's KLayout LVS deck is not run by the project.
 
-The centroid check finds each unit from the drawn geometry (MOS gates as GatPoly over Activ, cmim units as MIM, resistor units as GatPoly under SalBlock) and assigns it to a group by the net of its drain or terminals, traced through the drawn metal with klayout.db's netlist extraction. A ptap is Activ under pSD outside NWell, and an ntap is Activ inside NWell not under pSD, as the kit's ptap1 and ntap1 draw them.
+The checks find each unit from the drawn geometry and trace its nets through the drawn metal with klayout.db's netlist extraction. A MOS unit is the gate fingers (GatPoly over Activ) that share one poly polygon, one diffusion polygon and one pair of source and drain nets; a cmim unit is one MIM body and a resistor unit one GatPoly or PolyRes body under SalBlock. A unit belongs to a matched net when its drain or a terminal lies on it. Every unit of a matched set must have the same gate fingers (W and L of each) or the same body, because a set's centroid is the plain mean of its unit centres; the check does not weight by area. Each matched net must hold the unit count that the cell's parameter object declares, given to the check as `--matched DP:4,DN:4`, and the report gives the found and declared counts.
+
+The cases behind these rules are in `doc/checks.rst`.
+
+A ptap is Activ under pSD outside NWell, and an ntap is Activ inside NWell not under pSD, as the kit's ptap1 and ntap1 draw them. Every hole of a tap polygon is the inside of a ring, so a cell may hold several rings and a ring may have several holes. Tap sides that meet at one corner point do not close a ring; a joint needs diffusion of nonzero width. A body in NWell (a PMOS gate) needs an ntap ring that lies in its own well, a body outside NWell (an NMOS gate, a resistor or a capacitor) a ptap ring, and a body across the well edge fails.
 
 ## Sign-off
 
