@@ -39,6 +39,15 @@ def well(sketch, outline, margin=0.5):
     sketch.box("NWell", *grow(outline, margin))
 
 
+def well_band(sketch, ring_box):
+    """NWell under an ntap ring of 0.3 um sides and nowhere inside it"""
+    left, bottom, right, top = grow(ring_box, 0.3)
+    inner = grow(ring_box, -0.6)
+    for box in ((left, bottom, right, inner[1]), (left, inner[3], right, top),
+                (left, bottom, inner[0], top), (inner[2], bottom, right, top)):
+        sketch.box("NWell", *box)
+
+
 def ringed(units, pmos=False, **options):
     """an array in a closed ring of its kind, with its well for PMOS"""
     sketch = Sketch()
@@ -107,11 +116,7 @@ def ntap_around_nmos():
     layouts.mos_array(sketch, ABBA)
     outline = layouts.around(sketch)
     layouts.ring(sketch, *outline, kind="ntap")
-    left, bottom, right, top = grow(outline, 0.3)
-    inner = grow(outline, -0.6)
-    for box in ((left, bottom, right, inner[1]), (left, inner[3], right, top),
-                (left, bottom, inner[0], top), (inner[2], bottom, right, top)):
-        sketch.box("NWell", *box)
+    well_band(sketch, outline)
     return Case(sketch, [PAIR], {"centroid": True, "ring": False, "pin": True})
 
 
@@ -133,11 +138,7 @@ def ntap_ring_on_other_well():
     well(sketch, outline, -0.4)
     ring_box = grow(outline, 2.0)
     layouts.ring(sketch, *ring_box, kind="ntap")
-    left, bottom, right, top = grow(ring_box, 0.3)
-    inner = grow(ring_box, -0.6)
-    for box in ((left, bottom, right, inner[1]), (left, inner[3], right, top),
-                (left, bottom, inner[0], top), (inner[2], bottom, right, top)):
-        sketch.box("NWell", *box)
+    well_band(sketch, ring_box)
     return Case(sketch, [PAIR], {"centroid": True, "ring": False, "pin": True})
 
 
