@@ -10,4 +10,8 @@ def params(name):
 
 
 def matched_arguments(name):
-    return " ".join("--matched " + ",".join(f"{net}:{units}" for net, units in declared) for declared in params(name).array().matched)
+    """the own checks' arguments for the matched sets that a cell's parameter object declares"""
+    sets = params(name).matched
+    if not sets:
+        return "--no-matched"
+    return " ".join("--matched " + ",".join(f"{net}:{units}" for net, units in declared) for declared in sets)

@@ -190,8 +190,7 @@ def _draw_tracks(canvas, params, size, tracks, units_right):
             _via(canvas, "Via2", spine_x[net], track_y, tech.rule("Vn_a"))
         if net in params.ports and net not in pinned:
             lo = min(lo, pin_x - 0.25)
-            canvas.box("Metal2", pin_x - 0.25, track_y - half, pin_x + 0.25, track_y + half, purpose="pin")
-            canvas.text("Metal2", net, pin_x, track_y)
+            canvas.pin("Metal2", net, pin_x - 0.25, track_y - half, pin_x + 0.25, track_y + half)
             pinned.add(net)
         canvas.box("Metal2", lo, track_y - half, hi, track_y + half)
     for net, x in spine_x.items():
@@ -238,8 +237,7 @@ def draw(params, layout):
             _via(canvas, "Via1", ring_x, track_y, size.cut)
     if params.ring_net in params.ports and params.ring_net not in pinned:
         x, y = snap_down((inner[0] + inner[2]) / 2), inner[1] - ring_middle
-        canvas.box("Metal1", x - 0.25, y - 0.25, x + 0.25, y + 0.25, purpose="pin")
-        canvas.text("Metal1", params.ring_net, x, y)
+        canvas.pin("Metal1", params.ring_net, x - 0.25, y - 0.25, x + 0.25, y + 0.25)
 
     # one thick-oxide region, the well of an ntap ring, and the boundary, whose corner becomes the origin
     oxide = tech.rule("TGO_a")

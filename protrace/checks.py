@@ -48,13 +48,20 @@ def is_shorted(unit):
     return len(nets) == len(_ends(unit)) and len({net.index for net in nets}) == 1
 
 
-def group_units(inspection, net_name):
-    """units with an end on the net, counting resistor strings as conductors"""
+def group_units(inspection, net_name, other=None):
+    """units with an end on the net, counting resistor strings as conductors; with other
+    given, only the units whose other end lies on that net"""
     reached = inspection.reach(net_name)
-    return [
-        unit for unit in inspection.units
-        if not is_shorted(unit) and any(net.index in reached for net in unit.nets(*_ends(unit)))
-    ]
+    far = inspection.reach(other) if other else None
+    units = []
+    for unit in inspection.units:
+        ends = {net.index for net in unit.nets(*_ends(unit))}
+        if is_shorted(unit) or not ends & reached:
+            continue
+        if far is not None and not (ends - reached) & far:
+            continue
+        units.append(unit)
+    return units
 
 
 def _size_text(unit):
@@ -63,28 +70,33 @@ def _size_text(unit):
 
 
 def matched_set(inspection, declared):
-    """declared: net name -> the unit count its parameter object gives, in the set's order"""
+    """declared: group -> the unit count its parameter object gives, in the set's order; a group
+    is a net name, or NET/OTHER for the units between NET and OTHER"""
     nets = list(declared)
     groups, problems = {}, []
     seen = {}
     for name in nets:
-        found = inspection.nets_named(name)
-        if not found:
-            stray = any(label.text == name for label in inspection.labels)
-            problems.append(f"net {name} not found" + (" (its label lies on no drawn metal)" if stray else ""))
+        net_name, _, other = name.partition("/")
+        missing = False
+        for label in (net_name, other) if other else (net_name,):
+            found = inspection.nets_named(label)
+            if not found:
+                stray = any(item.text == label for item in inspection.labels)
+                problems.append(f"net {label} not found" + (" (its label lies on no drawn metal)" if stray else ""))
+                missing = True
+            elif len(found) > 1:
+                problems.append(f"label {label} names {len(found)} unconnected nets")
+                missing = True
+        if missing:
             groups[name] = None
             continue
-        if len(found) > 1:
-            problems.append(f"label {name} names {len(found)} unconnected nets")
-            groups[name] = None
-            continue
-        (net,) = found
+        (net,) = inspection.nets_named(net_name)
         if net.index in seen:
             problems.append(f"{seen[net.index]} and {name} are one net")
             groups[name] = None
             continue
         seen[net.index] = name
-        units = group_units(inspection, name)
+        units = group_units(inspection, net_name, other or None)
         if not units:
             problems.append(f"no device unit on net {name}")
             groups[name] = None
@@ -135,7 +147,8 @@ def matched_set(inspection, declared):
     }
 
 
-def centroid_check(inspection, matched):
+def centroid_check(inspection, matched, unmatched=False):
+    """unmatched: the parameter object declares no matched set, so none is judged"""
     sets = [matched_set(inspection, nets) for nets in matched]
     details = {"sets": sets}
     if inspection.errors:
@@ -143,6 +156,8 @@ def centroid_check(inspection, matched):
         return _failed("centroid", f"device extraction: {inspection.errors[0]}{more}", **details)
     if not inspection.units:
         return _failed("centroid", "no device unit in the cell", **details)
+    if not sets and unmatched:
+        return CheckResult("centroid", True, None, f"no matched set declared by the cell, {len(inspection.units)} units", details)
     if not sets:
         return _failed("centroid", "no matched set declared", **details)
 
@@ -241,12 +256,13 @@ def pin_offset_nm(centre, pitch_um=tech.ROUTING_PITCH_UM):
 
 
 def pin_check(inspection):
-    """pin centres on the routing grid; every pin shape labelled and on drawn metal of its layer,
-    every pin label on a pin shape, and no label name on two unconnected nets"""
+    """pin centres on the routing grid; every pin shape labelled, with the same label on the
+    text purpose, and on drawn metal of its layer; every pin label on a pin shape; and no label
+    name on two unconnected nets"""
     pins = [
         {
             "layer": pin.layer, "label": pin.label, "centre_um": pin.centre,
-            "offset_nm": pin_offset_nm(pin.centre), "on_metal": pin.on_metal,
+            "offset_nm": pin_offset_nm(pin.centre), "on_metal": pin.on_metal, "text_label": pin.text_label,
         }
         for pin in inspection.pins
     ]
@@ -272,6 +288,15 @@ def pin_check(inspection):
     if unlabelled:
         x, y = unlabelled[0]["centre_um"]
         problems.append(f"{len(unlabelled)} pin shapes without a label (first on {unlabelled[0]['layer']} at {x:.4f},{y:.4f})")
+    untexted = [pin for pin in pins if pin["label"] and pin["text_label"] != pin["label"]]
+    if untexted:
+        first = untexted[0]
+        x, y = first["centre_um"]
+        layer = first["layer"].replace(".pin", ".text")
+        problems.append(
+            f"{len(untexted)} pins without their label on the text purpose "
+            f"(first {first['label']} at {x:.4f},{y:.4f}, {layer} holds {first['text_label'] or 'none'})"
+        )
     bare = [pin for pin in pins if not pin["on_metal"]]
     if bare:
         x, y = bare[0]["centre_um"]
@@ -302,10 +327,10 @@ def plural(count, word):
 
 # all checks
 
-def run_checks(inspection, matched):
+def run_checks(inspection, matched, unmatched=False):
     results = []
     for name, check, arguments in (
-        ("centroid", centroid_check, (inspection, matched)),
+        ("centroid", centroid_check, (inspection, matched, unmatched)),
         ("ring", ring_check, (inspection,)),
         ("pin", pin_check, (inspection,)),
     ):
@@ -382,12 +407,16 @@ def report(inspection, results):
 
 
 def parse_matched(parser, values):
-    """each value as NET:UNITS,NET:UNITS,...; the unit counts are those the parameter object declares"""
+    """each value as NET:UNITS,NET:UNITS,... or NET/OTHER:UNITS,...; the unit counts are those
+    the parameter object declares"""
     sets = []
     for value in values:
         declared = {}
         for item in value.split(","):
             name, _, count = item.strip().partition(":")
+            net, slash, other = name.partition("/")
+            if not net or (slash and not other) or "/" in other:
+                name = ""
             if not name or name in declared or not count.isdigit() or int(count) < 1:
                 parser.error(f"--matched {value!r}: give two or more distinct NET:UNITS items separated by commas")
             declared[name] = int(count)
@@ -412,11 +441,14 @@ def main(argv=None):
     parser.add_argument("--cell", required=True, help="top cell name")
     parser.add_argument(
         "--matched", action="append", default=[], metavar="NET:UNITS,NET:UNITS",
-        help="matched set of nets with the unit count declared for each; repeatable",
+        help="matched set of nets with the unit count declared for each; NET/OTHER counts the units between two nets; repeatable",
     )
+    parser.add_argument("--no-matched", action="store_true", help="the cell declares no matched set")
     parser.add_argument("--report", help="JSON report to write")
     arguments = parser.parse_args(argv)
     matched = parse_matched(parser, arguments.matched)
+    if arguments.no_matched and matched:
+        parser.error("--no-matched and --matched exclude each other")
 
     try:
         inspection = inspect_gds(arguments.gds, arguments.cell)
@@ -427,7 +459,7 @@ def main(argv=None):
             write_report(arguments.report, {"gds": arguments.gds, "cell": arguments.cell, "passed": False, "error": str(error)})
         return 2
 
-    results = run_checks(inspection, matched)
+    results = run_checks(inspection, matched, arguments.no_matched)
     for result in results:
         print(result.line())
     if arguments.report and not write_report(arguments.report, report(inspection, results)):

@@ -26,6 +26,14 @@ class Canvas:
     def text(self, name, label, x, y, purpose="pin"):
         self.cell.shapes(self.index(name, purpose)).insert(db.Text(label, db.Trans(tech.to_dbu(x), tech.to_dbu(y))))
 
+    def pin(self, name, label, x0, y0, x1, y1):
+        """a pin shape on the pin purpose with its label on the pin and text purposes; the kit's
+        KLayout LVS deck takes ports from the text purpose (datatype 25)"""
+        self.box(name, x0, y0, x1, y1, purpose="pin")
+        x, y = (x0 + x1) / 2, (y0 + y1) / 2
+        for purpose in ("pin", "text"):
+            self.text(name, label, x, y, purpose)
+
     def place(self, child, x, y, mirror=False):
         trans = db.Trans(db.Trans.M0 if mirror else db.Trans.R0, tech.to_dbu(x), tech.to_dbu(y))
         return self.cell.insert(db.CellInstArray(child.cell_index(), trans))

@@ -74,6 +74,7 @@ class Pin:
     box: db.Box = field(repr=False, default=None)
     label: str = None
     on_metal: bool = True
+    text_label: str = None
 
 
 @dataclass
@@ -259,7 +260,9 @@ def _top_pins(layout, cell, texts):
             placed.update(number for pin_text, _, number in found if not pin_text)
             centre = ((box.left + box.right) / 2 * layout.dbu, (box.bottom + box.top) / 2 * layout.dbu)
             on_metal = (db.Region(polygon) - drawn).is_empty()
-            pins.append(Pin(f"{metal}.pin", centre, box, found[0][1] if found else None, on_metal))
+            text_label = next((text for layer, purpose, text, position in texts
+                               if layer == metal and purpose == "text" and polygon.inside(position)), None)
+            pins.append(Pin(f"{metal}.pin", centre, box, found[0][1] if found else None, on_metal, text_label))
     loose = [
         Pin(f"{metal}.pin", (position.x * layout.dbu, position.y * layout.dbu), None, text)
         for number, (metal, purpose, text, position) in enumerate(texts)

@@ -14,7 +14,10 @@ def _rectangles(region):
     return sorted((box.left, box.bottom, box.right, box.top) for box in (polygon.bbox() for polygon in pieces.each()))
 
 
-def write(layout, cell, ports, power=()):
+SUPPLIES = {"VSS": "GROUND", "VDD": "POWER"}
+
+
+def write(layout, cell, ports):
     """a LEF abstract: pins from the top cell's pin shapes, every metal below as obstruction"""
     boundary = db.Region(cell.shapes(layout.layer(*tech.layer("prBoundary"))))
     box = boundary.bbox() if not boundary.is_empty() else cell.bbox()
@@ -30,12 +33,12 @@ def write(layout, cell, ports, power=()):
         f"  SIZE {_um(box.width())} BY {_um(box.height())} ;",
         "  SYMMETRY X Y ;",
     ]
+    # port names from the text purpose, as the kit's LVS deck reads them
     pins = {}
     for metal in METALS:
         index = layout.layer(*tech.layer(metal, "pin"))
-        for text in cell.shapes(index).each():
-            if not text.is_text():
-                continue
+        labels = layout.layer(*tech.layer(metal, "text"))
+        for text in cell.shapes(labels).each(db.Shapes.STexts):
             point = text.text_trans.disp
             for shape in cell.shapes(index).each():
                 if shape.is_box() or shape.is_polygon():
@@ -45,7 +48,7 @@ def write(layout, cell, ports, power=()):
     if missing:
         raise ValueError(f"{cell.name}: ports without a labelled pin shape: {', '.join(missing)}")
     for port in ports:
-        use = "GROUND" if port in power else "SIGNAL"
+        use = SUPPLIES.get(port, "SIGNAL")
         lines += [f"  PIN {port}", "    DIRECTION INOUT ;", f"    USE {use} ;", "    PORT"]
         for metal, pin in pins[port]:
             lines += [f"      LAYER {metal} ;", f"        RECT {_um(pin.left)} {_um(pin.bottom)} {_um(pin.right)} {_um(pin.top)} ;"]

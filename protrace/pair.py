@@ -33,9 +33,19 @@ class PairParams:
             return (line,)
         return (line, line.translate(str.maketrans("AB", "BA")))
 
+    @property
     def ports(self):
-        nets = [*self.inputs, *self.drains, self.source, self.ring_net, self.bulk]
-        return tuple(dict.fromkeys(nets))
+        return tuple(dict.fromkeys([*self.inputs, *self.drains, self.source, self.ring_net, self.bulk]))
+
+    @property
+    def matched(self):
+        return self.array().matched
+
+    def draw(self, layout):
+        return array.draw(self.array(), layout)
+
+    def spice(self):
+        return array.spice(self.array())
 
     def array(self):
         return array.ArrayParams(
@@ -46,7 +56,7 @@ class PairParams:
                 array.Group("A", self.drains[0], self.inputs[0], self.source),
                 array.Group("B", self.drains[1], self.inputs[1], self.source),
             ),
-            ports=self.ports(),
+            ports=self.ports,
             dummies=self.dummies,
             ring=self.ring,
             ring_net=self.ring_net,

@@ -446,8 +446,35 @@ def test_cli_passes_and_reports(tmp_path):
 @pytest.mark.parametrize("arguments", [
     [], ["--matched", "A:2,C:2"], ["--matched", "A:2"], ["--matched", "A,B"], ["--matched", "A:0,B:2"],
     ["--matched", "A:x,B:2"], ["--matched", "A:2,A:2"], ["--matched", "A:2,B:-2"], ["--matched", "A:2,:2"],
+    ["--matched", "A/:2,B:2"], ["--matched", "/B:2,A:2"], ["--matched", "A/B/C:2,B:2"],
+    ["--no-matched", "--matched", "A:2,B:2"],
 ])
 def test_cli_fails(tmp_path, arguments):
     sketch, _ = ringed()
     run = cli("--gds", sketch.save(tmp_path), "--cell", CELL, *arguments)
     assert run.returncode != 0
+
+
+def test_no_matched_declared(tmp_path):
+    sketch, _ = ringed()
+    run = cli("--gds", sketch.save(tmp_path), "--cell", CELL, "--no-matched")
+    assert run.returncode == 0, run.stdout
+    assert run.stdout.splitlines()[0] == "centroid check: pass, no matched set declared by the cell, 4 units"
+
+
+def test_units_between_two_nets(tmp_path):
+    # ABBA plus a unit at x = 8 between A (drain) and B (source)
+    sketch = Sketch()
+    layouts.mos_array(sketch, [("A", 0, 0), ("B", 2, 0), ("B", 4, 0), ("A", 6, 0)])
+    layouts.mos(sketch, 8, 0)
+    sketch.wire("Metal1", (7.6, 0), (7.6, 1.5), 0.2)
+    sketch.via("Via1", "Metal1", "Metal2", 7.6, 1.5)
+    sketch.wire("Metal2", (4.4, 1.5), (7.6, 1.5), 0.2)
+    sketch.wire("Metal1", (8.4, 0), (8.4, 1.0), 0.2)
+    sketch.via("Via1", "Metal1", "Metal2", 8.4, 1.0)
+    sketch.wire("Metal2", (6.4, 1.0), (8.4, 1.0), 0.2)
+    inspection = inspect(sketch, tmp_path)
+    assert len(checks.group_units(inspection, "A")) == 3
+    (bridge,) = checks.group_units(inspection, "A", "B")
+    assert bridge.centre == pytest.approx((8.0, 0.0))
+    assert checks.group_units(inspection, "B", "A") == [bridge]

@@ -168,10 +168,29 @@ def test_pin_shape_on_drawn_metal_just_past(tmp_path, short_nm, passed):
     sketch.box("Metal3", 2.9, 3.9, 3.1 - short_nm / 1000, 4.1)
     sketch.square("Metal3", 3.0, 4.0, 0.2, "pin")
     sketch.text("Metal3", "pin", "E", 3.0, 4.0)
+    sketch.text("Metal3", "text", "E", 3.0, 4.0)
     results = verdicts(sketch, [review.PAIR], tmp_path)
     assert results["pin"].passed is passed, results["pin"].message
     if not passed:
         assert "1 pin shapes not covered by drawn metal" in results["pin"].message
+
+
+@pytest.mark.parametrize("purposes, passed", [(("pin", "text"), True), (("pin",), False), (("text",), True)])
+def test_pin_label_on_the_text_purpose(tmp_path, purposes, passed):
+    sketch = review.ringed(review.ABBA)
+    sketch.pin("Metal3", "E", 3.0, 4.0, purposes=purposes)
+    results = verdicts(sketch, [review.PAIR], tmp_path)
+    assert results["pin"].passed is passed, results["pin"].message
+    if not passed:
+        assert "1 pins without their label on the text purpose" in results["pin"].message
+
+
+def test_pin_labels_that_disagree_fail(tmp_path):
+    sketch = review.ringed(review.ABBA)
+    sketch.pin("Metal3", "E", 3.0, 4.0, purposes=("pin",))
+    sketch.text("Metal3", "text", "F", 3.0, 4.0)
+    results = verdicts(sketch, [review.PAIR], tmp_path)
+    assert "Metal3.text holds F" in results["pin"].message
 
 
 # 7: damaged files
@@ -254,7 +273,7 @@ def test_barred_ring_has_two_rings(tmp_path):
 def _pair_report():
     assert PAIR_HVN.is_file(), "run make first: build/gds/pair_hvn.gds is missing"
     inspection = inspect_gds(PAIR_HVN, "pair_hvn")
-    declared = [dict(items) for items in cells.params("pair_hvn").array().matched]
+    declared = [dict(items) for items in cells.params("pair_hvn").matched]
     return checks.report(inspection, checks.run_checks(inspection, declared))
 
 
@@ -263,14 +282,16 @@ def _patched_pair(tmp_path, edit):
     layout = db.Layout()
     layout.read(str(PAIR_HVN))
     top = layout.cell("pair_hvn")
+    # each Metal2 label by name, on the pin and text purposes
     texts = {}
-    for shape in top.shapes(layout.layer(*tech.layer("Metal2", "pin"))).each(db.Shapes.STexts):
-        texts[shape.text_string] = shape
+    for purpose in ("pin", "text"):
+        for shape in top.shapes(layout.layer(*tech.layer("Metal2", purpose))).each(db.Shapes.STexts):
+            texts.setdefault(shape.text_string, []).append(shape)
     edit(layout, top, texts)
     path = tmp_path / "pair_hvn.gds"
     layout.write(str(path))
     inspection = inspect_gds(path, "pair_hvn")
-    declared = [dict(items) for items in cells.params("pair_hvn").array().matched]
+    declared = [dict(items) for items in cells.params("pair_hvn").matched]
     return {result.name: result for result in checks.run_checks(inspection, declared)}
 
 
@@ -280,7 +301,7 @@ def _um(value):
 
 def test_pair_hvn_with_drains_strapped_fails(tmp_path):
     def strap(layout, top, texts):
-        dp, dn = (texts[name].text_pos for name in ("DP", "DN"))
+        dp, dn = (texts[name][0].text_pos for name in ("DP", "DN"))
         for point in (dp, dn):
             for name, size in (("Via2", 0.19), ("Metal3", 0.4)):
                 half = tech.to_dbu(size / 2)
@@ -295,8 +316,8 @@ def test_pair_hvn_with_drains_strapped_fails(tmp_path):
 
 def test_pair_hvn_with_pin_label_moved_off_fails(tmp_path):
     def move(layout, top, texts):
-        shape = texts["DP"]
-        shape.text_trans = db.Trans(shape.text_pos.x + tech.to_dbu(0.513), shape.text_pos.y)
+        for shape in texts["DP"]:
+            shape.text_trans = db.Trans(shape.text_pos.x + tech.to_dbu(0.513), shape.text_pos.y)
 
     results = _patched_pair(tmp_path, move)
     assert not results["pin"].passed

@@ -35,6 +35,8 @@ LOAD_C = 2e-12
 MILLER_C = 1.2e-12
 CMIM_UNIT_UM = 10.0
 RPPD_W_UM = 1.0
+# two units in series per nulling resistor, so the pair can be placed ABBA
+RPPD_UNITS = 2
 
 # drain and source junction per um of width at about 1 V reverse bias (PSP cjd, 10 um device at tt)
 JUNCTION_F_UM = 0.3e-15
@@ -227,14 +229,14 @@ def size():
         for name in ("MOP", "MON"):
             gm = IQ_OUT * _gm_id(corner, transistors[name], IQ_OUT)
             worst = max(worst, sheet_tt / sheet / gm)
-    length = _round((worst - 2 * 35e-6 / (RPPD_W_UM * 1e-6)) * (RPPD_W_UM + 0.006) / sheet_tt, 0.5)
+    length = _round((worst / RPPD_UNITS - 2 * 35e-6 / (RPPD_W_UM * 1e-6)) * (RPPD_W_UM + 0.006) / sheet_tt, 0.5)
 
     notes = {
         "tail_a": tail, "top_a": top, "branch_mid_a": branch_mid, "rz_target_ohm": worst,
         "choices": {name: choice for name, (_, choice) in widths.items()},
     }
     return topology.build(
-        transistors, (CMIM_UNIT_UM, CMIM_UNIT_UM, capacitor_units), (RPPD_W_UM, length, 1), notes=notes
+        transistors, (CMIM_UNIT_UM, CMIM_UNIT_UM, capacitor_units), (RPPD_W_UM, length, RPPD_UNITS), notes=notes
     )
 
 

@@ -38,11 +38,12 @@ class Sketch:
     def text(self, name, purpose, string, x, y, cell=None):
         (cell or self.top).shapes(self.index(name, purpose)).insert(db.DText(string, db.DTrans(x, y)))
 
-    def pin(self, metal, string, x, y, size=0.2):
+    def pin(self, metal, string, x, y, size=0.2, purposes=("pin", "text")):
         self.square(metal, x, y, size)
         self.square(metal, x, y, size, "pin")
         if string:
-            self.text(metal, "pin", string, x, y)
+            for purpose in purposes:
+                self.text(metal, purpose, string, x, y)
 
     def save(self, directory, name="case"):
         path = directory / f"{name}.gds"
