@@ -7,7 +7,8 @@ xdut vdd vss inp out out ibias amp
 rload out cm 10k
 cload out 0 2p
 vcm cm 0 1.65
-.option method=gear reltol=1e-4
+* more Newton iterations per time point: the rail-to-rail edge needs them at fast_cold
+.option method=gear reltol=1e-4 itl4=200
 
 .control
 set num_threads=1

@@ -1,6 +1,19 @@
 import importlib
 
-CELLS = ("pair_hvn", "pair_hvp")
+CELLS = (
+    "pair_hvn", "pair_hvp",
+    "mirror_bias_n",
+    "mirror_bias_p",
+    "mirror_switch_n",
+    "mirror_switch_p",
+    "mirror_sum_n",
+    "row_cascode_p",
+    "row_cascode_n",
+    "row_classab_p",
+    "row_classab_n",
+    "row_output_p",
+    "row_output_n",
+)
 
 
 def params(name):

@@ -6,6 +6,8 @@ from protrace import devices, ring, tech
 from protrace.draw import Canvas, snap_down, snap_up
 
 DUMMY = "dummy"
+# a dummy inside a row, wired to the ring net through the tracks like any unit
+FILLER = "filler"
 
 
 @dataclass(frozen=True)
@@ -14,10 +16,13 @@ class Group:
     drain: str
     gate: str
     source: str
+    device: devices.Mos = None
 
 
 @dataclass(frozen=True)
 class ArrayParams:
+    """rows of unit transistors; a group without its own device takes the array's"""
+
     name: str
     device: devices.Mos
     rows: tuple
@@ -27,14 +32,23 @@ class ArrayParams:
     ring: str = "ptap"
     ring_net: str = "VSS"
     bulk: str = "VSS"
-    # matched sets, each a tuple of (drain net, unit count)
+    # matched sets, each a tuple of (group, unit count); a group is NET or NET/OTHER
     matched: tuple = ()
+    internal: tuple = ()
 
     def __post_init__(self):
         keys = [group.key for group in self.groups]
+        missing = [group.key for group in self.groups if group.device is None and self.device is None]
+        if any(row and FILLER in (row[0], row[-1]) for row in self.rows):
+            raise ValueError(f"{self.name}: a filler cannot end a row")
+        if missing:
+            raise ValueError(f"{self.name}: no device for groups {missing}")
+        kinds = {self.unit_device(group.key).kind for group in self.groups}
+        if len(kinds) > 1:
+            raise ValueError(f"{self.name}: one device kind per array, not {sorted(kinds)}")
         if len(set(keys)) != len(keys):
             raise ValueError(f"{self.name}: group keys repeat")
-        unknown = {key for row in self.rows for key in row} - set(keys)
+        unknown = {key for row in self.rows for key in row} - set(keys) - {FILLER}
         if unknown:
             raise ValueError(f"{self.name}: pattern uses undefined groups {sorted(unknown)}")
         if self.ring not in ring.KINDS:
@@ -42,37 +56,69 @@ class ArrayParams:
         if self.dummies < 0:
             raise ValueError(f"{self.name}: dummies must not be negative")
         nets = {self.ring_net, self.bulk} | {getattr(group, pin) for group in self.groups for pin in ("drain", "gate", "source")}
-        if set(self.ports) - nets or nets - set(self.ports):
-            raise ValueError(f"{self.name}: ports {self.ports} differ from the nets {sorted(nets)}")
+        used = {key for row in self.rows for key in row}
+        unused = [group.key for group in self.groups if group.key not in used]
+        if unused:
+            raise ValueError(f"{self.name}: groups {unused} have no unit in the rows")
+        if set(self.ports) | set(self.internal) != nets or set(self.ports) & set(self.internal):
+            raise ValueError(f"{self.name}: ports {self.ports} and internal nets {self.internal} differ from the nets {sorted(nets)}")
         for declared in self.matched:
-            for net, units in declared:
-                placed = sum(self.group(key).drain == net for row in self.rows for key in row)
+            for spec, units in declared:
+                net, _, other = spec.partition("/")
+                placed = 0
+                for row in self.rows:
+                    for key in row:
+                        if key == FILLER:
+                            continue
+                        ends = {self.group(key).drain, self.group(key).source}
+                        placed += net in ends and (not other or other in ends - {net})
                 if placed != units:
-                    raise ValueError(f"{self.name}: matched net {net} declares {units} units but the rows place {placed}")
+                    raise ValueError(f"{self.name}: matched group {spec} declares {units} units but the rows place {placed}")
 
     def group(self, key):
         return next(group for group in self.groups if group.key == key)
 
+    def unit_device(self, key):
+        return self.group(key).device or self.device
+
     def placement(self):
-        """unit keys of each row, dummies included, left to right"""
-        return [[DUMMY] * self.dummies + list(row) + [DUMMY] * self.dummies for row in self.rows]
+        """(key, device) of each unit of each row, dummies included, left to right; a dummy or
+        filler takes the device of the unit before it"""
+        rows = []
+        for row in self.rows:
+            units, device = [], None
+            for key in row:
+                if key != FILLER:
+                    device = self.unit_device(key)
+                units.append((key, device))
+            first, last = units[0][1], units[-1][1]
+            rows.append([(DUMMY, first)] * self.dummies + units + [(DUMMY, last)] * self.dummies)
+        return rows
 
     def unit_nets(self, key):
-        if key == DUMMY:
+        if key in (DUMMY, FILLER):
             return self.ring_net, self.ring_net, self.ring_net
         group = self.group(key)
         return group.drain, group.gate, group.source
 
 
-def spice(params):
+def spice(params, names=None):
+    """names: group key -> instance stem, so that units are named as in a block's netlist"""
+    names = names or {}
     lines = [f".subckt {params.name} {' '.join(params.ports)}"]
     counts = {}
     for row in params.placement():
-        for key in row:
+        for key, device in row:
             counts[key] = counts.get(key, 0) + 1
             drain, gate, source = params.unit_nets(key)
-            name = f"XDUM{counts[key]}" if key == DUMMY else f"X{key}{counts[key]}"
-            lines.append(f"{name} {drain} {gate} {source} {params.bulk} {params.device.kind} {params.device.spice_params()}")
+            if key in (DUMMY, FILLER):
+                counts[DUMMY] = counts.get(DUMMY, 0) + (key == FILLER)
+                name = f"XDUM{counts[DUMMY]}"
+            elif key in names:
+                name = f"X{names[key]}_{counts[key]}"
+            else:
+                name = f"X{key}{counts[key]}"
+            lines.append(f"{name} {drain} {gate} {source} {params.bulk} {device.kind} {device.spice_params()}")
     lines.append(f".ends {params.name}")
     return "\n".join(lines) + "\n"
 
@@ -93,42 +139,60 @@ class UnitShape:
 
 
 class Dimensions:
-    """unit pitch and the heights of the gate strap, the bars and the via pads, from the kit's rules"""
+    """the heights of the gate strap, the bars and the via pads, from the kit's rules"""
 
-    def __init__(self, unit):
+    def __init__(self):
         self.contact = tech.rule("Cnt_a")
         self.cut = tech.rule("V1_a")
         self.metal_endcap = tech.rule("M1_c1")
         self.pad = self.cut / 2 + tech.rule("V1_c1")
         self.wide = self.cut + 2 * tech.rule("V1_c")
-        self.pitch = snap_up(unit.width + 0.42, 0.05)
         self.track = tech.ROUTING_PITCH_UM
         self.wire = tech.rule("Mn_a")
+        self.poly_end = tech.rule("Gat_c")
 
-        poly_end = tech.rule("Gat_c")
         poly_over_contact = tech.rule("Cnt_d")
-        self.strap = (-poly_end - self.contact - 2 * poly_over_contact, -poly_end)
+        self.strap = (-self.poly_end - self.contact - 2 * poly_over_contact, -self.poly_end)
         self.gate_bar = (self.strap[0] + poly_over_contact, self.strap[0] + poly_over_contact + self.contact)
-        self.dummy_bar = (unit.height + poly_end + 0.07, unit.height + poly_end + 0.07 + self.contact)
-        self.sd_first = snap_up(unit.height + 0.45)
+
+    def pitch(self, unit):
+        return snap_up(unit.width + 0.42, 0.05)
+
+    def dummy_bar(self, unit):
+        low = unit.height + self.poly_end + 0.07
+        return low, low + self.contact
 
 
 def _via(canvas, cut, x, y, size):
     canvas.box(cut, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
 
 
-def _draw_row(canvas, params, unit_cell, unit, size, row_index, row, base, tracks, dummy_bars):
-    """one row of units with its gate tracks below and its source and drain tracks above; returns the next base"""
-    normal = [key for key in row if key != DUMMY]
-    gate_nets = list(dict.fromkeys(params.group(key).gate for key in normal))
-    sd_nets = list(dict.fromkeys(net for key in normal for net in (params.group(key).source, params.group(key).drain)))
-    gate_y = {net: base - size.track * (1 + index) for index, net in enumerate(gate_nets)}
-    sd_y = {net: base + size.sd_first + size.track * index for index, net in enumerate(sd_nets)}
+def _lanes(params, row):
+    """the gate nets and the source and drain nets of a row, in track order"""
+    normal = [key for key, _ in row if key != DUMMY]
+    gate_nets = list(dict.fromkeys(params.unit_nets(key)[1] for key in normal))
+    sd_nets = list(dict.fromkeys(net for key in normal for net in (params.unit_nets(key)[2], params.unit_nets(key)[0])))
+    return gate_nets, sd_nets
 
-    for position, key in enumerate(row):
-        x = position * size.pitch
+
+def _draw_row(canvas, params, shapes, size, row_index, row, base, tracks, dummy_bars, frame):
+    """one row of units with its gate tracks below and its source and drain tracks above; every
+    row gets the same unit height and lane depths (frame), so that rows repeat at one pitch;
+    returns the next base and the row's right end"""
+    gate_nets, sd_nets = _lanes(params, row)
+    height, gate_lane, _ = frame
+    gate_y = {net: base - size.track * (1 + index) for index, net in enumerate(gate_nets)}
+    sd_first = snap_up(height + 0.45)
+    sd_y = {net: base + sd_first + size.track * index for index, net in enumerate(sd_nets)}
+
+    x = 0.0
+    implants = []
+    for position, (key, device) in enumerate(row):
+        unit_cell, unit = shapes[device]
         canvas.place(unit_cell, x, base)
         drain, gate, source = params.unit_nets(key)
+        for lo, bottom, hi, top in canvas.shapes_um(unit_cell, "pSD"):
+            implants.append((x + lo, base + bottom, x + hi, base + top))
 
         # strap under the fingers, contacted at each finger
         canvas.box("GatPoly", x + unit.fingers[0][0], base + size.strap[0], x + unit.fingers[-1][1], base + size.strap[1])
@@ -140,14 +204,16 @@ def _draw_row(canvas, params, unit_cell, unit, size, row_index, row, base, track
         strips = [x + strip for strip in unit.strips]
 
         if key == DUMMY:
-            top = base + size.dummy_bar[1]
+            low, high = size.dummy_bar(unit)
+            top = base + high
             for strip in strips:
                 canvas.box("Metal1", strip - size.wide / 2, base + unit.height - 0.1, strip + size.wide / 2, top)
             span = (strips[0] - size.wide / 2, strips[-1] + size.wide / 2)
-            canvas.box("Metal1", span[0], base + size.dummy_bar[0], span[1], top)
+            canvas.box("Metal1", span[0], base + low, span[1], top)
             outward = -1 if position < len(row) / 2 else 1
             dummy_bars.append((outward, base + size.gate_bar[0], base + size.gate_bar[1], *bar))
-            dummy_bars.append((outward, base + size.dummy_bar[0], top, *span))
+            dummy_bars.append((outward, base + low, top, *span))
+            x += size.pitch(unit)
             continue
 
         # gate stub down to its track
@@ -155,7 +221,7 @@ def _draw_row(canvas, params, unit_cell, unit, size, row_index, row, base, track
         track_y = gate_y[gate]
         canvas.box("Metal1", centre - size.wide / 2, track_y - size.pad, centre + size.wide / 2, base + size.gate_bar[1])
         _via(canvas, "Via1", centre, track_y, size.cut)
-        tracks.setdefault((row_index, gate), (track_y, []))[1].append(centre)
+        tracks.setdefault((row_index, 0, gate), (track_y, []))[1].append(centre)
 
         # source and drain strips up to their tracks
         for index, strip in enumerate(strips):
@@ -163,27 +229,27 @@ def _draw_row(canvas, params, unit_cell, unit, size, row_index, row, base, track
             track_y = sd_y[net]
             canvas.box("Metal1", strip - size.wide / 2, base + unit.height - 0.1, strip + size.wide / 2, track_y + size.pad)
             _via(canvas, "Via1", strip, track_y, size.cut)
-            tracks.setdefault((row_index, net), (track_y, []))[1].append(strip)
+            tracks.setdefault((row_index, 1, net), (track_y, []))[1].append(strip)
+        x += size.pitch(unit)
 
     # one implant over the row, since the units' own are closer than the pSD spacing
-    implant = canvas.shapes_um(unit_cell, "pSD")
-    if implant:
-        lo, bottom, hi, top = implant[0]
-        canvas.box("pSD", lo, base + bottom, (len(row) - 1) * size.pitch + hi, base + top)
+    if implants:
+        canvas.box("pSD", min(box[0] for box in implants), min(box[1] for box in implants),
+                   max(box[2] for box in implants), max(box[3] for box in implants))
 
-    row_top = max(sd_y.values()) if sd_y else base + unit.height
-    return row_top + size.track * (1 + max(1, len(gate_nets)))
+    row_top = base + sd_first + size.track * (frame[2] - 1)
+    return row_top + size.track * (1 + max(1, gate_lane)), x
 
 
 def _draw_tracks(canvas, params, size, tracks, units_right):
     """metal2 tracks with the pins at their left end; a net on several tracks meets on a metal3 spine at the right"""
-    names = [net for _, net in tracks]
+    names = [net for *_, net in tracks]
     spine_nets = [net for net in dict.fromkeys(names) if names.count(net) > 1]
     spine_x = {net: snap_up(units_right + 0.25) + size.track * index for index, net in enumerate(spine_nets)}
     pin_x = snap_down(-0.6)
     pinned = set()
     half = size.wire / 2
-    for (_, net), (track_y, xs) in sorted(tracks.items()):
+    for (*_, net), (track_y, xs) in sorted(tracks.items()):
         lo, hi = min(xs) - size.pad, max(xs) + size.pad
         if net in spine_x:
             hi = max(hi, spine_x[net] + size.pad)
@@ -194,7 +260,7 @@ def _draw_tracks(canvas, params, size, tracks, units_right):
             pinned.add(net)
         canvas.box("Metal2", lo, track_y - half, hi, track_y + half)
     for net, x in spine_x.items():
-        ys = [track_y for (_, name), (track_y, _) in tracks.items() if name == net]
+        ys = [track_y for (*_, name), (track_y, _) in tracks.items() if name == net]
         canvas.box("Metal3", x - half, min(ys) - size.pad, x + half, max(ys) + size.pad)
     return pinned
 
@@ -202,16 +268,27 @@ def _draw_tracks(canvas, params, size, tracks, units_right):
 def draw(params, layout):
     cell = layout.create_cell(params.name)
     canvas = Canvas(layout, cell)
-    unit_cell = devices.pcell(layout, params.device)
-    unit = UnitShape(canvas, unit_cell)
-    size = Dimensions(unit)
+    shapes = {}
+    for row in params.placement():
+        for _, device in row:
+            if device not in shapes:
+                unit_cell = devices.pcell(layout, device)
+                shapes[device] = (unit_cell, UnitShape(canvas, unit_cell))
+    size = Dimensions()
 
-    tracks, dummy_bars = {}, []
-    base = 0.0
     placement = params.placement()
+    lanes = [_lanes(params, row) for row in placement]
+    frame = (
+        max(shapes[device][1].height for row in placement for _, device in row),
+        max(len(gate_nets) for gate_nets, _ in lanes),
+        max(len(sd_nets) for _, sd_nets in lanes),
+    )
+    tracks, dummy_bars = {}, []
+    base, right = 0.0, 0.0
     for row_index, row in enumerate(placement):
-        base = _draw_row(canvas, params, unit_cell, unit, size, row_index, row, base, tracks, dummy_bars)
-    pinned = _draw_tracks(canvas, params, size, tracks, max(len(row) for row in placement) * size.pitch)
+        base, end = _draw_row(canvas, params, shapes, size, row_index, row, base, tracks, dummy_bars, frame)
+        right = max(right, end)
+    pinned = _draw_tracks(canvas, params, size, tracks, right)
 
     # guard ring around everything drawn so far
     content = db.Region()
@@ -230,7 +307,7 @@ def draw(params, layout):
             canvas.box("Metal1", inner[0] - ring_middle, y0, hi, y1)
         else:
             canvas.box("Metal1", lo, y0, inner[2] + ring_middle, y1)
-    for (_, net), (track_y, xs) in tracks.items():
+    for (*_, net), (track_y, xs) in tracks.items():
         if net == params.ring_net:
             ring_x = inner[0] - ring_middle
             canvas.box("Metal2", ring_x - size.pad, track_y - size.wire / 2, min(xs), track_y + size.wire / 2)

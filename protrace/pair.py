@@ -63,3 +63,26 @@ class PairParams:
             bulk=self.bulk,
             matched=(tuple((drain, self.units) for drain in self.drains),),
         )
+
+
+def from_block(block, name, pattern):
+    """the pair primitive `name` of a sized block: sides A and B are its two members in order"""
+    primitive = next((item for item in block.primitives if item.name == name), None)
+    if primitive is None or primitive.form != "pair" or len(primitive.members) != 2:
+        raise ValueError(f"{block.name} has no pair primitive {name!r} of two members")
+    first, second = (block.device(member) for member in primitive.members)
+    if first.unit != second.unit or first.units != second.units or first.source != second.source or first.bulk != second.bulk:
+        raise ValueError(f"{name}: {first.name} and {second.name} differ in size, units, source or bulk")
+    pmos = first.unit.kind == "sg13_hv_pmos"
+    return PairParams(
+        name=name,
+        device=first.unit,
+        units=first.units,
+        pattern=pattern,
+        ring="ntap" if pmos else "ptap",
+        ring_net=first.bulk,
+        bulk=first.bulk,
+        inputs=(first.gate, second.gate),
+        drains=(first.drain, second.drain),
+        source=first.source,
+    )

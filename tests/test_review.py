@@ -15,6 +15,7 @@ from protrace.inspect import InspectError, inspect_gds
 ROOT = Path(__file__).resolve().parents[1]
 CELL = layouts.CELL
 PAIR_HVN = ROOT / "build" / "gds" / "pair_hvn.gds"
+DRAINS = cells.params("pair_hvn").drains
 CASES = [(kind, make) for kind, makers in review.KINDS.items() for make in makers]
 
 
@@ -80,15 +81,21 @@ def test_report_gives_found_and_declared_units(tmp_path):
     assert matched["declared_units"] == {"A": 4, "B": 4}
 
 
-def test_fingers_on_one_poly_are_one_unit():
-    # pair_hvn: four units of two fingers per side, as its parameter object declares
-    report = _pair_report()
+def test_pair_units_as_declared():
+    report = _report("pair_hvn")
     (matched,) = report["matched"]
     params = cells.params("pair_hvn")
-    assert matched["units"] == matched["declared_units"] == {"DP": params.units, "DN": params.units}
-    finger = [params.device.finger_w, params.device.l]
-    assert matched["unit_sizes"] == [f"mos [{'x'.join(f'{value:g}' for value in finger)}, {'x'.join(f'{value:g}' for value in finger)}]"]
-    assert {unit["fingers"] for unit in report["units"]} == {params.device.ng}
+    assert matched["units"] == matched["declared_units"] == dict.fromkeys(params.drains, params.units)
+    finger = "x".join(f"{value:g}" for value in (params.device.finger_w, params.device.l))
+    assert matched["unit_sizes"] == [f"mos [{', '.join([finger] * params.device.ng)}]"]
+
+
+def test_fingers_on_one_poly_are_one_unit():
+    # row_cascode_p holds devices of one and of two fingers
+    params = cells.params("row_cascode_p")
+    fingers = sorted(device.ng for row in params.array().placement() for _, device in row)
+    assert set(fingers) == {1, 2}
+    assert sorted(unit["fingers"] for unit in _report("row_cascode_p")["units"]) == fingers
 
 
 # 3: equal unit sizes
@@ -270,11 +277,12 @@ def test_barred_ring_has_two_rings(tmp_path):
 
 # the built pair, patched
 
-def _pair_report():
-    assert PAIR_HVN.is_file(), "run make first: build/gds/pair_hvn.gds is missing"
-    inspection = inspect_gds(PAIR_HVN, "pair_hvn")
-    declared = [dict(items) for items in cells.params("pair_hvn").matched]
-    return checks.report(inspection, checks.run_checks(inspection, declared))
+def _report(cell):
+    path = ROOT / "build" / "gds" / f"{cell}.gds"
+    assert path.is_file(), f"run make first: {path} is missing"
+    inspection = inspect_gds(path, cell)
+    declared = [dict(items) for items in cells.params(cell).matched]
+    return checks.report(inspection, checks.run_checks(inspection, declared, unmatched=not declared))
 
 
 def _patched_pair(tmp_path, edit):
@@ -301,7 +309,7 @@ def _um(value):
 
 def test_pair_hvn_with_drains_strapped_fails(tmp_path):
     def strap(layout, top, texts):
-        dp, dn = (texts[name][0].text_pos for name in ("DP", "DN"))
+        dp, dn = (texts[name][0].text_pos for name in DRAINS)
         for point in (dp, dn):
             for name, size in (("Via2", 0.19), ("Metal3", 0.4)):
                 half = tech.to_dbu(size / 2)
@@ -311,17 +319,17 @@ def test_pair_hvn_with_drains_strapped_fails(tmp_path):
 
     results = _patched_pair(tmp_path, strap)
     assert not results["centroid"].passed
-    assert "DP and DN are one net" in results["centroid"].message
+    assert f"{DRAINS[0]} and {DRAINS[1]} are one net" in results["centroid"].message
 
 
 def test_pair_hvn_with_pin_label_moved_off_fails(tmp_path):
     def move(layout, top, texts):
-        for shape in texts["DP"]:
+        for shape in texts[DRAINS[0]]:
             shape.text_trans = db.Trans(shape.text_pos.x + tech.to_dbu(0.513), shape.text_pos.y)
 
     results = _patched_pair(tmp_path, move)
     assert not results["pin"].passed
-    assert "pin label DP on Metal2.pin" in results["pin"].message
+    assert f"pin label {DRAINS[0]} on Metal2.pin" in results["pin"].message
     assert "1 pin shapes without a label" in results["pin"].message
 
 

@@ -72,9 +72,10 @@ CHOICES = {
 UNITS = {
     "MB0": 2, "MB1": 2, "MB2": 2, "MB3": 2, "MTN": TAIL_UNITS,
     "MPB": 2, "MTP": TAIL_UNITS, "MP3": 2, "MP4": 2,
-    "MXN1": 1, "MXN3": HANDOVER, "MXP1": 1, "MXP3": HANDOVER,
+    # even counts, so that each mirror can be placed in common centroid
+    "MXN1": 2, "MXN3": 2 * HANDOVER, "MXP1": 2, "MXP3": 2 * HANDOVER,
     "MN1": 4, "MN2": 4, "MP1": 4, "MP2": 4,
-    "MM1": 2, "MM2": 2,
+    "MM1": 2, "MM2": 2, "MC3": 2, "MC4": 2,
     "MFP": 2, "MAP": 2, "MFN": 2, "MAN": 2,
     "MOP": 8, "MON": 2,
 }
@@ -170,8 +171,8 @@ def size():
     for names, choice, current in (
         (("MB0", "MB1", "MB2", "MB3", "MTN"), "bias_n", UNIT),
         (("MPB", "MTP", "MP3", "MP4", "MT1", "MT2"), "bias_p", UNIT),
-        (("MXN1", "MXN3"), "switch_mirror_n", tail),
-        (("MXP1", "MXP3"), "switch_mirror_p", tail),
+        (("MXN1", "MXN3"), "switch_mirror_n", tail / UNITS["MXN1"]),
+        (("MXP1", "MXP3"), "switch_mirror_p", tail / UNITS["MXP1"]),
     ):
         for name in names:
             widths[name] = (_round(_width(choice, current), 0.5), choice)

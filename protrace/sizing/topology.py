@@ -66,8 +66,8 @@ MILLER = {"CM1": ("M1", "OUT"), "CM2": ("M2", "OUT")}
 NULLING = {"RZ1": ("M1", "A"), "RZ2": ("M2", "B")}
 
 PRIMITIVES = (
-    ("pair_n", "pair", ("MN1", "MN2")),
-    ("pair_p", "pair", ("MP1", "MP2")),
+    ("pair_hvn", "pair", ("MN1", "MN2")),
+    ("pair_hvp", "pair", ("MP1", "MP2")),
     ("mirror_bias_n", "mirror", ("MB0", "MB1", "MB2", "MB3", "MTN")),
     ("mirror_bias_p", "mirror", ("MPB", "MTP", "MP3", "MP4", "MT1", "MT2")),
     ("mirror_switch_n", "mirror", ("MXN1", "MXN3")),

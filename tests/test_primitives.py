@@ -1,0 +1,163 @@
+import collections
+import re
+from dataclasses import replace
+
+import pytest
+
+import cells
+from cells import amp
+from protrace import amplifier, array, devices, primitives
+from protrace.sizing import sweep
+
+MIRRORS = [item.name for item in amp.PARAMS.primitives if item.form == "mirror"]
+ROWS = [item.name for item in amp.PARAMS.primitives if item.form == "row"]
+
+
+def instances(text):
+    """non-dummy instance lines as (device stem, nets and model with its sizes)"""
+    found = collections.Counter()
+    for line in text.splitlines():
+        words = line.split()
+        if not words or not words[0].startswith("X") or words[0].startswith("XDUM"):
+            continue
+        stem = re.sub(r"_\d+$", "", words[0][1:])
+        found[(stem, " ".join(words[1:]))] += 1
+    return found
+
+
+def centroid(rows, key):
+    places = [(column, row) for row, line in enumerate(rows) for column, unit in enumerate(line) if unit == key]
+    return sum(x for x, _ in places) / len(places), sum(y for _, y in places) / len(places)
+
+
+# the amplifier's devices, each in one primitive cell
+
+def test_every_primitive_is_a_cell():
+    assert sorted(item.name for item in amp.PARAMS.primitives) == sorted(
+        name for name in cells.CELLS if name in {item.name for item in amp.PARAMS.primitives}
+    )
+
+
+def test_cells_hold_the_amplifier_devices():
+    held = collections.Counter()
+    for item in amp.PARAMS.primitives:
+        held += instances(cells.params(item.name).spice())
+    assert held == instances(amplifier.spice(amp.PARAMS))
+
+
+@pytest.mark.parametrize("name", MIRRORS + ROWS)
+def test_unit_counts_follow_the_parameters(name):
+    params = cells.params(name)
+    counts = collections.Counter(stem for stem, _ in instances(params.spice()).elements())
+    assert counts == {member.name: member.units for member in params.members}
+    assert not re.search(r"\bm\s*=", params.spice())
+
+
+@pytest.mark.parametrize("name", MIRRORS)
+def test_mirror_groups_share_one_centroid(name):
+    params = cells.params(name)
+    rows = params.rows()
+    for members in params.classes():
+        keys = [params.keys()[member.name] for member in members]
+        class_rows = [row for row in rows if set(row) - {array.FILLER} <= set(keys)]
+        centres = {key: centroid(class_rows, key) for key in keys}
+        assert len(set(centres.values())) == 1, centres
+
+
+def test_reference_is_diode_connected():
+    params = cells.params("mirror_switch_n")
+    reference = params.members[0]
+    assert reference.drain == reference.gate == "XN"
+    assert params.matched == ((("XN/VSS", 2), ("STN/VSS", 6)),)
+
+
+# placement
+
+@pytest.mark.parametrize("counts", [{"A": 2, "B": 6}, {"A": 2, "B": 2, "C": 5}, {"A": 16, "B": 16, "C": 5, "D": 2}, {"A": 1, "B": 2, "C": 2}])
+def test_symmetric_rows_share_the_centroid(counts):
+    rows = primitives.symmetric_rows(counts, "cell")
+    for key, count in counts.items():
+        assert sum(row.count(key) for row in rows) == count
+    assert len({centroid(rows, key) for key in counts}) == 1
+    assert len({len(row) for row in rows}) == 1
+
+
+def test_one_to_three_interleaves():
+    assert primitives.symmetric_rows({"A": 2, "B": 6}, "cell") == (tuple("BABBBBAB"),)
+
+
+@pytest.mark.parametrize("counts, odd", [({"A": 1, "B": 3}, "A, B"), ({"A": 3, "B": 5, "C": 2}, "A, B")])
+def test_two_odd_groups_are_refused(counts, odd):
+    with pytest.raises(primitives.PrimitiveError, match=f"cell: groups {odd} have odd unit counts"):
+        primitives.symmetric_rows(counts, "cell")
+
+
+# bad parameter objects
+
+def member(name, **changes):
+    return replace(amp.PARAMS.device(name), **changes)
+
+
+def test_branch_without_unit_is_refused():
+    with pytest.raises(primitives.PrimitiveError, match="mirror_switch_n: MXN1 has 0 units"):
+        primitives.PrimitiveParams("mirror_switch_n", "mirror", (member("MXN1", units=0), member("MXN3")), ("XN", "STN", "VSS"))
+
+
+def test_odd_counts_in_common_centroid_are_refused():
+    params = primitives.PrimitiveParams("mirror_switch_n", "mirror", (member("MXN1", units=1), member("MXN3", units=3)), ("XN", "STN", "VSS"))
+    with pytest.raises(primitives.PrimitiveError, match="mirror_switch_n: groups A, B have odd unit counts"):
+        params.rows()
+
+
+def test_device_outside_the_kit_is_refused():
+    # Mos refuses the kind itself, so the unit is made without its own check
+    odd = member("MXN1", unit=devices.Mos.__new__(devices.Mos))
+    object.__setattr__(odd.unit, "kind", "nokit_nmos")
+    object.__setattr__(odd.unit, "w", 1.0)
+    object.__setattr__(odd.unit, "l", 1.0)
+    object.__setattr__(odd.unit, "ng", 1)
+    with pytest.raises(primitives.PrimitiveError, match="mirror_switch_n: MXN1: unknown device 'nokit_nmos'"):
+        primitives.PrimitiveParams("mirror_switch_n", "mirror", (odd, member("MXN3")), ("XN", "STN", "VSS"))
+
+
+def test_mixed_kinds_are_refused():
+    with pytest.raises(primitives.PrimitiveError, match="row_cascode_n: members mix device kinds"):
+        primitives.PrimitiveParams("row_cascode_n", "row", (member("MNC"), member("MSU")), ("NC", "VSS"))
+
+
+def test_unknown_primitive_is_refused():
+    with pytest.raises(primitives.PrimitiveError, match="amp has no primitive 'mirror_x'"):
+        primitives.from_block(amp.PARAMS, "mirror_x")
+
+
+# the 1:3 mirror in ngspice
+
+RATIO_DECK = """1:3 mirror ratio with the output at the reference's drain voltage
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt
+.temp 27
+{subckt}
+vss vss 0 0
+iref 0 xn dc {current}
+* the output source follows the reference's drain so both sit at one drain voltage
+eout stn 0 xn 0 1
+xdut xn vss stn mirror_switch_n
+.control
+set num_threads=1
+op
+let ratio = -i(eout) / {current}
+print ratio
+.endc
+.end
+"""
+
+
+def test_one_to_three_ratio(tmp_path):
+    params = cells.params("mirror_switch_n")
+    assert params.ports == ("XN", "VSS", "STN")
+    reference, output = params.members
+    assert output.units == 3 * reference.units
+    # the amplifier's tail current runs through the reference
+    deck = RATIO_DECK.format(subckt=params.spice(), current="12.5e-6")
+    stdout = sweep.simulate(deck, tmp_path / "ratio", name="ratio.sp")
+    (ratio,) = [float(line.split("=")[1]) for line in stdout.splitlines() if line.strip().startswith("ratio")]
+    assert ratio == pytest.approx(3.0, rel=0.03)
