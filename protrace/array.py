@@ -168,22 +168,67 @@ def _via(canvas, cut, x, y, size):
 
 
 def _lanes(params, row):
-    """the gate nets and the source and drain nets of a row, in track order"""
+    """the gate nets and the source and drain nets of a row, in the order the units meet them"""
     normal = [key for key, _ in row if key != DUMMY]
     gate_nets = list(dict.fromkeys(params.unit_nets(key)[1] for key in normal))
     sd_nets = list(dict.fromkeys(net for key in normal for net in (params.unit_nets(key)[2], params.unit_nets(key)[0])))
     return gate_nets, sd_nets
 
 
-def _draw_row(canvas, params, shapes, size, row_index, row, base, tracks, dummy_bars, frame):
+def twins(params):
+    """pairs of matched nets that must be mirror images: equal declared counts in one set, and
+    not a gate net (a diode-connected reference carries its gate wiring too)"""
+    gates = {group.gate for group in params.groups}
+    pairs = []
+    for declared in params.matched:
+        by_count = {}
+        for spec, units in declared:
+            net = spec.partition("/")[0]
+            if net not in gates:
+                by_count.setdefault(units, []).append(net)
+        for nets in by_count.values():
+            pairs += list(zip(nets[0::2], nets[1::2]))
+    return pairs
+
+
+def order_lane(params, nets, shield=None):
+    """tracks in mirror order: twin pairs innermost, the other matched nets beside them, and a
+    net of no matched set (the shield) at both ends, so that each matched net sees the same
+    neighbours at the same spacing as its twin"""
+    matched = [spec.partition("/")[0] for declared in params.matched for spec, _ in declared]
+    present = [net for net in nets if net in matched]
+    if not present:
+        return list(nets)
+    pairs = [pair for pair in twins(params) if pair[0] in nets and pair[1] in nets]
+    paired = {net for pair in pairs for net in pair}
+    single = [net for net in present if net not in paired]
+    middle = [first for first, _ in reversed(pairs)] + [second for _, second in pairs]
+    lane = single[: len(single) // 2] + middle + single[len(single) // 2:]
+    others = [net for net in nets if net not in matched]
+    if shield is None and others:
+        shield = others[0]
+    if shield in others:
+        lane = [net for net in others if net != shield] + [shield] + lane + [shield]
+    else:
+        lane = others + lane
+    return lane
+
+
+def _draw_row(canvas, params, shapes, size, row_index, row, base, lanes, frame, tracks, dummy_bars):
     """one row of units with its gate tracks below and its source and drain tracks above; every
-    row gets the same unit height and lane depths (frame), so that rows repeat at one pitch;
-    returns the next base and the row's right end"""
-    gate_nets, sd_nets = _lanes(params, row)
-    height, gate_lane, _ = frame
-    gate_y = {net: base - size.track * (1 + index) for index, net in enumerate(gate_nets)}
+    row gets the same unit height and lane depths (frame), so that rows repeat at one pitch.
+    Strips and gate stubs run across their whole lane, so that every net of a row crosses the
+    same tracks; returns the next base and the row's right end"""
+    gate_nets, sd_nets = lanes
+    height, gate_depth, sd_depth = frame
     sd_first = snap_up(height + 0.45)
-    sd_y = {net: base + sd_first + size.track * index for index, net in enumerate(sd_nets)}
+    gate_y = [base - size.track * (1 + index) for index in range(len(gate_nets))]
+    sd_y = [base + sd_first + size.track * index for index in range(len(sd_nets))]
+    for lane, nets, levels in ((0, gate_nets, gate_y), (1, sd_nets, sd_y)):
+        for slot, (net, level) in enumerate(zip(nets, levels)):
+            tracks[(row_index, lane, slot)] = (net, level, [])
+    gate_bottom = base - size.track * gate_depth - size.pad
+    sd_top = base + sd_first + size.track * (sd_depth - 1) + size.pad
 
     x = 0.0
     implants = []
@@ -216,20 +261,20 @@ def _draw_row(canvas, params, shapes, size, row_index, row, base, tracks, dummy_
             x += size.pitch(unit)
             continue
 
-        # gate stub down to its track
+        # gate stub down through its lane
         centre = x + unit.width / 2
-        track_y = gate_y[gate]
-        canvas.box("Metal1", centre - size.wide / 2, track_y - size.pad, centre + size.wide / 2, base + size.gate_bar[1])
-        _via(canvas, "Via1", centre, track_y, size.cut)
-        tracks.setdefault((row_index, 0, gate), (track_y, []))[1].append(centre)
+        slot = gate_nets.index(gate)
+        canvas.box("Metal1", centre - size.wide / 2, gate_bottom, centre + size.wide / 2, base + size.gate_bar[1])
+        _via(canvas, "Via1", centre, gate_y[slot], size.cut)
+        tracks[(row_index, 0, slot)][2].append(centre)
 
-        # source and drain strips up to their tracks
+        # source and drain strips up through their lane
         for index, strip in enumerate(strips):
             net = source if unit.strip_role(index) == "source" else drain
-            track_y = sd_y[net]
-            canvas.box("Metal1", strip - size.wide / 2, base + unit.height - 0.1, strip + size.wide / 2, track_y + size.pad)
-            _via(canvas, "Via1", strip, track_y, size.cut)
-            tracks.setdefault((row_index, 1, net), (track_y, []))[1].append(strip)
+            slot = sd_nets.index(net)
+            canvas.box("Metal1", strip - size.wide / 2, base + unit.height - 0.1, strip + size.wide / 2, sd_top)
+            _via(canvas, "Via1", strip, sd_y[slot], size.cut)
+            tracks[(row_index, 1, slot)][2].append(strip)
         x += size.pitch(unit)
 
     # one implant over the row, since the units' own are closer than the pSD spacing
@@ -237,32 +282,37 @@ def _draw_row(canvas, params, shapes, size, row_index, row, base, tracks, dummy_
         canvas.box("pSD", min(box[0] for box in implants), min(box[1] for box in implants),
                    max(box[2] for box in implants), max(box[3] for box in implants))
 
-    row_top = base + sd_first + size.track * (frame[2] - 1)
-    return row_top + size.track * (1 + max(1, gate_lane)), x
+    row_top = base + sd_first + size.track * (sd_depth - 1)
+    return row_top + size.track * (1 + max(1, gate_depth)), x
 
 
-def _draw_tracks(canvas, params, size, tracks, units_right):
-    """metal2 tracks with the pins at their left end; a net on several tracks meets on a metal3 spine at the right"""
-    names = [net for *_, net in tracks]
+def _draw_tracks(canvas, params, size, tracks, units_right, shield):
+    """metal2 tracks, all over one span, with the pins at their left end; a net on several tracks
+    meets on a metal3 spine at the right, and the spines stand in mirror order like the tracks"""
+    names = [net for net, _, _ in tracks.values()]
     spine_nets = [net for net in dict.fromkeys(names) if names.count(net) > 1]
-    spine_x = {net: snap_up(units_right + 0.25) + size.track * index for index, net in enumerate(spine_nets)}
+    start = snap_up(units_right + 0.25)
+    spine_x = {}
+    for index, net in enumerate(order_lane(params, spine_nets, shield)):
+        spine_x.setdefault(net, []).append(start + size.track * index)
     pin_x = snap_down(-0.6)
+    left = pin_x - 0.25
+    right = max([units_right] + [x for xs in spine_x.values() for x in xs]) + size.pad
     pinned = set()
     half = size.wire / 2
-    for (*_, net), (track_y, xs) in sorted(tracks.items()):
-        lo, hi = min(xs) - size.pad, max(xs) + size.pad
-        if net in spine_x:
-            hi = max(hi, spine_x[net] + size.pad)
-            _via(canvas, "Via2", spine_x[net], track_y, tech.rule("Vn_a"))
+    for key in sorted(tracks):
+        net, level, _ = tracks[key]
+        for x in spine_x.get(net, []):
+            _via(canvas, "Via2", x, level, tech.rule("Vn_a"))
         if net in params.ports and net not in pinned:
-            lo = min(lo, pin_x - 0.25)
-            canvas.pin("Metal2", net, pin_x - 0.25, track_y - half, pin_x + 0.25, track_y + half)
+            canvas.pin("Metal2", net, pin_x - 0.25, level - half, pin_x + 0.25, level + half)
             pinned.add(net)
-        canvas.box("Metal2", lo, track_y - half, hi, track_y + half)
-    for net, x in spine_x.items():
-        ys = [track_y for (*_, name), (track_y, _) in tracks.items() if name == net]
-        canvas.box("Metal3", x - half, min(ys) - size.pad, x + half, max(ys) + size.pad)
-    return pinned
+        canvas.box("Metal2", left, level - half, right, level + half)
+    for net, xs in spine_x.items():
+        levels = [level for name, level, _ in tracks.values() if name == net]
+        for x in xs:
+            canvas.box("Metal3", x - half, min(levels) - size.pad, x + half, max(levels) + size.pad)
+    return pinned, left
 
 
 def draw(params, layout):
@@ -276,8 +326,15 @@ def draw(params, layout):
                 shapes[device] = (unit_cell, UnitShape(canvas, unit_cell))
     size = Dimensions()
 
+    # rows of one device class share their lanes, so that a matched net has a track in each
     placement = params.placement()
-    lanes = [_lanes(params, row) for row in placement]
+    raw = [_lanes(params, row) for row in placement]
+    classes = [frozenset(device for key, device in row if key != DUMMY) for row in placement]
+    lanes = []
+    for index, kind in enumerate(classes):
+        gate_nets = list(dict.fromkeys(net for other, (nets, _) in zip(classes, raw) if other == kind for net in nets))
+        sd_nets = list(dict.fromkeys(net for other, (_, nets) in zip(classes, raw) if other == kind for net in nets))
+        lanes.append((gate_nets, order_lane(params, sd_nets)))
     frame = (
         max(shapes[device][1].height for row in placement for _, device in row),
         max(len(gate_nets) for gate_nets, _ in lanes),
@@ -286,9 +343,10 @@ def draw(params, layout):
     tracks, dummy_bars = {}, []
     base, right = 0.0, 0.0
     for row_index, row in enumerate(placement):
-        base, end = _draw_row(canvas, params, shapes, size, row_index, row, base, tracks, dummy_bars, frame)
+        base, end = _draw_row(canvas, params, shapes, size, row_index, row, base, lanes[row_index], frame, tracks, dummy_bars)
         right = max(right, end)
-    pinned = _draw_tracks(canvas, params, size, tracks, right)
+    shields = [nets[0] for _, nets in lanes if nets and nets[0] == nets[-1] and len(nets) > 1]
+    pinned, left = _draw_tracks(canvas, params, size, tracks, right, shields[0] if shields else None)
 
     # guard ring around everything drawn so far
     content = db.Region()
@@ -307,11 +365,11 @@ def draw(params, layout):
             canvas.box("Metal1", inner[0] - ring_middle, y0, hi, y1)
         else:
             canvas.box("Metal1", lo, y0, inner[2] + ring_middle, y1)
-    for (*_, net), (track_y, xs) in tracks.items():
+    for net, level, _ in tracks.values():
         if net == params.ring_net:
             ring_x = inner[0] - ring_middle
-            canvas.box("Metal2", ring_x - size.pad, track_y - size.wire / 2, min(xs), track_y + size.wire / 2)
-            _via(canvas, "Via1", ring_x, track_y, size.cut)
+            canvas.box("Metal2", ring_x - size.pad, level - size.wire / 2, left, level + size.wire / 2)
+            _via(canvas, "Via1", ring_x, level, size.cut)
     if params.ring_net in params.ports and params.ring_net not in pinned:
         x, y = snap_down((inner[0] + inner[2]) / 2), inner[1] - ring_middle
         canvas.pin("Metal1", params.ring_net, x - 0.25, y - 0.25, x + 0.25, y + 0.25)
