@@ -35,6 +35,7 @@ class InspectError(Exception):
 class Net:
     index: int
     names: tuple = ()
+    cluster: int = field(default=None, compare=False, repr=False)
 
     @property
     def name(self):
@@ -93,9 +94,23 @@ class Inspection:
     errors: list
     layout: db.Layout = field(repr=False, default=None)
     top: db.Cell = field(repr=False, default=None)
+    extraction: db.LayoutToNetlist = field(repr=False, default=None)
+    conductors: dict = field(repr=False, default=None)
 
     def region(self, name, purpose="drawing"):
         return _flat_region(self.layout, self.top, name, purpose)
+
+    def net_shapes(self, net, layer):
+        """the net's shapes on one conductor layer of the extraction, as drawn"""
+        if self.extraction is None or not self.conductors:
+            raise InspectError(f"{self.path}: no extraction kept, the shapes of net {net.index} cannot be read")
+        if layer not in self.conductors:
+            raise InspectError(f"{layer} is not a conductor of the extraction")
+        circuit = self.extraction.netlist().circuit_by_name(self.cell)
+        extracted = circuit.net_by_cluster_id(net.cluster) if circuit is not None and net.cluster is not None else None
+        if extracted is None:
+            raise InspectError(f"{self.path}: net {net.name or net.index} is not in the extracted netlist")
+        return self.extraction.shapes_of_net(extracted, self.conductors[layer], True)
 
     def bodies(self):
         """device bodies from the geometry alone, whether or not extraction made a unit of them"""
@@ -389,7 +404,7 @@ def inspect_gds(path, cell_name):
 
     nets, by_cluster = [], {}
     for net in circuit.each_net():
-        item = Net(len(nets), tuple(names.get(net.cluster_id, ())))
+        item = Net(len(nets), tuple(names.get(net.cluster_id, ())), net.cluster_id)
         nets.append(item)
         by_cluster[net.cluster_id] = item
     labels = [Label(text, layer, position, by_cluster.get(cluster)) for text, layer, position, cluster in labels]
@@ -431,6 +446,7 @@ def inspect_gds(path, cell_name):
         path=Path(path), cell=cell.name, dbu=dbu, bbox=bbox, area_um2=area,
         area_source=area_source, units=units, nets=nets, pins=pins, loose_labels=loose,
         labels=labels, errors=errors, layout=layout, top=cell,
+        extraction=extractor, conductors={name: layers[name] for name in STACK + ("Vmim",)},
     )
     for kind, region in inspection.bodies().items():
         extracted = sum(unit.fingers for unit in units if unit.kind == kind)
