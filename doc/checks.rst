@@ -15,6 +15,26 @@ Rings
 
 Every hole of a merged tap polygon is the inside of a ring. Sides that meet only at a corner point are kept apart in the merge, so a ring is closed only through diffusion of nonzero width. A body outside NWell must lie inside a ptap ring. A body in NWell must lie inside an ntap ring that lies in the same NWell polygon, and a body across the well edge fails.
 
+Wiring
+------
+
+The report's ``wiring`` section gives, for every net with metal or cut shapes, the drawn length on each metal layer and the cut count of each via type, read from the shapes that the extraction puts on the net. A net is named by its labels joined by commas, and a net without a label by the lower-left corner of its metal and cuts, as in ``unnamed@1.250,-0.500``. Layers and via types that a net does not use are left out.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Field
+     - Contents
+   * - ``length_um``
+     - drawn length in um on each of Metal1 to Metal5, TopMetal1 and TopMetal2
+   * - ``vias``
+     - cut count of each of Cont, Via1 to Via4, TopVia1, TopVia2 and Vmim
+
+The length is measured on the merged shapes of the net on one layer. Each polygon is cut into cells by the horizontal and vertical lines through its corners. A cell leans horizontal when the polygon's horizontal run through it is the longer of its two runs, and vertical when the vertical run is. Every unbroken stack of cells that holds a horizontal cell adds its width, every unbroken row of cells that holds a vertical cell adds its height, cells with equal runs join either, and a cell with equal runs left in neither adds its side. A straight wire L long and W wide thus counts L, and a via landing pad on a wire, wider than the wire or not, adds only what it lengthens the wire by; a pad on its own counts its side. At a junction the shared cells go to the longer run, so an L with outside arms a and b and width W counts a + b - W, and a ring counts its centre line. A shape with slanted edges counts the longer side of each piece of its horizontal trapezoid decomposition, which is not a centre line. A router gets the same figures by passing the rectangles it draws to ``protrace.wiring.length``.
+
+A via counts once per cut shape of the net, after merging, so a cut drawn twice counts once. A net whose shapes cannot be read stops the report with an error instead of counting zero. ``protrace.wiring.compare_matched`` lists the differences between the nets of each matched set: cut counts of every type must be equal and lengths on every layer within one grid step (5 nm). It is not part of the three checks.
+
 Cases judged wrongly before
 ---------------------------
 

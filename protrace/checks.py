@@ -8,7 +8,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from protrace import tech
+from protrace import tech, wiring
 from protrace.inspect import InspectError, inspect_gds
 
 CENTROID_LIMIT_NM = tech.GRID_UM * 1000
@@ -403,6 +403,7 @@ def report(inspection, results):
             }
             for unit in inspection.units
         ],
+        "wiring": wiring.net_wiring(inspection),
     }
 
 

@@ -1,14 +1,19 @@
+import json
 import random
+import subprocess
+import sys
+from pathlib import Path
 
 import klayout.db as db
 import pytest
 
 from cases import layouts
 from cases.layouts import Sketch
-from protrace import wiring
-from protrace.inspect import inspect_gds
+from protrace import checks, wiring
+from protrace.inspect import InspectError, inspect_gds
 from protrace.wiring import Difference, WiringError
 
+ROOT = Path(__file__).resolve().parents[1]
 CELL = layouts.CELL
 
 
@@ -238,6 +243,20 @@ def test_garbled_wiring_fails(entry):
         wiring.compare_matched(figures, [["A", "B"]])
 
 
+def test_unreadable_net_fails_the_report(tmp_path):
+    sketch = Sketch()
+    track(sketch, "A", 0, 10)
+    inspection = inspect(sketch, tmp_path)
+    results = checks.run_checks(inspection, [])
+
+    def broken(net, layer):
+        raise RuntimeError("no such layer in the extraction")
+
+    inspection.net_shapes = broken
+    with pytest.raises(WiringError, match="cannot be read"):
+        checks.report(inspection, results)
+
+
 def test_inspection_without_extraction_fails(tmp_path):
     sketch = Sketch()
     track(sketch, "A", 0, 10)
@@ -245,3 +264,58 @@ def test_inspection_without_extraction_fails(tmp_path):
     inspection.extraction = None
     with pytest.raises(WiringError, match="no extraction"):
         wiring.net_wiring(inspection)
+
+
+def cli(*arguments):
+    command = [sys.executable, "-m", "protrace.checks", *map(str, arguments)]
+    return subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=60)
+
+
+def test_report_holds_wiring_when_a_check_fails(tmp_path):
+    # no ring and no matched set: the centroid and ring checks fail
+    sketch = Sketch()
+    track(sketch, "A", 0, 10, (0.15, 9.85))
+    report_path = tmp_path / "report.json"
+    run = cli("--gds", sketch.save(tmp_path), "--cell", CELL, "--report", report_path)
+    assert run.returncode == 1, run.stdout + run.stderr
+    report = json.loads(report_path.read_text())
+    assert report["passed"] is False
+    assert report["wiring"] == {"A": {"length_um": {"Metal1": 0.6, "Metal2": 10.0}, "vias": {"Via1": 2}}}
+
+
+@pytest.mark.parametrize("damage", ["missing", "garbled", "truncated"])
+def test_unreadable_file_gives_no_wiring(tmp_path, damage):
+    sketch = Sketch()
+    track(sketch, "A", 0, 10)
+    path = sketch.save(tmp_path)
+    if damage == "missing":
+        path.unlink()
+    elif damage == "garbled":
+        path.write_bytes(b"\x00\x06\x00\x02" + random.Random(7).randbytes(4096))
+    else:
+        path.write_bytes(path.read_bytes()[: path.stat().st_size // 2])
+    with pytest.raises(InspectError):
+        inspect_gds(path, CELL)
+
+    report_path = tmp_path / "report.json"
+    run = cli("--gds", path, "--cell", CELL, "--no-matched", "--report", report_path)
+    assert run.returncode == 2
+    report = json.loads(report_path.read_text())
+    assert report["passed"] is False and "wiring" not in report
+
+
+# built cells
+
+def test_pair_hvn_report_holds_wiring():
+    path = ROOT / "build" / "report" / "pair_hvn.json"
+    assert path.is_file(), f"{path} is missing; run make first"
+    gds = ROOT / "build" / "gds" / "pair_hvn.gds"
+    assert path.stat().st_mtime >= gds.stat().st_mtime, f"{path} is older than {gds}; run make"
+
+    section = json.loads(path.read_text())["wiring"]
+    assert set(section) >= {"DP", "DN", "INP", "INN", "TAIL", "VSS"}
+    for net in ("DP", "DN", "INP", "INN", "TAIL", "VSS"):
+        assert section[net]["length_um"]["Metal1"] > 0 and section[net]["vias"]["Cont"] > 0, net
+    for net in ("DP", "DN", "INP", "INN", "TAIL"):
+        assert section[net]["length_um"]["Metal2"] > 0 and section[net]["vias"]["Via1"] > 0, net
+    assert section == wiring.net_wiring(inspect_gds(gds, "pair_hvn"))
