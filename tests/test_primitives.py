@@ -1,14 +1,18 @@
 import collections
+import json
 import re
 from dataclasses import replace
+from pathlib import Path
 
 import pytest
 
 import cells
 from cells import amp
 from protrace import amplifier, array, devices, primitives
+from protrace import wiring as wiring_module
 from protrace.sizing import sweep
 
+ROOT = Path(__file__).resolve().parents[1]
 MIRRORS = [item.name for item in amp.PARAMS.primitives if item.form == "mirror"]
 ROWS = [item.name for item in amp.PARAMS.primitives if item.form == "row"]
 
@@ -161,3 +165,110 @@ def test_one_to_three_ratio(tmp_path):
     stdout = sweep.simulate(deck, tmp_path / "ratio", name="ratio.sp")
     (ratio,) = [float(line.split("=")[1]) for line in stdout.splitlines() if line.strip().startswith("ratio")]
     assert ratio == pytest.approx(3.0, rel=0.03)
+
+
+# matched nets as mirror images
+
+def twin_pairs(params):
+    """nets of one matched set with equal declared counts, gate nets left out"""
+    gates = {group.gate for group in params.array().groups} if hasattr(params, "array") else set()
+    pairs = []
+    for declared in params.matched:
+        by_count = {}
+        for spec, units in declared:
+            net = spec.partition("/")[0]
+            if net not in gates:
+                by_count.setdefault(units, []).append(net)
+        pairs += [tuple(nets) for nets in by_count.values() if len(nets) > 1]
+    return pairs
+
+
+@pytest.mark.parametrize("name", cells.CELLS)
+def test_matched_nets_are_wired_alike(name):
+    report_path = ROOT / "build" / "report" / f"{name}.json"
+    assert report_path.is_file(), f"run make first: {report_path} is missing"
+    wiring = json.loads(report_path.read_text())["wiring"]
+    pairs = twin_pairs(cells.params(name))
+    differences = wiring_module.compare_matched(wiring, pairs)
+    assert differences == [], differences
+
+
+def test_pairs_have_twins():
+    assert twin_pairs(cells.params("pair_hvn")) == [cells.params("pair_hvn").drains]
+    assert ("F1", "F2") in twin_pairs(cells.params("mirror_bias_p"))
+
+
+# generator faults on copies
+
+KIT_LIBRARY = """
+import sys
+import klayout.db
+from protrace import tech
+sys.modules["pya"] = klayout.db
+python = tech.klayout_path() / "python"
+sys.path[:0] = [str(python), str(python / "pycell4klayout-api" / "source" / "python")]
+import sg13g2_pycell_lib
+"""
+
+
+def drawn(tmp_path, script):
+    """run a drawing script with the kit's PCell library loaded, in its own temporary folder"""
+    import os
+    import subprocess
+    import sys
+
+    scratch = tmp_path / "scratch"
+    scratch.mkdir()
+    run = subprocess.run(
+        [sys.executable, "-c", KIT_LIBRARY + script], cwd=ROOT, capture_output=True, text=True,
+        timeout=120, env=dict(os.environ, TMPDIR=str(scratch)),
+    )
+    assert run.returncode == 0, run.stderr
+
+
+def judged(path, name, matched=None):
+    from protrace import checks
+    from protrace.inspect import inspect_gds
+
+    inspection = inspect_gds(path, name)
+    declared = [dict(items) for items in (cells.params(name).matched if matched is None else matched)]
+    return {result.name: result for result in checks.run_checks(inspection, declared, unmatched=not declared)}
+
+
+def test_mirror_with_a_swapped_unit_fails(tmp_path):
+    path = tmp_path / "mirror_switch_n.gds"
+    drawn(tmp_path, f"""
+from dataclasses import replace
+import cells
+from protrace import array
+params = cells.params("mirror_switch_n").array()
+row = list(params.rows[0])
+row[0], row[1] = row[1], row[0]
+layout = klayout.db.Layout()
+array.draw(replace(params, rows=(tuple(row),)), layout)
+layout.write({str(path)!r})
+""")
+    results = judged(path, "mirror_switch_n")
+    assert not results["centroid"].passed
+    assert "worst offset" in results["centroid"].message
+    assert results["ring"].passed and results["pin"].passed
+
+
+def test_mirror_with_a_ring_side_missing_fails(tmp_path):
+    import klayout.db as db
+    from protrace import tech
+
+    built = ROOT / "build" / "gds" / "mirror_switch_p.gds"
+    assert built.is_file(), f"run make first: {built} is missing"
+    layout = db.Layout()
+    layout.read(str(built))
+    top = layout.cell("mirror_switch_p")
+    # the ring's top side is the highest Activ shape
+    activ = top.shapes(layout.layer(*tech.layer("Activ")))
+    highest = max((shape for shape in activ.each()), key=lambda shape: shape.bbox().top)
+    activ.erase(highest)
+    path = tmp_path / "mirror_switch_p.gds"
+    layout.write(str(path))
+    results = judged(path, "mirror_switch_p")
+    assert not results["ring"].passed
+    assert results["centroid"].passed
