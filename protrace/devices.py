@@ -58,6 +58,40 @@ def check_mos(kind, w, l, ng):
         raise DeviceError(f"{kind}: finger width {finger:.4f} um is off the 5 nm grid")
 
 
+@dataclass(frozen=True)
+class Rppd:
+    """one rppd unit, straight (b=0); its third terminal is the bulk"""
+
+    w: float
+    l: float
+    kind = "rppd"
+    pcell = "rppd"
+
+    def __post_init__(self):
+        check_rppd(self.w, self.l)
+
+    def pcell_params(self):
+        return {"w": f"{self.w:g}u", "l": f"{self.l:g}u", "b": "0"}
+
+    def spice_params(self):
+        return f"w={self.w:g}u l={self.l:g}u b=0"
+
+
+def check_rppd(w, l):
+    """refuse rppd sizes outside the kit's limits or off the grid"""
+    for name, value in (("w", w), ("l", l)):
+        minimum = tech.um(tech.rule(f"rppd_min{name.upper()}"))
+        maximum = tech.um(tech.rule(f"rppd_max{name.upper()}"))
+        if not isinstance(value, (int, float)) or isinstance(value, bool):
+            raise DeviceError(f"rppd {name} = {value!r} is not a number of um")
+        if value < minimum - 1e-9:
+            raise DeviceError(f"rppd {name} = {value:g} um is below the kit's minimum of {minimum:g} um")
+        if value > maximum + 1e-9:
+            raise DeviceError(f"rppd {name} = {value:g} um is above the kit's maximum of {maximum:g} um")
+        if not tech.on_grid(value):
+            raise DeviceError(f"rppd {name} = {value:g} um is off the 5 nm grid")
+
+
 def pcell(layout, device):
     """the kit's PCell for a device, as a static cell of layout; needs klayout -zz with the kit's KLAYOUT_PATH"""
     import klayout.db as db

@@ -49,3 +49,17 @@ def test_spice_parameters():
     assert device.spice_params() == "w=10u l=1u ng=4"
     assert device.pcell_params() == {"w": "10u", "l": "1u", "ng": "4"}
     assert device.finger_w == 2.5
+
+
+def test_rppd_sizes_come_from_the_kit():
+    unit = devices.Rppd(1.0, 2.5)
+    assert unit.pcell_params() == {"w": "1u", "l": "2.5u", "b": "0"}
+    assert unit.spice_params() == "w=1u l=2.5u b=0"
+    minimum = tech.um(tech.rule("rppd_minW")), tech.um(tech.rule("rppd_minL"))
+    devices.Rppd(*minimum)
+    with pytest.raises(devices.DeviceError, match=r"w = .* below the kit's minimum"):
+        devices.Rppd(minimum[0] - 0.005, 2.5)
+    with pytest.raises(devices.DeviceError, match=r"l = .* below the kit's minimum"):
+        devices.Rppd(1.0, minimum[1] - 0.005)
+    with pytest.raises(devices.DeviceError, match="5 nm grid"):
+        devices.Rppd(1.0, 2.502)
