@@ -28,6 +28,9 @@ build/gds/%.gds build/spice/%.spice build/lef/%.lef: cells/%.py $(SOURCES)
 	scratch=$$(mktemp -d) && TMPDIR=$$scratch $(KLAYOUT) -zz -rd cell_name=$* -rd out_dir=build -r protrace/build.py; \
 	status=$$?; rm -rf $$scratch; exit $$status
 
+# the nulling resistors take their sizes and nets from the amplifier's parameter object
+build/gds/nulling_resistors.gds build/spice/nulling_resistors.spice build/lef/nulling_resistors.lef: cells/amp.py
+
 build/report/%.json: build/gds/%.gds
 	mkdir -p $(@D)
 	$(PYTHON) -m protrace.checks --gds $< --cell $* $(shell $(PYTHON) -c 'import cells; print(cells.matched_arguments("$*"))') --report $@

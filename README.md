@@ -10,7 +10,7 @@ Devices are the kit's SG13_dev PCells, so the layout generators run inside `klay
 | --- | --- | --- |
 | pair_hvn | sg13_hv_nmos differential pair, four units per side in ABBA with a dummy at each end | ptap on VSS |
 | pair_hvp | sg13_hv_pmos differential pair, four units per side in a two-row cross-coupled pattern, in its own NWell | ntap on TAIL, the pair's common source and bulk |
-
+| nulling_resistors | the amplifier's nulling resistors RZ1 and RZ2, two rppd units in series each, in one ABBA row with a dummy at each end | ptap on VSS |
 | amp | the 3.3 V rail-to-rail amplifier, schematic only so far: sized by `protrace.sizing.amp`, parameter object in `cells/amp.py` | none yet |
 
 The amplifier's ports are VDD, VSS, INP, INN, OUT and IBIAS (5 uA sourced into the cell from VDD). Its sizing, budget and measured figures are in `doc/sizing.rst`.
@@ -21,6 +21,14 @@ The amplifier's ports are VDD, VSS, INP, INN, OUT and IBIAS (5 uA sourced into t
 | DP, DN | drains of sides A and B | drains of sides A and B |
 | TAIL | common source | common source, bulk and ring |
 | VSS | bulk and ring | |
+
+| Port | nulling_resistors |
+| --- | --- |
+| M1, A | ends of RZ1, whose two units meet at the inner node RZ1_1 |
+| M2, B | ends of RZ2, whose two units meet at the inner node RZ2_1 |
+| VSS | bulk, ring and both dummies |
+
+nulling_resistors reads the unit size, unit count and nets of RZ1 and RZ2 from the amplifier's parameter object in `cells/amp.py`, so a new sizing reaches the layout at the next `make`. Its generator, `protrace/resarray.py`, places rppd units of one size in one row, every resistor in common centroid, and wires the heads on Metal2 tracks above and below the row, never over a resistor body. The dummies are tied to VSS and stand in its SPICE subcircuit, where sign-off's LVS drops them as shorted devices on both sides.
 
 ## Commands
 
