@@ -8,7 +8,8 @@ CELLS := $(shell $(PYTHON) -c 'import cells; print(*cells.CELLS)')
 ifeq ($(CELLS),)
 $(error the cell registry could not be read)
 endif
-SOURCES := $(wildcard protrace/*.py) cells/__init__.py
+# the primitive cells take their sizes and nets from the amplifier's parameter object
+SOURCES := $(wildcard protrace/*.py) cells/__init__.py cells/amp.py
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 ifeq ($(CONFIGS),)
 $(error no sign-off configuration in signoff/)

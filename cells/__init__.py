@@ -13,6 +13,7 @@ CELLS = (
     "row_classab_n",
     "row_output_p",
     "row_output_n",
+    "nulling_resistors",
 )
 
 

@@ -272,3 +272,16 @@ def test_mirror_with_a_ring_side_missing_fails(tmp_path):
     results = judged(path, "mirror_switch_p")
     assert not results["ring"].passed
     assert results["centroid"].passed
+
+
+def test_lane_order_is_a_mirror_image():
+    pair = cells.params("pair_hvn").array()
+    assert array.order_lane(pair, ["STN", "F1", "F2"]) == ["STN", "F1", "F2", "STN"]
+    bias = cells.params("mirror_bias_p").array()
+    lane = array.order_lane(bias, ["VDD", "PB", "STP", "NC", "NAB", "F1", "F2"])
+    assert lane[0] == lane[-1] == "VDD"
+    middle = lane[1:-1]
+    for first, second in (("F1", "F2"), ("NC", "NAB")):
+        assert middle.index(first) + middle.index(second) == len(middle) - 1
+    row = cells.params("row_output_p").array()
+    assert array.order_lane(row, ["VDD", "OUT"]) == ["VDD", "OUT"]
