@@ -7,7 +7,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from cases import layouts
+from cases import kit, layouts
 from cases.layouts import Sketch
 from protrace import checks
 from protrace.inspect import InspectError, inspect_gds
@@ -76,16 +76,7 @@ def test_rppd_unit(tmp_path, poly_body):
     assert unit.terminals["A"] != unit.terminals["B"]
 
 
-# the kit's PCell library imports pya, which the pip module serves as klayout.db
-KIT_LIBRARY = """
-import sys
-import klayout.db
-from protrace import tech
-sys.modules["pya"] = klayout.db
-python = tech.klayout_path() / "python"
-sys.path[:0] = [str(python), str(python / "pycell4klayout-api" / "source" / "python")]
-import sg13g2_pycell_lib
-"""
+KIT_LIBRARY = kit.KIT_LIBRARY
 
 
 def python(script):

@@ -7,6 +7,7 @@ from pathlib import Path
 import pytest
 
 import cells
+from cases import kit
 from cells import amp
 from protrace import amplifier, array, devices, primitives
 from protrace import wiring as wiring_module
@@ -200,29 +201,8 @@ def test_pairs_have_twins():
 
 # generator faults on copies
 
-KIT_LIBRARY = """
-import sys
-import klayout.db
-from protrace import tech
-sys.modules["pya"] = klayout.db
-python = tech.klayout_path() / "python"
-sys.path[:0] = [str(python), str(python / "pycell4klayout-api" / "source" / "python")]
-import sg13g2_pycell_lib
-"""
-
-
 def drawn(tmp_path, script):
-    """run a drawing script with the kit's PCell library loaded, in its own temporary folder"""
-    import os
-    import subprocess
-    import sys
-
-    scratch = tmp_path / "scratch"
-    scratch.mkdir()
-    run = subprocess.run(
-        [sys.executable, "-c", KIT_LIBRARY + script], cwd=ROOT, capture_output=True, text=True,
-        timeout=120, env=dict(os.environ, TMPDIR=str(scratch)),
-    )
+    run = kit.run(script, tmp_path / "scratch")
     assert run.returncode == 0, run.stderr
 
 
