@@ -183,7 +183,6 @@ class Dimensions:
         self.wide = self.cut + 2 * tech.rule("V1_c")
         self.wire = tech.rule("Mn_a")
         self.track = tech.ROUTING_PITCH_UM
-        self.spacing = tech.rule("Mn_b") + 0.1
         self.pin_half = 0.25
 
 
@@ -191,19 +190,11 @@ def _via(canvas, x, y, size):
     canvas.box("Via1", x - size / 2, y - size / 2, x + size / 2, y + size / 2)
 
 
-def _levels(spans, gap):
-    """pack (lo, hi, net) spans into the fewest tracks, nearest the heads first"""
-    levels, assigned = [], {}
-    for lo, hi, net in sorted(spans):
-        for number, end in enumerate(levels):
-            if lo - end >= gap:
-                levels[number] = hi
-                assigned[net] = number
-                break
-        else:
-            assigned[net] = len(levels)
-            levels.append(hi)
-    return assigned
+def _lane(params, nets):
+    """one track per net, nearest the heads first: the matched ends innermost in declared order,
+    so that twin ends lie side by side, then the other nets"""
+    matched = [net for declared in params.matched for net, _ in declared]
+    return [net for net in matched if net in nets] + [net for net in nets if net not in matched]
 
 
 def draw(params, layout):
@@ -233,29 +224,25 @@ def draw(params, layout):
     row_left, row_right = unit.left, (len(row) - 1) * unit.pitch + unit.right
     pin_x = {"left": snap_down(row_left - size.pin_half - 0.3), "right": snap_up(row_right + size.pin_half + 0.3)}
     middle = (row_left + row_right) / 2
+    span = (pin_x["left"] - size.pin_half, pin_x["right"] + size.pin_half)
 
-    # metal2 tracks above and below the heads, never over a body
+    # metal2 tracks above and below the heads, never over a body; every track spans the row and
+    # every head stub crosses its whole lane, so that matched ends are wired alike
     for side, nets in heads.items():
         head = unit.bottom if side == "bottom" else unit.top
         outward = -1 if side == "bottom" else 1
         nearest = snap_down(head[1]) if side == "bottom" else snap_up(head[3])
         head_middle = (head[1] + head[3]) / 2
-        spans, pins = [], {}
-        for net, xs in nets.items():
-            lo, hi = min(xs) - size.pad, max(xs) + size.pad
-            if net in params.ports:
-                pins[net] = pin_x["left"] if (min(xs) + max(xs)) / 2 <= middle else pin_x["right"]
-                lo, hi = min(lo, pins[net] - size.pin_half), max(hi, pins[net] + size.pin_half)
-            spans.append((lo, hi, net))
-        levels = _levels(spans, size.spacing)
-        for lo, hi, net in spans:
-            y = nearest + outward * size.track * levels[net]
-            canvas.box("Metal2", lo, y - size.wire / 2, hi, y + size.wire / 2)
+        lane = _lane(params, list(nets))
+        farthest = nearest + outward * (size.track * (len(lane) - 1) + size.pad)
+        for level, net in enumerate(lane):
+            y = nearest + outward * size.track * level
+            canvas.box("Metal2", span[0], y - size.wire / 2, span[1], y + size.wire / 2)
             for x in nets[net]:
-                canvas.box("Metal1", x - size.wide / 2, min(y - size.pad, head_middle), x + size.wide / 2, max(y + size.pad, head_middle))
+                canvas.box("Metal1", x - size.wide / 2, min(farthest, head_middle), x + size.wide / 2, max(farthest, head_middle))
                 _via(canvas, x, y, size.cut)
-            if net in pins:
-                x = pins[net]
+            if net in params.ports:
+                x = pin_x["left"] if (min(nets[net]) + max(nets[net])) / 2 <= middle else pin_x["right"]
                 canvas.pin("Metal2", net, x - size.pin_half, y - size.wire / 2, x + size.pin_half, y + size.wire / 2)
 
     # ptap ring on the bulk net around everything drawn so far
