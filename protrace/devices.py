@@ -58,6 +58,51 @@ def check_mos(kind, w, l, ng):
         raise DeviceError(f"{kind}: finger width {finger:.4f} um is off the 5 nm grid")
 
 
+@dataclass(frozen=True)
+class Cmim:
+    """a cap_cmim unit: MIM between a Metal5 bottom plate and a TopMetal1 top plate"""
+
+    w: float
+    l: float
+
+    kind = "cap_cmim"
+    pcell = "cmim"
+
+    def __post_init__(self):
+        check_cmim(self.w, self.l)
+
+    @property
+    def area(self):
+        return round(self.w * self.l, 6)
+
+    def pcell_params(self):
+        return {"w": f"{self.w:g}u", "l": f"{self.l:g}u"}
+
+    def spice_params(self):
+        return f"w={self.w:g}u l={self.l:g}u"
+
+
+def check_cmim(w, l):
+    """refuse the MIM sizes that the kit's rules or its PCell limits do not allow"""
+    min_side = tech.um(tech.rule("cmim_minLW"))
+    max_side = tech.um(tech.rule("cmim_maxLW"))
+    min_area = tech.rule("Mim_f")
+    max_area = tech.rule("Mim_g")
+    for name, value in (("w", w), ("l", l)):
+        if not isinstance(value, (int, float)) or isinstance(value, bool):
+            raise DeviceError(f"cap_cmim: {name} = {value!r} must be a number of um")
+        if value < min_side - 1e-9:
+            raise DeviceError(f"cap_cmim: {name} = {value:g} um is below the kit's minimum of {min_side:g} um (cmim_minLW)")
+        if value > max_side + 1e-9:
+            raise DeviceError(f"cap_cmim: {name} = {value:g} um is above the kit's maximum of {max_side:g} um (cmim_maxLW)")
+        if not tech.on_grid(value):
+            raise DeviceError(f"cap_cmim: {name} = {value:g} um is off the 5 nm grid")
+    if w * l < min_area - 1e-9:
+        raise DeviceError(f"cap_cmim: {w:g} x {l:g} um is below the kit's least MIM area of {min_area:g} um2 (MIM.f)")
+    if w * l > max_area + 1e-9:
+        raise DeviceError(f"cap_cmim: {w:g} x {l:g} um is above the kit's largest MIM area of {max_area:g} um2 (MIM.g)")
+
+
 def pcell(layout, device):
     """the kit's PCell for a device, as a static cell of layout; needs klayout -zz with the kit's KLAYOUT_PATH"""
     import klayout.db as db
