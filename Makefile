@@ -28,6 +28,9 @@ build/gds/%.gds build/spice/%.spice build/lef/%.lef: cells/%.py $(SOURCES)
 	scratch=$$(mktemp -d) && TMPDIR=$$scratch $(KLAYOUT) -zz -rd cell_name=$* -rd out_dir=build -r protrace/build.py; \
 	status=$$?; rm -rf $$scratch; exit $$status
 
+# the cap array takes its sizes from the amplifier's parameter object
+build/gds/miller_caps.gds build/spice/miller_caps.spice build/lef/miller_caps.lef: cells/amp.py protrace/amplifier.py protrace/sizing/topology.py
+
 build/report/%.json: build/gds/%.gds
 	mkdir -p $(@D)
 	$(PYTHON) -m protrace.checks --gds $< --cell $* $(shell $(PYTHON) -c 'import cells; print(cells.matched_arguments("$*"))') --report $@

@@ -1,6 +1,6 @@
 import importlib
 
-CELLS = ("pair_hvn", "pair_hvp")
+CELLS = ("pair_hvn", "pair_hvp", "miller_caps")
 
 
 def params(name):

@@ -42,7 +42,10 @@ def test_ports_must_match_the_nets():
         array.ArrayParams("a", NMOS, rows=("AB",), groups=(array.Group("A", "D1", "G1", "S"), array.Group("B", "D2", "G2", "S")), ports=("D1", "D2", "G1", "G2", "S"))
 
 
-@pytest.mark.parametrize("name", cells.CELLS)
+PAIRS = [name for name in cells.CELLS if isinstance(cells.params(name), pair.PairParams)]
+
+
+@pytest.mark.parametrize("name", PAIRS)
 def test_every_unit_is_one_instance(name):
     params = cells.params(name)
     layout = params.array()

@@ -10,6 +10,7 @@ Devices are the kit's SG13_dev PCells, so the layout generators run inside `klay
 | --- | --- | --- |
 | pair_hvn | sg13_hv_nmos differential pair, four units per side in ABBA with a dummy at each end | ptap on VSS |
 | pair_hvp | sg13_hv_pmos differential pair, four units per side in a two-row cross-coupled pattern, in its own NWell | ntap on TAIL, the pair's common source and bulk |
+| miller_caps | the Miller capacitors CM1 and CM2 of the amplifier as one cap_cmim array: 10 x 10 um units, four per capacitor in two rows of ABBA columns on one shared bottom plate, inside a ring of 16 dummy units | ptap on VSS |
 
 | amp | the 3.3 V rail-to-rail amplifier, schematic only so far: sized by `protrace.sizing.amp`, parameter object in `cells/amp.py` | none yet |
 
@@ -21,6 +22,19 @@ The amplifier's ports are VDD, VSS, INP, INN, OUT and IBIAS (5 uA sourced into t
 | DP, DN | drains of sides A and B | drains of sides A and B |
 | TAIL | common source | common source, bulk and ring |
 | VSS | bulk and ring | |
+
+The cap array miller_caps takes the unit size and unit counts of CM1 and CM2 from the amplifier's parameter object in `cells/amp.py`, so a new sizing reaches its layout and subcircuit without editing the cell. Each capacitor fills whole columns, the columns form a palindrome, and the cell picks the squarest row count that keeps both capacitors in common centroid. A parameter object that cannot be drawn, such as unit counts with no common-centroid placement, a unit below the kit's cmim minimum or a capacitor with no unit, is refused before any file is written. Each capacitor's value is its unit count times the unit area times the kit's cmim area capacitance at tt, 600 fF for the present sizing.
+
+The cell measures 73.5 by 57.0 um (4,190 um2). The dummy ring holds 16 of its 24 units; the same array without dummies measures 50.0 by 33.0 um (1,650 um2).
+
+| Port | miller_caps | Layer |
+| --- | --- | --- |
+| M1 | top plates of CM1 | TopMetal1 |
+| M2 | top plates of CM2 | TopMetal1 |
+| OUT | shared bottom plate of CM1 and CM2 | Metal5 |
+| VSS | both plates of every dummy unit, and the ring | Metal1 |
+
+The dummies are in the cell's subcircuit with both plates on VSS. Sign-off's LVS drops such shorted dummies on both sides, so it compares the two matched capacitors alone.
 
 ## Commands
 
