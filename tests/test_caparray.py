@@ -50,7 +50,7 @@ def centroid(params, name):
     return sum(x for x, _ in places) / len(places), sum(y for _, y in places) / len(places)
 
 
-def hand(units=(4, 4), rows=2, **changes):
+def cap_array(units=(4, 4), rows=2, **changes):
     capacitors = (("CA", "PA", "N", units[0]), ("CB", "PB", "N", units[1]))
     return caparray.CapArrayParams(NAME, changes.pop("w", 10.0), changes.pop("l", 10.0), capacitors, rows=rows, **changes)
 
@@ -73,7 +73,7 @@ def built(tmp_path_factory):
     ((2, 2), None), ((6, 6), None), ((16, 16), None), ((1, 2), None),
 ])
 def test_order_is_common_centroid(units, rows):
-    params = hand(units, rows)
+    params = cap_array(units, rows)
     for name, count in zip(("CA", "CB"), units):
         assert sum(key == name for key in params.placement().values()) == count
     assert centroid(params, "CA") == pytest.approx(centroid(params, "CB"))
@@ -133,7 +133,7 @@ def test_capacitance_by_hand():
     # 4 units x 10 um x 10 um x 1.5 fF/um2 = 600 fF per capacitor
     expected = 4 * 10 * 10 * 1.5e-15
     assert expected == pytest.approx(600e-15)
-    assert hand((4, 4)).capacitance() == {"CA": pytest.approx(expected), "CB": pytest.approx(expected)}
+    assert cap_array((4, 4)).capacitance() == {"CA": pytest.approx(expected), "CB": pytest.approx(expected)}
 
 
 def test_miller_caps_capacitance_follows_the_sizing():
@@ -173,10 +173,10 @@ def test_bad_input_writes_no_gds(tmp_path, case):
 
 def test_minimum_unit_comes_from_the_kit():
     smallest = tech.um(tech.rule("cmim_minLW"))
-    hand(w=smallest, l=2.0)
+    cap_array(w=smallest, l=2.0)
     below = round(smallest - tech.GRID_UM, 3)
     with pytest.raises(devices.DeviceError, match=f"w = {below:g} um is below the kit's minimum of {smallest:g} um"):
-        hand(w=below, l=2.0)
+        cap_array(w=below, l=2.0)
 
 
 @pytest.mark.parametrize("units, rows, message", [
@@ -185,7 +185,7 @@ def test_minimum_unit_comes_from_the_kit():
 ])
 def test_rows_that_break_the_centroid_are_refused(units, rows, message):
     with pytest.raises(ValueError, match=message):
-        hand(units, rows)
+        cap_array(units, rows)
 
 
 def test_bottom_plates_need_one_net():
