@@ -9,7 +9,7 @@ ifeq ($(CELLS),)
 $(error the cell registry could not be read)
 endif
 # the primitive cells take their sizes and nets from the amplifier's parameter object
-SOURCES := $(wildcard protrace/*.py) cells/__init__.py cells/amp.py
+SOURCES := $(wildcard protrace/*.py) protrace/sizing/topology.py cells/__init__.py cells/amp.py
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 ifeq ($(CONFIGS),)
 $(error no sign-off configuration in signoff/)

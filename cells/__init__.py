@@ -14,6 +14,7 @@ CELLS = (
     "row_output_p",
     "row_output_n",
     "nulling_resistors",
+    "miller_caps",
 )
 
 
