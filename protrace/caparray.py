@@ -354,10 +354,16 @@ def draw(params, layout):
     middle = ring.WIDTH_UM / 2
     centre = (inner[0] - middle, inner[1] - middle, inner[2] + middle, inner[3] + middle)
 
-    # straps out to the left, with the plus pins over the ring
+    # straps out to the left, with the plus pins over the ring; both reach the last column, and
+    # the strap of the longer column plates ends short by their excess, so that the two top
+    # plates carry the same length of TopMetal1 (the straps sit on the grid, the array may not)
+    plate = {lower: size.height + over - size.strap_low, upper: size.strap_high + over}
+    columns_of = {name: columns.count(name) for name in (lower, upper)}
+    excess = {name: plate[name] * columns_of[name] for name in (lower, upper)}
+    least = min(excess.values())
     for name, strap in ((lower, size.strap_low), (upper, size.strap_high)):
-        last = max(column for column, key in enumerate(columns) if key == name)
-        canvas.box("TopMetal1", outer[0], strap - half, size.x(last) + size.w + over, strap + half)
+        end = size.x(count - 1) + size.w + over - (excess[name] - least)
+        canvas.box("TopMetal1", outer[0], strap - half, end, strap + half)
         canvas.pin("TopMetal1", params.member(name).plus, centre[0] - 0.5, strap - 0.5, centre[0] + 0.5, strap + 0.5)
 
     # minus strip out to the right through the upper channel, over the last column that no upper strap covers

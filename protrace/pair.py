@@ -20,6 +20,8 @@ class PairParams:
     inputs: tuple = ("INP", "INN")
     drains: tuple = ("DP", "DN")
     source: str = "TAIL"
+    # device names of sides A and B in a block's netlist, for the instance names
+    members: tuple = ()
 
     def __post_init__(self):
         if self.pattern not in PATTERNS:
@@ -45,7 +47,7 @@ class PairParams:
         return array.draw(self.array(), layout)
 
     def spice(self):
-        return array.spice(self.array())
+        return array.spice(self.array(), names=dict(zip("AB", self.members)))
 
     def array(self):
         return array.ArrayParams(
@@ -85,4 +87,5 @@ def from_block(block, name, pattern):
         inputs=(first.gate, second.gate),
         drains=(first.drain, second.drain),
         source=first.source,
+        members=(first.name, second.name),
     )
