@@ -31,7 +31,7 @@ A design review of the architecture came before any design work. It worked by re
      - Output devices, the floating class-AB pair, the floating source and the current switches are neither a pair nor a mirror, yet no device could stand outside a primitive.
      - serious
      - The matched transistor array is the engine, with the differential pair, the ratioed mirror and the device row as its forms, and each amplifier device maps to one primitive instance.
-     - The ring check on amp and a test of the mapping. The mapping test and the netlister's refusal of an unmapped device are in place, the amplifier's layout is not built yet.
+     - The ring check on amp and a test of the mapping. The mapping test, the netlister's refusal of an unmapped device, and a test that the fifteen primitive cells together hold exactly the amplifier's devices with their sizes and nets are in place. Every primitive cell passes the ring check and sign-off's drc and lvs alone; the amplifier's layout is not built yet.
    * - R5
      - The PMOS pair's own well was drawn inside the VDD well. One well is one net, so the common source is shorted to VDD.
      - serious
@@ -56,4 +56,4 @@ A design review of the architecture came before any design work. It worked by re
      - An rppd array of two resistors placed ABAB. The centroids lie a unit pitch apart, but a centroid check that finds units only as GatPoly over Activ sees no device and passes, and a ring check with no gate to test passes a resistor outside its ring. A cap_cmim array escapes in the same way.
      - serious
      - Both checks also find cmim units (MIM) and resistor units (GatPoly under SalBlock), and fail a cell with no device. Matched resistors are placed ABBA.
-     - Centroid-check tests with rppd and cmim arrays placed ABAB (fail) and ABBA (pass), ring-check tests with a resistor and a MIM outside the ring and with no device. In place. The rppd and cap_cmim arrays themselves are not built yet.
+     - Centroid-check tests with rppd and cmim arrays placed ABAB (fail) and ABBA (pass), ring-check tests with a resistor and a MIM outside the ring and with no device. The cells nulling_resistors (ABBA) and miller_caps (ABBA columns) pass the centroid and ring checks, and their tests fail a swapped unit and an open ring on copies.

@@ -6,43 +6,28 @@ Devices are the kit's SG13_dev PCells, so the layout generators run inside `klay
 
 ## Cells
 
-| Cell | Contents | Ring |
-| --- | --- | --- |
-| pair_hvn | sg13_hv_nmos differential pair, four units per side in ABBA with a dummy at each end | ptap on VSS |
-| pair_hvp | sg13_hv_pmos differential pair, four units per side in a two-row cross-coupled pattern, in its own NWell | ntap on TAIL, the pair's common source and bulk |
-| nulling_resistors | the amplifier's nulling resistors RZ1 and RZ2, two rppd units in series each, in one ABBA row with a dummy at each end | ptap on VSS |
-| miller_caps | the Miller capacitors CM1 and CM2 of the amplifier as one cap_cmim array: 10 x 10 um units, four per capacitor in two rows of ABBA columns on one shared bottom plate, inside a ring of 16 dummy units | ptap on VSS |
+The amplifier is a sized schematic so far. Every primitive instance of it is a cell of its own, built and signed off alone, that takes its device sizes, unit counts and nets from the amplifier's parameter object in `cells/amp.py`; a new sizing reaches every layout at the next `make`. Each cell has its own guard ring, and its ports are the amplifier's nets that leave it.
 
-| amp | the 3.3 V rail-to-rail amplifier, schematic only so far: sized by `protrace.sizing.amp`, parameter object in `cells/amp.py` | none yet |
+| Cell | Devices | Placement | Ring |
+| --- | --- | --- | --- |
+| amp | the 3.3 V rail-to-rail amplifier, schematic only: sized by `protrace.sizing.amp` | none yet | none yet |
+| pair_hvn | MN1, MN2: the NMOS input pair, four units each | ABBA, a dummy at each end | ptap on VSS |
+| pair_hvp | MP1, MP2: the PMOS input pair, four units each | two-row cross-coupled quad, own NWell | ntap on STP, its common source and bulk |
+| mirror_bias_n | MB0 (IBIAS reference), MB1 to MB3, MTN | one point-symmetric row | ptap on VSS |
+| mirror_bias_p | MPB (PB reference), MTP, MP3, MP4, MT1, MT2 | three point-symmetric rows with two fillers | ntap on VDD |
+| mirror_switch_n | MXN1 (XN reference), MXN3: the 1:3 switch mirror as 2 and 6 units | BABBBBAB | ptap on VSS |
+| mirror_switch_p | MXP1 (XP reference), MXP3 | BABBBBAB | ntap on VDD |
+| mirror_sum_n | MM1, MM2 and their cascodes MC3, MC4 | ABBA under CDDC | ptap on VSS |
+| row_cascode_p | MC1, MC2, MPC, MSWP, MSU | one row | ntap on VDD |
+| row_cascode_n | MNC, MSWN | one row | ptap on VSS |
+| row_classab_p | MFP, MAP, MSP1, MSP2 | one row | ntap on VDD |
+| row_classab_n | MFN, MAN, MSN1, MSN2 | one row | ptap on VSS |
+| row_output_p | MOP, eight units | one row | ntap on VDD |
+| row_output_n | MON, two units | one row | ptap on VSS |
+| miller_caps | CM1, CM2: four 10 x 10 um cmim units each | ABBA columns in two rows on one bottom plate, a ring of 16 dummy units | ptap on VSS |
+| nulling_resistors | RZ1, RZ2: two rppd units in series each | ABBA, a dummy at each end | ptap on VSS |
 
-The amplifier's ports are VDD, VSS, INP, INN, OUT and IBIAS (5 uA sourced into the cell from VDD). Its sizing, budget and measured figures are in `doc/sizing.rst`.
-
-| Port | pair_hvn | pair_hvp |
-| --- | --- | --- |
-| INP, INN | gates of sides A and B | gates of sides A and B |
-| DP, DN | drains of sides A and B | drains of sides A and B |
-| TAIL | common source | common source, bulk and ring |
-| VSS | bulk and ring | |
-
-| Port | nulling_resistors |
-| --- | --- |
-| M1, A | ends of RZ1, whose two units meet at the inner node RZ1_1 |
-| M2, B | ends of RZ2, whose two units meet at the inner node RZ2_1 |
-| VSS | bulk, ring and both dummies |
-
-nulling_resistors reads the unit size, unit count and nets of RZ1 and RZ2 from the amplifier's parameter object in `cells/amp.py`, so a new sizing reaches the layout at the next `make`. Its generator, `protrace/resarray.py`, places rppd units of one size in one row, every resistor in common centroid, and wires the heads on Metal2 tracks above and below the row, never over a resistor body. The dummies are tied to VSS and stand in its SPICE subcircuit, where sign-off's LVS drops them as shorted devices on both sides.
-The cap array miller_caps takes the unit size and unit counts of CM1 and CM2 from the amplifier's parameter object in `cells/amp.py`, so a new sizing reaches its layout and subcircuit without editing the cell. Each capacitor fills whole columns, the columns form a palindrome, and the cell picks the squarest row count that keeps both capacitors in common centroid. A parameter object that cannot be drawn, such as unit counts with no common-centroid placement, a unit below the kit's cmim minimum or a capacitor with no unit, is refused before any file is written. Each capacitor's value is its unit count times the unit area times the kit's cmim area capacitance at tt, 600 fF for the present sizing.
-
-The cell measures 73.5 by 57.0 um (4,190 um2). The dummy ring holds 16 of its 24 units; the same array without dummies measures 50.0 by 33.0 um (1,650 um2).
-
-| Port | miller_caps | Layer |
-| --- | --- | --- |
-| M1 | top plates of CM1 | TopMetal1 |
-| M2 | top plates of CM2 | TopMetal1 |
-| OUT | shared bottom plate of CM1 and CM2 | Metal5 |
-| VSS | both plates of every dummy unit, and the ring | Metal1 |
-
-The dummies are in the cell's subcircuit with both plates on VSS. Sign-off's LVS drops such shorted dummies on both sides, so it compares the two matched capacitors alone.
+The amplifier's ports are VDD, VSS, INP, INN, OUT and IBIAS (5 uA sourced into the cell from VDD). Its sizing, budget and measured figures are in `doc/sizing.rst`, and the primitives' generators, placements and routing in `doc/primitives.rst`.
 
 ## Commands
 
@@ -63,7 +48,7 @@ The dummies are in the cell's subcircuit with both plates on VSS. Sign-off's LVS
 | GDS | build/gds/CELL.gds |
 | SPICE subcircuit | build/spice/CELL.spice, committed in views/spice/ |
 | LEF abstract | build/lef/CELL.lef, committed in views/lef/ |
-| report | build/report/CELL.json: area, bounding box, centroid and found and declared unit counts of every matched group, rings, pin centres, pin labels without a shape |
+| report | build/report/CELL.json: area, bounding box, centroid and found and declared unit counts of every matched group, rings, pin centres, pin labels without a shape, and per net the drawn length on each metal and the count of each via type |
 | gm/ID tables | build/gmid/DEVICE_CORNER.csv, committed in protrace/sizing/tables/ |
 | sizing report | build/sizing/amp.json: the branch currents after the hand-over and the phase-margin estimates at every corner and common mode |
 
