@@ -191,10 +191,13 @@ def _via(canvas, x, y, size):
 
 
 def _lane(params, nets):
-    """one track per net, nearest the heads first: the matched ends innermost in declared order,
-    so that twin ends lie side by side, then the other nets"""
+    """one track per net, nearest the heads first: the matched ends side by side in the middle
+    and the other nets split around them, so that each matched end has a neighbour of its own
+    kind on the far side"""
     matched = [net for declared in params.matched for net, _ in declared]
-    return [net for net in matched if net in nets] + [net for net in nets if net not in matched]
+    others = [net for net in nets if net not in matched]
+    half = len(others) // 2
+    return others[:half] + [net for net in matched if net in nets] + others[half:]
 
 
 def draw(params, layout):
