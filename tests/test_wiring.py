@@ -7,6 +7,8 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
+import cells
+
 from cases import layouts
 from cases.layouts import Sketch
 from protrace import checks, wiring
@@ -312,10 +314,12 @@ def test_pair_hvn_report_holds_wiring():
     gds = ROOT / "build" / "gds" / "pair_hvn.gds"
     assert path.stat().st_mtime >= gds.stat().st_mtime, f"{path} is older than {gds}; run make"
 
+    params = cells.params("pair_hvn")
+    signals = (*params.drains, *params.inputs, params.source)
     section = json.loads(path.read_text())["wiring"]
-    assert set(section) >= {"DP", "DN", "INP", "INN", "TAIL", "VSS"}
-    for net in ("DP", "DN", "INP", "INN", "TAIL", "VSS"):
+    assert set(section) >= {*signals, params.ring_net}
+    for net in (*signals, params.ring_net):
         assert section[net]["length_um"]["Metal1"] > 0 and section[net]["vias"]["Cont"] > 0, net
-    for net in ("DP", "DN", "INP", "INN", "TAIL"):
+    for net in signals:
         assert section[net]["length_um"]["Metal2"] > 0 and section[net]["vias"]["Via1"] > 0, net
     assert section == wiring.net_wiring(inspect_gds(gds, "pair_hvn"))
