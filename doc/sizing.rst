@@ -40,7 +40,7 @@ All currents are drawn from the 3.3 V supply and scale with the 5 uA of IBIAS. T
      - 192.5 uA
      -
 
-After the hand-over one pair carries four times its tail, 50 uA, so each input device carries 25 uA. Each top source must carry more than that plus the branch current, because a starved cascode branch gives the output branch a stable state with no current. The sizing code therefore sets the top sources to 40 uA, leaving 15 uA in each cascode branch at tt, and at every corner it refuses a design whose top source leaves 10 uA or less. That check uses the tables' output conductance to estimate the error of the 1:3 mirror and of the top sources at their drain voltages. The cmsweep bench measures the least cascode-branch current over an input sweep from 0 to 3.3 V. It gave 12.5, 12.3 and 12.6 uA at tt, slow_hot and fast_cold in the runs of ``tests/test_amp.py``, against the sizing code's estimate of 13.1, 13.3 and 12.7 uA. The same test with 14 units per top source gives 7.3 uA and is refused.
+After the hand-over one pair carries four times its tail, 50 uA, so each input device carries 25 uA. Each top source must carry more than that plus the branch current, because a starved cascode branch gives the output branch a stable state with no current. The sizing code therefore sets the top sources to 40 uA, leaving 15 uA in each cascode branch at tt, and at every corner it refuses a design whose top source leaves 10 uA or less. That check uses the tables' output conductance to estimate the error of the 1:3 mirror and of the top sources at their drain voltages. Unit counts are even wherever a mirror is placed in common centroid: the 1:3 switch mirrors are 2 and 6 units and each summing cascode is 2 units. The cmsweep bench measures the least cascode-branch current over an input sweep from 0 to 3.3 V. It gave 12.5, 12.3 and 12.6 uA at tt, slow_hot and fast_cold in the runs of ``tests/test_amp.py``, against the sizing code's estimate of 13.1, 13.3 and 12.7 uA. The same test with 14 units per top source gives 7.3 uA and is refused.
 
 Sign-off's op bench measured 219.9, 221.7 and 213.2 uA of quiescent current at tt, slow_hot and fast_cold, against the limit of 250 uA. In the operating point of that tt run the output devices carry 90.5 uA and each top source 42.2 uA, above the 80 uA and 40 uA of the budget. The bias mirror units carry 2.64 uA against 2.5 uA at their larger drain voltages.
 
@@ -49,12 +49,12 @@ Start-up
 
 Without a start-up device the follower has a second stable state. With the fold nodes pulled low, the NMOS pair's devices sit in the linear region and its common source falls, so the NMOS current switch conducts and the PMOS 1:3 mirror feeds the PMOS pair. The summing mirror has no current, so the PMOS pair's drains rise to its common source and the PMOS switch conducts as well, and its 1:3 mirror feeds the NMOS pair. Each switch multiplies the other's current by three, so the NMOS pair draws more than the top sources supply and the fold nodes stay low. The output devices then conduct about 2 mA against each other, with the output near 2.8 V. A 10 us supply ramp reached this state at tt and slow_hot in an early power-up run, and a recovery run from it held there at all three corners.
 
-The start-up device MSU (sg13_hv_pmos, 1.5 um by 1 um) has its gate on the left fold node and pulls the gate of the PMOS 1:3 mirror to the supply while that node is low, which opens the loop. With the fold node at its normal level, 0.35 V below the supply, it leaks 0.08 nA at tt and 0.5 nA at slow_hot into that gate, and the sizing code refuses a device that gives less than 50 uA with its gate low or leaks more than 1 nA at any corner. Three benches check the behaviour at every corner in ``tests/test_amp.py``: startup (supply ramps of 1, 10 and 100 us from zero), latch (the state above as the initial condition) and step (input steps between 0.1 V and 3.2 V). Each must leave the output within 10 mV of the input, and each gave under 0.5 mV. The latch bench leaves the follower at 2.83 V at tt when MSU is taken out of the netlist, and at 1.65 V with it. Sign-off runs none of the three, because no specification row uses them.
+The start-up device MSU (sg13_hv_pmos, 1.5 um by 1 um) has its gate on the left fold node and pulls the gate of the PMOS 1:3 mirror to the supply while that node is low, which opens the loop. With the fold node at its normal level, 0.35 V below the supply, it leaks 0.08 nA at tt and 0.5 nA at slow_hot into that gate, and the sizing code refuses a device that gives less than 50 uA with its gate low or leaks more than 1 nA at any corner. Three benches check the behaviour at every corner in ``tests/test_amp.py``: startup (supply ramps of 1, 10 and 100 us from zero), latch (the state above as the initial condition) and step (input steps between 0.1 V and 3.2 V). Each must leave the output within 10 mV of the input, and each gave under 0.5 mV. The step bench allows 200 Newton iterations per time point, because at fast_cold the edge from 0.1 V to 3.2 V stops ngspice with a time step too small at the default limit. The latch bench leaves the follower at 2.83 V at tt when MSU is taken out of the netlist, and at 1.65 V with it. Sign-off runs none of the three, because no specification row uses them.
 
 Compensation
 ------------
 
-The Miller capacitance is 1.2 pF in total, four cmim units of 10 um by 10 um in each branch. Each nulling resistor is sized to 1/gm of the output device it wraps at the corner where that is largest, scaled by the rppd corner spread, so the zero stays in the left half plane at every corner. The kit's corner files give the rppd sheet resistance and the cmim area capacitance that the sizing code uses, and ``tests/test_amp.py`` compares both formulas with an ngspice run of one unit within 2%.
+The Miller capacitance is 1.2 pF in total, four cmim units of 10 um by 10 um in each branch. Each nulling resistor is two rppd units in series, so that the two resistors can be placed ABBA, and is sized to 1/gm of the output device it wraps at the corner where that is largest, scaled by the rppd corner spread, so the zero stays in the left half plane at every corner. The kit's corner files give the rppd sheet resistance and the cmim area capacitance that the sizing code uses, and ``tests/test_amp.py`` compares both formulas with an ngspice run of one unit within 2%.
 
 The phase margin is estimated at every corner and common mode (0.6, 1.65 and 2.7 V) from the input gm of the pairs that conduct there, the second pole of the output stage with the Miller capacitance and the 2 pF load, the nulling zero of each branch, the folding-node poles weighted by the share of each pair, and the doublet of the summing mirror. The output currents under the 105 uA load of the 0.6 V and 2.7 V points follow the square-root law of the translinear loop. The estimate is repeated with half the Miller capacitance, and at fast_cold and 2.7 V it falls to 31 deg, clearly below the 55 deg limit. Sign-off measured 33.7 deg there with the halved_miller_cap fault planted, so the fault is caught by the phase_margin row on the schematic.
 
@@ -63,7 +63,7 @@ The estimate at fast_cold and 2.7 V is compared with the loop bench in ``tests/t
 Measured on the schematic
 -------------------------
 
-The figures below were measured by ``signoff run signoff/amp.toml`` (sign-off 1.6c) on the schematic at commit 7865f41, with the benches in ``benches/``. Every binding row is met at every corner.
+The figures below were measured by ``signoff run signoff/amp.toml`` (sign-off 1.6c) on the schematic at commit 44d30d5, with the benches in ``benches/``. Every binding row is met at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -105,7 +105,7 @@ The figures below were measured by ``signoff run signoff/amp.toml`` (sign-off 1.
      - tt
      - at most 30 kHz, missed
    * - offset_sigma (stretch)
-     - 3.02 mV
+     - 3.68 mV
      - tt, 40 samples
      - at most 2 mV, missed
    * - psrr (stretch)
