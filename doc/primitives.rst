@@ -26,7 +26,7 @@ Parameter objects that cannot be drawn are refused before any file is written, w
 Cells
 -----
 
-Areas are from ``signoff run signoff/amp.toml`` (sign-off 1.6c) at commit 4a4d0f7, in which every cell passed drc, lvs, pex, lef and rebuilt. The worst centroid offset is the own check's, 0.0 nm in every cell with a matched set.
+Areas are from ``signoff run signoff/amp.toml`` (sign-off 1.6c) at commit 44d30d5, in which every cell passed drc, lvs, pex, lef and rebuilt. The worst centroid offset is the own check's, 0.0 nm in every cell with a matched set.
 
 .. list-table::
    :header-rows: 1
@@ -80,12 +80,12 @@ Areas are from ``signoff run signoff/amp.toml`` (sign-off 1.6c) at commit 4a4d0f
      - 189.0
      - M1, M2 (2 units each)
 
-The cells add up to 10,866 um2 before the amplifier's channels and outer ring, above the amplifier's 10,000 um2 limit. The dummy ring of miller_caps holds 16 of its 24 units and takes about 2,500 um2 of that.
+The cells add up to 11,073 um2 before the amplifier's channels and outer ring, above the amplifier's 10,000 um2 limit. The dummy ring of miller_caps holds 16 of its 24 units and takes about 2,500 um2 of that. Smaller units do not help much, because the gaps and straps grow with the unit count: with the Miller capacitors sized as 5 um units the array measured 3,586 um2, and with 7 um units 3,770 um2, in trial builds that were not kept.
 
 Coupling of matched nets
 ------------------------
 
-Sign-off's extraction gives each matched net's coupling to the other nets. The table compares the track order of commit 19c2c15 (tracks in the order the units meet them, each strip ending at its own track) with the mirror order of commit 4a4d0f7, for the nets whose twins were far apart. Figures are in fF.
+Sign-off's extraction gives each matched net's coupling to the other nets. The table compares the track order of commit 19c2c15 (tracks in the order the units meet them, each strip ending at its own track) with the mirror order of commit 44d30d5, for the nets whose twins were far apart. Figures are in fF.
 
 .. list-table::
    :header-rows: 1
