@@ -25,13 +25,13 @@ $(CELLS): %: build/report/%.json
 
 # the kit's PCell library writes its preprocessed modules under fixed names in the
 # temporary folder, so each run gets its own folder to keep parallel builds apart
-build/gds/%.gds build/spice/%.spice build/lef/%.lef: cells/%.py $(SOURCES)
+build/gds/%.gds build/gds/%.matched build/spice/%.spice build/lef/%.lef: cells/%.py $(SOURCES)
 	scratch=$$(mktemp -d) && TMPDIR=$$scratch $(KLAYOUT) -zz -rd cell_name=$* -rd out_dir=build -r protrace/build.py; \
 	status=$$?; rm -rf $$scratch; exit $$status
 
-build/report/%.json: build/gds/%.gds
+build/report/%.json: build/gds/%.gds build/gds/%.matched
 	mkdir -p $(@D)
-	$(PYTHON) -m protrace.checks --gds $< --cell $* $(shell $(PYTHON) -c 'import cells; print(cells.matched_arguments("$*"))') --report $@
+	$(PYTHON) -m protrace.checks --gds $< --cell $* $$(cat build/gds/$*.matched) --report $@
 
 views: all
 	mkdir -p views/spice views/lef

@@ -13,6 +13,9 @@ from protrace import lef  # noqa: E402
 def generate(name, out):
     write(cells.params(name), out)
 
+    # the own checks' arguments, so that the report rule need not load the cells again
+    (out / "gds" / f"{name}.matched").write_text(cells.matched_arguments(name) + "\n")
+
 
 def write(params, out):
     """every cell's parameter object gives draw(layout), spice() and its ports; all three views
