@@ -10,13 +10,15 @@ vcm cm 0 1.65
 
 .control
 set num_threads=1
+* the summing cascodes MC3 and MC4 are two units each, whose currents add
 save v(out) @n.xdut.xmc1.nsg13_hv_pmos[ids] @n.xdut.xmc2.nsg13_hv_pmos[ids]
-+ @n.xdut.xmc3.nsg13_hv_nmos[ids] @n.xdut.xmc4.nsg13_hv_nmos[ids]
++ @n.xdut.xmc3_1.nsg13_hv_nmos[ids] @n.xdut.xmc3_2.nsg13_hv_nmos[ids]
++ @n.xdut.xmc4_1.nsg13_hv_nmos[ids] @n.xdut.xmc4_2.nsg13_hv_nmos[ids]
 dc vin 0 3.3 0.02
 let top_left = vecmin(@n.xdut.xmc1.nsg13_hv_pmos[ids])
 let top_right = vecmin(@n.xdut.xmc2.nsg13_hv_pmos[ids])
-let bottom_left = vecmin(@n.xdut.xmc3.nsg13_hv_nmos[ids])
-let bottom_right = vecmin(@n.xdut.xmc4.nsg13_hv_nmos[ids])
+let bottom_left = vecmin(@n.xdut.xmc3_1.nsg13_hv_nmos[ids] + @n.xdut.xmc3_2.nsg13_hv_nmos[ids])
+let bottom_right = vecmin(@n.xdut.xmc4_1.nsg13_hv_nmos[ids] + @n.xdut.xmc4_2.nsg13_hv_nmos[ids])
 let least = top_left
 if top_right < least
   let least = top_right

@@ -16,7 +16,7 @@ A design review of the architecture came before any design work. It worked by re
      - Follower at 2.7 V common mode. The cut-off PMOS pair hands its tail to the NMOS pair, whose devices then draw more than the 20 uA top sources supply, so the cascode branches starve and the output branch can rest at zero current.
      - serious
      - Each fixed summing source carries the largest input-device current after the hand-over plus its branch current: 12 uA tails and 34 uA sources, 190 uA in total.
-     - The gbw and phase_margin rows at 0.6 V and 2.7 V on the schematic, the sizing code's refusal of a top source that leaves 10 uA or less at any corner, and the cmsweep bench at every corner in the test suite. Sign-off runs no bench that no row uses, so the goal on cmsweep stays open. The tails are 12.5 uA and the sources 40 uA. Simulation found a second way into the starved state, through both current switches at once, which the start-up device MSU closes and the latch bench covers.
+     - The gbw and phase_margin rows at 0.6 V and 2.7 V on the schematic, the sizing code's refusal of a top source that leaves 10 uA or less at any corner, and the cmsweep bench at every corner, run by sign-off through the project's own stretch row and held above 10 uA by a goal (12.1 uA at slow_hot on the schematic), and again in the test suite. The tails are 12.5 uA and the sources 40 uA. Simulation found a second way into the starved state, through both current switches at once, which the start-up device MSU closes and the latch bench covers.
    * - R2
      - Fast_cold at 2.7 V. Input gm counted for one pair, nulling resistors at half the value, and the folding-node pole left out of the budget give 51 to 53 degrees of phase margin.
      - serious

@@ -147,7 +147,9 @@ TEMPERATURES = {"tt": 27, "slow_hot": 85, "fast_cold": -40}
 
 def bench_figure(deck, folder, name):
     output = sweep.simulate(deck, folder)
-    assert "Error" not in output and "aborted" not in output
+    # ngspice writes its errors to standard error, which the log holds beside the output
+    log = (Path(folder) / "ngspice.log").read_text()
+    assert "Error" not in log and "aborted" not in log, log[-2000:]
     values = re.findall(rf"^{name} = (\S+)", output, re.M)
     assert len(values) == 1
     return float(values[0])

@@ -69,7 +69,7 @@ The benches in `benches/` are plain ngspice decks that sign-off runs on the ampl
 | latch | follower started from a starved summing circuit | latch_error_mv |
 | step | follower, input steps between 0.1 V and 3.2 V | step_error_mv |
 
-Sign-off runs only the benches that a specification row uses. The test suite runs cmsweep, startup, latch and step at the three corners and holds their figures to the bounds given in `doc/sizing.rst`.
+Sign-off runs only the benches that a specification row uses. The project adds its own stretch row on cmsweep in `signoff/amp.toml`, with a goal that holds the least branch current above 10 uA. The test suite runs cmsweep, startup, latch and step at the three corners and holds their figures to the bounds given in `doc/sizing.rst`.
 
 ## Checks
 
