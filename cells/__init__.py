@@ -15,6 +15,7 @@ CELLS = (
     "row_output_n",
     "nulling_resistors",
     "miller_caps",
+    "comp",
 )
 
 

@@ -200,6 +200,20 @@ def _lane(params, nets):
     return others[:half] + [net for net in matched if net in nets] + others[half:]
 
 
+def _pin_columns(params, pin_x, pitch):
+    """a column of its own for every end: the matched ends first, then the others, alternately
+    at the left and the right end of the row and one pitch further out each time, so that a
+    router reaches every pin straight and twin ends mirror each other"""
+    matched = [net for declared in params.matched for net, _ in declared]
+    ends = [net for item in params.resistors for net in (item.a, item.b)]
+    order = matched + [net for net in ends if net not in matched]
+    column = {}
+    for index, net in enumerate(order):
+        side, step = ("left", -1) if index % 2 == 0 else ("right", 1)
+        column[net] = pin_x[side] + step * pitch * (index // 2)
+    return column
+
+
 def draw(params, layout):
     cell = layout.create_cell(params.name)
     canvas = Canvas(layout, cell)
@@ -226,8 +240,8 @@ def draw(params, layout):
     # pins at the row end nearer to the net's heads
     row_left, row_right = unit.left, (len(row) - 1) * unit.pitch + unit.right
     pin_x = {"left": snap_down(row_left - size.pin_half - 0.3), "right": snap_up(row_right + size.pin_half + 0.3)}
-    middle = (row_left + row_right) / 2
-    span = (pin_x["left"] - size.pin_half, pin_x["right"] + size.pin_half)
+    column = _pin_columns(params, pin_x, size.track)
+    span = (min(column.values()) - size.pin_half, max(column.values()) + size.pin_half)
 
     # metal2 tracks above and below the heads, never over a body; every track spans the row and
     # every head stub crosses its whole lane, so that matched ends are wired alike
@@ -245,7 +259,7 @@ def draw(params, layout):
                 canvas.box("Metal1", x - size.wide / 2, min(farthest, head_middle), x + size.wide / 2, max(farthest, head_middle))
                 _via(canvas, x, y, size.cut)
             if net in params.ports:
-                x = pin_x["left"] if (min(nets[net]) + max(nets[net])) / 2 <= middle else pin_x["right"]
+                x = column[net]
                 canvas.pin("Metal2", net, x - size.pin_half, y - size.wire / 2, x + size.pin_half, y + size.wire / 2)
 
     # ptap ring on the bulk net around everything drawn so far
