@@ -23,8 +23,6 @@ class CompParams:
     resistors: object
     ports: tuple
     bulk: str = "VSS"
-    # the router leaves these segments out, as (net, kind, x); a test may plant one
-    skip: tuple = ()
 
     def __post_init__(self):
         joined = self.joins()
@@ -130,7 +128,7 @@ def draw(params, layout):
     for name in ("PolyRes", "SalBlock"):
         bodies += db.Region(resistors_cell.begin_shapes_rec(layout.layer(*tech.layer(name))))
     keepouts = [polygon.bbox().to_dtype(dbu).transformed(resistors_trans) for polygon in bodies.merged().each()]
-    router.draw(canvas, routed, keepouts=keepouts, skip=params.skip)
+    router.draw(canvas, routed, keepouts=keepouts)
 
     # the joined nets are named on their trunks, as net labels that are no ports
     for net in params.joins():

@@ -236,9 +236,8 @@ def _stack(canvas, x, y, lower, upper, width):
             _box(canvas, metal, x - side / 2, y - side / 2, x + side / 2, y + side / 2)
 
 
-def draw(canvas, routed, widths=None, keepouts=(), skip=()):
-    """Metal2 trunks and Metal3 branches and jogs of a plan; skip names (net, kind, x) segments
-    that are left out; a segment over a keepout box is refused"""
+def draw(canvas, routed, widths=None, keepouts=()):
+    """Metal2 trunks and Metal3 branches and jogs of a plan; a segment over a keepout box is refused"""
     widths = widths or {}
     drawn = []
 
@@ -255,12 +254,9 @@ def draw(canvas, routed, widths=None, keepouts=(), skip=()):
         half = width / 2
         y = routed.track_y[piece.name]
         pad = max(_pad("Metal2", "Via2"), width) / 2
-        if (piece.net, "trunk", piece.left) not in skip:
-            segment("Metal2", piece.left - pad, y - half, piece.right + pad, y + half, piece.net)
-            shapes.append(("Metal2", piece.left - pad, y - half, piece.right + pad, y + half))
+        segment("Metal2", piece.left - pad, y - half, piece.right + pad, y + half, piece.net)
+        shapes.append(("Metal2", piece.left - pad, y - half, piece.right + pad, y + half))
         for pin in piece.pins:
-            if (piece.net, "branch", pin.x) in skip:
-                continue
             reach = pin.y if pin.end is None else pin.end
             segment("Metal3", pin.x - half, y, pin.x + half, reach, piece.net)
             shapes.append(("Metal3", pin.x - half, min(y, pin.y, reach) - pad, pin.x + half, max(y, pin.y, reach) + pad))
@@ -273,9 +269,8 @@ def draw(canvas, routed, widths=None, keepouts=(), skip=()):
         if piece.jogs and piece.right in piece.jogs:
             other = next(item for item in routed.pieces if item.net == piece.net and piece.right in item.jogs and item is not piece)
             y1 = routed.track_y[other.name]
-            if (piece.net, "jog", piece.right) not in skip:
-                segment("Metal3", piece.right - half, y, piece.right + half, y1, piece.net)
-                shapes.append(("Metal3", piece.right - half, min(y, y1) - pad, piece.right + half, max(y, y1) + pad))
+            segment("Metal3", piece.right - half, y, piece.right + half, y1, piece.net)
+            shapes.append(("Metal3", piece.right - half, min(y, y1) - pad, piece.right + half, max(y, y1) + pad))
 
     for shape in shapes:
         if shape[0] == "stack":
