@@ -58,8 +58,10 @@ def _on_grid(value):
 
 
 def demand(width):
-    """tracks that a trunk of this width takes"""
-    return max(1, 1 + math.ceil(round((width - WIRE_UM) / PITCH, 6)))
+    """tracks that a trunk of this width takes, centred on them, so that plain wires on the
+    tracks beside it keep the Metal2 space"""
+    space = tech.rule("Mn_b")
+    return max(1, math.ceil(round((width + WIRE_UM + 2 * space) / PITCH - 1, 6)))
 
 
 def _check_pins(pins):

@@ -26,8 +26,9 @@ The amplifier is a sized schematic so far. Every primitive instance of it is a c
 | row_output_n | MON, two units | one row | ptap on VSS |
 | miller_caps | CM1, CM2: four 10 x 10 um cmim units each | ABBA columns in two rows on one bottom plate, a ring of 16 dummy units | ptap on VSS |
 | nulling_resistors | RZ1, RZ2: two rppd units in series each | ABBA, a dummy at each end | ptap on VSS |
+| comp | both Miller branches: miller_caps and nulling_resistors placed as instances and joined by the channel router (M1, M2) | the cap array above the channel, the resistor array below | ptap on VSS around both, their own rings tied to it |
 
-The amplifier's ports are VDD, VSS, INP, INN, OUT and IBIAS (5 uA sourced into the cell from VDD). Its sizing, budget and measured figures are in `doc/sizing.rst`, and the primitives' generators, placements and routing in `doc/primitives.rst`.
+The amplifier's ports are VDD, VSS, INP, INN, OUT and IBIAS (5 uA sourced into the cell from VDD). Its sizing, budget and measured figures are in `doc/sizing.rst`, the primitives' generators, placements and routing in `doc/primitives.rst`, and the channel router in `doc/router.rst`.
 
 ## Commands
 
@@ -68,8 +69,9 @@ The benches in `benches/` are plain ngspice decks that sign-off runs on the ampl
 | startup | follower, supply ramps of 1, 10 and 100 us from zero | startup_error_mv |
 | latch | follower started from a starved summing circuit | latch_error_mv |
 | step | follower, input steps between 0.1 V and 3.2 V | step_error_mv |
+| comp_ac | comp, each branch driven from its resistor end with OUT at ground | r_a_ohm, c_a_ff, r_b_ohm, c_b_ff: the series resistance from the impedance at 100 MHz and the capacitance from 1 MHz |
 
-Sign-off runs only the benches that a specification row uses. The project adds its own stretch row on cmsweep in `signoff/amp.toml`, with a goal that holds the least branch current above 10 uA. The test suite runs cmsweep, startup, latch and step at the three corners and holds their figures to the bounds given in `doc/sizing.rst`.
+Sign-off runs only the benches that a specification row uses. The project adds its own stretch rows in `signoff/amp.toml`: one on cmsweep, with a goal that holds the least branch current above 10 uA, and four on comp_ac, run on comp's extracted netlist, with goals around the sizing values that the kit's rppd and cmim corners allow. The test suite runs cmsweep, startup, latch and step at the three corners and holds their figures to the bounds given in `doc/sizing.rst`.
 
 ## Checks
 
