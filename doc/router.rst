@@ -1,0 +1,69 @@
+Channel router
+==============
+
+``protrace/router.py`` joins the pins of cells placed in two rows through the channel between them. Its trunks run on Metal2 along the channel and its branches on Metal3 from a trunk to each pin, on the 0.5 um routing grid.
+
+Inputs and plan
+---------------
+
+A pin is given by its net, its column (x on the grid), the side of the channel its cell lies on, the y where its branch ends, and its metal. The router joins the pins of each net by one trunk over the net's columns. It orders the trunks by the vertical constraints, where a top pin and a bottom pin of two nets share a column and the top net's trunk must lie above. A cycle of constraints is broken by a dogleg: one net of the cycle is split at a free column between its pins, and the two parts are joined there by a Metal3 jog. The trunks are then placed by the left-edge rule, each track filled from the left with the pieces whose upper neighbours are already placed, two columns apart end to end. A net wider than a plain 0.2 um wire takes as many tracks as keep the Metal2 space to plain wires beside it, which the block gives for nets above 100 uA.
+
+The channel is one pitch taller than its tracks at each edge. Given a fixed channel, the router refuses one that is too short. It also refuses a pin off the grid, two nets on one pin column, a pin on a side or a metal it does not know, a net whose pins all share one column, a cycle with no free column for a dogleg, and a segment over a keepout box (the resistor bodies of comp). A cell's pin is found by its label on the text purpose over a pin shape, and a missing pin is refused. Every refusal comes before a shape is drawn, and the build writes no view of a cell that fails.
+
+At each pin the branch goes up or down through the cuts to the pin's metal, with landing pads on the metals in between. Where a branch meets its trunk, the cut is enclosed by the two wires themselves, so that close branches keep their space.
+
+Report
+------
+
+The router writes no figures of its own. Each cell's report reads the drawn length per metal and the cuts per via type of every net back from the GDS, as for every other cell (see the wiring section of the layout checks). A test routes two nets and compares that section with a hand count of the same geometry (3.38 um of Metal2, 3.76 um of Metal3 and two Via2 for one net, 4.58 um, 3.76 um and three Via2 for the other).
+
+comp
+----
+
+comp holds both Miller branches of the amplifier. miller_caps is turned by 90 degrees so that the top-plate pins of CM1 and CM2 face the channel below it, and nulling_resistors is turned over so that its row of matched ends faces the channel above it. Their axes line up, so that M1 and M2 are mirror images. TopMetal1 runs from each top-plate pin down to an access point in the channel, where the branch's cuts reach it. The branches to the resistor pins all run down to the deeper of the two, so that both nets carry equal Metal3. A ptap ring on VSS surrounds the block, and the rings of the two arrays are tied to it on Metal1. Apart from the router's wires, comp draws only these TopMetal1 leads and Metal1 ties.
+
+The figures below are from ``signoff run signoff/amp.toml`` (sign-off 1.6c) at commit 30b7222, where comp passed drc, lvs, pex, lef and rebuilt and the open_router_segment fault was caught by lvs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - area
+     - 5735 um2 (62 um by 92.5 um)
+   * - tracks, channel height
+     - 1 track (M1 and M2 share it, their spans apart), 1.0 um
+   * - routing time
+     - 1.4 ms for the plan and the drawing
+   * - M1 and M2 each
+     - Metal1 2.765 um, Metal2 21.88 um, Metal3 5.26 um, Metal4 0.38 um, Metal5 0.62 um, TopMetal1 109.8 um; Cont 1, Via1 1, Via2 3, Via3 1, Via4 1, TopVia1 1, Vmim 256
+   * - A and B each
+     - Metal1 2.765 um, Metal2 14.5 um; Cont 1, Via1 1
+
+comp_ac measures each branch on comp's extracted netlist. The sizing values come from the kit's corner files for the two series rppd units and the four cmim units of each branch.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - R measured (Ohm)
+     - R sizing (Ohm)
+     - C measured (fF)
+     - C sizing (fF)
+   * - tt
+     - 1400.3, 1400.6
+     - 1432.2
+     - 645.7, 643.4
+     - 606.4
+   * - slow_hot
+     - 1536.7, 1537.0
+     - 1561.5
+     - 705.9, 703.5
+     - 666.4
+   * - fast_cold
+     - 1269.7, 1270.0
+     - 1303.0
+     - 585.6, 583.2
+     - 546.4
+
+The two figures in each cell are branches A and B. The extracted capacitance is 37 to 39 fF above the sizing value, the wiring of M1 and M2 to ground that stands in parallel with the Miller capacitor at 1 MHz. The resistance is 2 to 3% below, because the capacitance of A to ground shunts the branch at 100 MHz. On comp's subcircuit without wiring at tt, the bench gives 1422 Ohm and 607.4 fF, against a hand calculation of 1440 Ohm (2 x (260 x 2.5 + 2 x 35)) and 600 fF (4 x 100 x 1.5); ``tests/test_comp.py`` holds both within 3%.
