@@ -175,20 +175,24 @@ def _lanes(params, row):
     return gate_nets, sd_nets
 
 
-def twins(params):
-    """pairs of matched nets that must be mirror images: equal declared counts in one set, and
-    not a gate net (a diode-connected reference carries its gate wiring too)"""
-    gates = {group.gate for group in params.groups}
-    pairs = []
-    for declared in params.matched:
+def twin_groups(matched, gates=()):
+    """nets of one matched set that must be wired alike: equal declared counts, and no gate net
+    (a diode-connected reference carries its gate wiring too)"""
+    groups = []
+    for declared in matched:
         by_count = {}
         for spec, units in declared:
             net = spec.partition("/")[0]
             if net not in gates:
                 by_count.setdefault(units, []).append(net)
-        for nets in by_count.values():
-            pairs += list(zip(nets[0::2], nets[1::2]))
-    return pairs
+        groups += [tuple(nets) for nets in by_count.values() if len(nets) > 1]
+    return groups
+
+
+def twins(params):
+    """pairs of twin nets of an array, in declared order"""
+    gates = {group.gate for group in params.groups}
+    return [pair for nets in twin_groups(params.matched, gates) for pair in zip(nets[0::2], nets[1::2])]
 
 
 def order_lane(params, nets, shield=None):

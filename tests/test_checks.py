@@ -7,7 +7,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from cases import kit, layouts
+from cases import kit, layouts, review
 from cases.layouts import Sketch
 from protrace import checks
 from protrace.inspect import InspectError, inspect_gds
@@ -54,9 +54,7 @@ def test_labels_name_nets_from_top_cell_only(tmp_path):
 def test_drain_traced_through_via_stack(tmp_path):
     sketch = Sketch()
     x, y = layouts.mos(sketch, 0, 0)
-    stack = ["Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4", "Via4", "Metal5", "TopVia1", "TopMetal1", "TopVia2", "TopMetal2"]
-    for lower, via, upper in zip(stack[0::2], stack[1::2], stack[2::2]):
-        sketch.via(via, lower, upper, x, y, size=0.42, landing=0.9)
+    layouts.via_stack(sketch, x, y)
     sketch.text("TopMetal2", "pin", "D", x, y)
 
     (unit,) = inspect(sketch, tmp_path).units
@@ -455,16 +453,7 @@ def test_no_matched_declared(tmp_path):
 
 def test_units_between_two_nets(tmp_path):
     # ABBA plus a unit at x = 8 between A (drain) and B (source)
-    sketch = Sketch()
-    layouts.mos_array(sketch, [("A", 0, 0), ("B", 2, 0), ("B", 4, 0), ("A", 6, 0)])
-    layouts.mos(sketch, 8, 0)
-    sketch.wire("Metal1", (7.6, 0), (7.6, 1.5), 0.2)
-    sketch.via("Via1", "Metal1", "Metal2", 7.6, 1.5)
-    sketch.wire("Metal2", (4.4, 1.5), (7.6, 1.5), 0.2)
-    sketch.wire("Metal1", (8.4, 0), (8.4, 1.0), 0.2)
-    sketch.via("Via1", "Metal1", "Metal2", 8.4, 1.0)
-    sketch.wire("Metal2", (6.4, 1.0), (8.4, 1.0), 0.2)
-    inspection = inspect(sketch, tmp_path)
+    inspection = inspect(review.bridged(), tmp_path)
     assert len(checks.group_units(inspection, "A")) == 3
     (bridge,) = checks.group_units(inspection, "A", "B")
     assert bridge.centre == pytest.approx((8.0, 0.0))

@@ -171,17 +171,8 @@ def test_one_to_three_ratio(tmp_path):
 # matched nets as mirror images
 
 def twin_pairs(params):
-    """nets of one matched set with equal declared counts, gate nets left out"""
-    gates = {group.gate for group in params.array().groups} if hasattr(params, "array") else set()
-    pairs = []
-    for declared in params.matched:
-        by_count = {}
-        for spec, units in declared:
-            net = spec.partition("/")[0]
-            if net not in gates:
-                by_count.setdefault(units, []).append(net)
-        pairs += [tuple(nets) for nets in by_count.values() if len(nets) > 1]
-    return pairs
+    gates = {group.gate for group in params.array().groups} if hasattr(params, "array") else ()
+    return array.twin_groups(params.matched, gates)
 
 
 @pytest.mark.parametrize("name", cells.CELLS)

@@ -43,16 +43,7 @@ def test_joined_nets_are_named(tmp_path):
 
 
 def test_unit_on_both_nets_fails(tmp_path):
-    # ABBA plus a unit at x = 8 whose source runs to the B bus and drain to the A bus
-    sketch = Sketch()
-    layouts.mos_array(sketch, review.ABBA)
-    layouts.mos(sketch, 8, 0)
-    sketch.wire("Metal1", (7.6, 0), (7.6, 1.5), 0.2)
-    sketch.via("Via1", "Metal1", "Metal2", 7.6, 1.5)
-    sketch.wire("Metal2", (4.4, 1.5), (7.6, 1.5), 0.2)
-    sketch.wire("Metal1", (8.4, 0), (8.4, 1.0), 0.2)
-    sketch.via("Via1", "Metal1", "Metal2", 8.4, 1.0)
-    sketch.wire("Metal2", (6.4, 1.0), (8.4, 1.0), 0.2)
+    sketch = review.bridged()
     layouts.ring(sketch, *layouts.around(sketch))
     results = verdicts(sketch, [{"A": 3, "B": 3}], tmp_path)
     assert not results["centroid"].passed

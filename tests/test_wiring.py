@@ -130,9 +130,7 @@ def test_cut_count(boxes, expected):
 def test_every_cut_type_is_counted(tmp_path):
     sketch = Sketch()
     x, y = layouts.mos(sketch, 0, 0)
-    stack = ["Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4", "Via4", "Metal5", "TopVia1", "TopMetal1", "TopVia2", "TopMetal2"]
-    for lower, via, upper in zip(stack[0::2], stack[1::2], stack[2::2]):
-        sketch.via(via, lower, upper, x, y, size=0.42, landing=0.9)
+    layouts.via_stack(sketch, x, y)
     sketch.text("TopMetal2", "pin", "D", x, y)
     top = layouts.cmim(sketch, 6.0)
     sketch.text("TopMetal1", "text", "T", *top)

@@ -229,6 +229,13 @@ def ring(sketch, x0, y0, x1, y1, kind="ptap", width=0.3, gap=None, corner=None):
         tap(sketch, *piece, kind=kind)
 
 
+def via_stack(sketch, x, y):
+    """cuts and landings from Metal1 up to TopMetal2 at one point"""
+    stack = ["Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4", "Via4", "Metal5", "TopVia1", "TopMetal1", "TopVia2", "TopMetal2"]
+    for lower, via, upper in zip(stack[0::2], stack[1::2], stack[2::2]):
+        sketch.via(via, lower, upper, x, y, size=0.42, landing=0.9)
+
+
 def around(sketch, margin=1.0):
     box = sketch.top.dbbox()
     return box.left - margin, box.bottom - margin, box.right + margin, box.top + margin

@@ -71,6 +71,20 @@ def joined():
     return Case(sketch, [PAIR], {"centroid": False, "ring": True, "pin": True})
 
 
+def bridged():
+    """ABBA plus a unit at x = 8 whose source runs to the B bus and drain to the A bus"""
+    sketch = Sketch()
+    layouts.mos_array(sketch, ABBA)
+    layouts.mos(sketch, 8, 0)
+    sketch.wire("Metal1", (7.6, 0), (7.6, 1.5), 0.2)
+    sketch.via("Via1", "Metal1", "Metal2", 7.6, 1.5)
+    sketch.wire("Metal2", (4.4, 1.5), (7.6, 1.5), 0.2)
+    sketch.wire("Metal1", (8.4, 0), (8.4, 1.0), 0.2)
+    sketch.via("Via1", "Metal1", "Metal2", 8.4, 1.0)
+    sketch.wire("Metal2", (6.4, 1.0), (8.4, 1.0), 0.2)
+    return sketch
+
+
 def floating_half():
     """2: ABBAABBA with the two middle A units' drains left unwired, so A holds 2 of its 4 units
     at the same centroid as B"""
