@@ -264,7 +264,7 @@ def _via_stack(canvas, size, x, y):
         _box(canvas, metal, x, y, size.pad)
 
 
-def _tie_dummies(canvas, params, size, unit, bodies, outer, centre, strip):
+def _tie_dummies(canvas, params, size, unit, bodies, outer, centre, strips):
     """both plates of every dummy on the ring net: Metal5 bands from the dummies' bottom plates out
     over the ring, TopMetal1 bars from their top plates to a line of TopVia1 around the array, and
     via stacks down to the ring's Metal1; returns the box that the bars reach"""
@@ -276,12 +276,19 @@ def _tie_dummies(canvas, params, size, unit, bodies, outer, centre, strip):
     band = size.cut / 2 + size.cut_bottom
     edge = (min(outer[0], line[0] - band), min(outer[1], line[1] - band), max(outer[2], line[2] + band), max(outer[3], line[3] + band))
 
-    # metal5 bands, the right one opened for the minus strip
+    # metal5 bands, the right one opened for the minus strips
     canvas.box("Metal5", edge[0], edge[1], edge[2], y_min)
     canvas.box("Metal5", edge[0], y_max, edge[2], edge[3])
     canvas.box("Metal5", edge[0], edge[1], x_min, edge[3])
-    canvas.box("Metal5", x_max, edge[1], edge[2], strip[0] - size.wide_space)
-    canvas.box("Metal5", x_max, strip[1] + size.wide_space, edge[2], edge[3])
+    start = edge[1]
+    for low, high in sorted(strips):
+        canvas.box("Metal5", x_max, start, edge[2], low - size.wide_space)
+        start = high + size.wide_space
+    canvas.box("Metal5", x_max, start, edge[2], edge[3])
+
+    # a piece of the right band between two strips reaches the ring through a stack of its own
+    for (_, below), (above, _) in zip(sorted(strips), sorted(strips)[1:]):
+        _via_stack(canvas, size, centre[2], (below + above) / 2)
 
     # topmetal1 bars, kept off the channels where the straps run out; between two plates a bar alone keeps the width rule
     depth = max(size.tie + reach, size.top_width)
@@ -366,15 +373,19 @@ def draw(params, layout):
         canvas.box("TopMetal1", outer[0], strap - half, end, strap + half)
         canvas.pin("TopMetal1", params.member(name).plus, centre[0] - 0.5, strap - 0.5, centre[0] + 0.5, strap + 0.5)
 
-    # minus strip out to the right through the upper channel, over the last column that no upper strap covers
+    # minus strips out to the right through both channels, mirror images about the array's
+    # middle, so that each strap runs beside one; the pin is on the upper one
     strip_low, strip_high = size.strip_y - size.strip / 2, size.strip_y + size.strip / 2
+    strips = ((strip_low, strip_high), (size.height - strip_high, size.height - strip_low))
     canvas.box("Metal5", size.x(count - 1), size.height, right + unit.enclosure, strip_high)
-    canvas.box("Metal5", size.x(count - 1), strip_low, outer[2], strip_high)
+    canvas.box("Metal5", size.x(count - 1), size.height - strip_high, right + unit.enclosure, 0)
+    for low, high in strips:
+        canvas.box("Metal5", size.x(count - 1), low, outer[2], high)
     canvas.pin("Metal5", params.minus, centre[2] - 0.5, strip_low, centre[2] + 0.5, strip_high)
 
     drawn = outer
     if params.dummies:
-        drawn = _tie_dummies(canvas, params, size, unit, bodies, outer, centre, (strip_low, strip_high))
+        drawn = _tie_dummies(canvas, params, size, unit, bodies, outer, centre, strips)
 
     x = snap_down((inner[0] + inner[2]) / 2)
     canvas.pin("Metal1", params.ring_net, x - 0.25, centre[1] - 0.25, x + 0.25, centre[1] + 0.25)
