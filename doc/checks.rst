@@ -10,10 +10,17 @@ A MOS unit is the set of gate fingers that share one poly polygon, one diffusion
 
 A matched set passes when every net is found on exactly one drawn net, no two of its names are one net, no unit lies on two of its nets, every unit has the same size (W and L of each finger, or area and perimeter of a MIM body), every net holds the declared unit count, and the centroids lie within 5 nm of each other. The centroid is the plain mean of unit centres. It is not weighted by gate area, which is why unequal units fail.
 
+A group may also be given as NET/OTHER, the units with one end on NET and the other on OTHER, so that a cascoded mirror can declare its mirror devices (G1/VSS) apart from the cascodes on the same net (D/G1). A cell whose parameter object declares no matched set, such as a device row, is checked with ``--no-matched``, and its centroid check then judges extraction only.
+
 Rings
 -----
 
 Every hole of a merged tap polygon is the inside of a ring. Sides that meet only at a corner point are kept apart in the merge, so a ring is closed only through diffusion of nonzero width. A body outside NWell must lie inside a ptap ring. A body in NWell must lie inside an ntap ring that lies in the same NWell polygon, and a body across the well edge fails.
+
+Pins
+----
+
+Every pin shape in the top cell must have its centre on the 0.5 um routing grid, lie on drawn metal of its layer, and carry its label on both the pin purpose and the text purpose (datatype 25). Magic reads the pin-purpose label as a port, and the kit's KLayout LVS deck reads the text purpose. A label on the pin purpose with no pin shape under it fails, and one label name on two unconnected nets fails. A label on the text purpose alone, over no pin shape, names a net without making it a port, as comp does for the nets its router joins.
 
 Wiring
 ------
@@ -51,7 +58,7 @@ Ten kinds of layout were judged wrongly by an earlier version of the checks. Eac
    * - 1
      - A and B joined by one Metal2 strap, so both centroids hold every unit
      - ``joined``
-     - Two names on one net fail, as does a unit on two nets of a set. Also drawn on a patched pair_hvn with DP and DN strapped on Metal3.
+     - Two names on one net fail, as does a unit on two nets of a set. Also drawn on a patched pair_hvn with its two drains strapped on Metal3.
    * - 2
      - Two of A's four units left floating, centroids still equal
      - ``floating_half``
@@ -71,7 +78,7 @@ Ten kinds of layout were judged wrongly by an earlier version of the checks. Eac
    * - 6
      - A pin label off the grid with no pin shape under it
      - ``loose_pin_label``
-     - A pin label on no pin shape of its metal fails and is reported. A pin shape without a label, or not covered by drawn metal, fails too. Also drawn on a patched pair_hvn with the DP label moved off its pin.
+     - A pin label on no pin shape of its metal fails and is reported. A pin shape without a label, or not covered by drawn metal, fails too. Also drawn on a patched pair_hvn with one drain's labels moved off its pin.
    * - 7
      - A reference to an undefined cell, and data after the end of the library
      - ``undefined_cell``, ``trailing_data``

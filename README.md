@@ -81,7 +81,7 @@ Sign-off runs only the benches that a specification row uses. The project adds i
 | clean LVS with device sizes | `signoff`, check lvs (Magic and netgen) |
 | matched sets: distinct nets, disjoint units of one size, the declared unit count on each net, centroids within 5 nm | `protrace.checks`, run by `make` |
 | every device body inside a closed ring of its kind: ptap outside NWell, ntap in the same NWell as the body | `protrace.checks`, run by `make` |
-| every pin centre on the 0.5 um routing grid, every pin shape labelled, every pin label on a pin shape, no label name on two nets | `protrace.checks`, run by `make` |
+| every pin centre on the 0.5 um routing grid; every pin shape on drawn metal and labelled on the pin and the text purpose (datatype 25), as the kit's LVS deck reads ports; every pin label on a pin shape; no label name on two nets | `protrace.checks`, run by `make` |
 | a readable GDS: records intact up to the end of the library, only zero padding after it, every referenced cell defined | `protrace.checks`, run by `make` |
 
 LVS is sign-off's, done by Magic and netgen. The kit's KLayout LVS deck is not run by the project.
