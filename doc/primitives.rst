@@ -17,16 +17,16 @@ Matched nets are drawn as mirror images of each other. In every lane that holds 
 Capacitor and resistor arrays
 -----------------------------
 
-miller_caps places CM1 and CM2 in ABBA columns over two rows on one Metal5 bottom plate (OUT), with the top plates of each capacitor joined on TopMetal1 by a strap below (CM1) or above (CM2) the array. A ring of dummy units, both plates on VSS, surrounds the matched units. Each capacitor is 600 fF at tt, four units of 10 x 10 um at the kit's 1.5 fF/um2. The strap of the longer column plates ends short by their excess, so that the two top plates carry the same length of TopMetal1.
+miller_caps places CM1 and CM2 in ABBA columns over two rows on one Metal5 bottom plate (OUT), with the top plates of each capacitor joined on TopMetal1 by a strap below (CM1) or above (CM2) the array. The bottom plate leads out through both channels, so that each strap runs beside one lead. A ring of dummy units, both plates on VSS, surrounds the matched units. Each capacitor is 600 fF at tt, four units of 10 x 10 um at the kit's 1.5 fF/um2. The strap of the longer column plates ends short by their excess, so that the two top plates carry the same length of TopMetal1.
 
-nulling_resistors places RZ1 and RZ2, two series units each, as ABBA in one row with a dummy at each end. The heads are wired on Metal2 tracks above and below the row, never over a body, one full-span track per net with the matched ends side by side.
+nulling_resistors places RZ1 and RZ2, two series units each, as ABBA in one row with a dummy at each end. The heads are wired on Metal2 tracks above and below the row, never over a body, one full-span track per net with the matched ends side by side. Each end has a pin column of its own, the matched ends M1 and M2 at opposite ends of the row, so that a router reaches every pin straight.
 
 Parameter objects that cannot be drawn are refused before any file is written, with the cell and the parameter named: two groups of odd count in one mirror class, a branch with no unit, a device kind outside the kit, devices of two kinds or two bulks in one primitive, and cmim or rppd units outside the kit's limits.
 
 Cells
 -----
 
-Areas are from ``signoff run signoff/amp.toml`` (sign-off 1.6c) at commit 44d30d5, in which every cell passed drc, lvs, pex, lef and rebuilt. The worst centroid offset is the own check's, 0.0 nm in every cell with a matched set.
+Areas are from ``signoff run signoff/amp.toml`` (sign-off 1.6c) at commit 0382699, in which every cell passed drc, lvs, pex, lef and rebuilt. The worst centroid offset is the own check's, 0.0 nm in every cell with a matched set.
 
 .. list-table::
    :header-rows: 1
@@ -77,15 +77,15 @@ Areas are from ``signoff run signoff/amp.toml`` (sign-off 1.6c) at commit 44d30d
      - 4189.5
      - M1, M2 (4 units each)
    * - nulling_resistors
-     - 189.0
+     - 199.5
      - M1, M2 (2 units each)
 
-The cells add up to 11,073 um2 before the amplifier's channels and outer ring, above the amplifier's 10,000 um2 limit. The dummy ring of miller_caps holds 16 of its 24 units and takes about 2,500 um2 of that. Smaller units do not help much, because the gaps and straps grow with the unit count: with the Miller capacitors sized as 5 um units the array measured 3,586 um2, and with 7 um units 3,770 um2, in trial builds that were not kept.
+The fifteen primitive cells add up to 11,083.5 um2 before the amplifier's channels and outer ring, above the amplifier's 10,000 um2 limit. The dummy ring of miller_caps holds 16 of its 24 units and takes about 2,500 um2 of that. Smaller units do not help much, because the gaps and straps grow with the unit count: with the Miller capacitors sized as 5 um units the array measured 3,586 um2, and with 7 um units 3,770 um2, in trial builds that were not kept.
 
 Coupling of matched nets
 ------------------------
 
-Sign-off's extraction gives each matched net's coupling to the other nets. The table compares the track order of commit 19c2c15 (tracks in the order the units meet them, each strip ending at its own track) with the mirror order of commit 44d30d5, for the nets whose twins were far apart. Figures are in fF.
+Sign-off's extraction gives each matched net's coupling to the other nets. The table compares the track order of commit 19c2c15 (tracks in the order the units meet them, each strip ending at its own track) with the mirror order of commit 0382699, for the nets whose twins were far apart. Figures are in fF.
 
 .. list-table::
    :header-rows: 1
@@ -135,4 +135,4 @@ Sign-off's extraction gives each matched net's coupling to the other nets. The t
      - 4.33, 1.65
      - 3.97, 4.10
 
-The mirror order evens out the coupling of twins at the cost of more coupling in total, since every strip now crosses its whole lane. Two asymmetries remain. In mirror_sum_n, G1 and G2 still differ by 0.8 fF to VSS, because the reference side D is diode-connected and its wiring has no twin. In miller_caps, M1 couples 11.7 fF to VSS and M2 8.2 fF, and M2 7.9 fF to OUT against 6.7 fF for M1, because the bottom-plate strip leaves through the upper channel under the CM2 strap.
+The mirror order evens out the coupling of twins at the cost of more coupling in total, since every strip now crosses its whole lane. Two asymmetries remain. In mirror_sum_n, G1 and G2 still differ by 0.8 fF to VSS, because the reference side D is diode-connected and its wiring has no twin. In miller_caps, M1 couples 11.6 fF to VSS and M2 8.2 fF, because CM1 holds the outer columns of ABBA beside the dummy columns, and M1 7.2 fF to OUT against 7.9 fF for M2. In nulling_resistors each matched end couples 2.3 fF to the other and 2.2 fF to the far end of the other resistor.

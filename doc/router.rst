@@ -22,7 +22,7 @@ comp
 
 comp holds both Miller branches of the amplifier. miller_caps is turned by 90 degrees so that the top-plate pins of CM1 and CM2 face the channel below it, and nulling_resistors is turned over so that its row of matched ends faces the channel above it. Their axes line up, so that M1 and M2 are mirror images. TopMetal1 runs from each top-plate pin down to an access point in the channel, where the branch's cuts reach it. The branches to the resistor pins all run down to the deeper of the two, so that both nets carry equal Metal3. A ptap ring on VSS surrounds the block, and the rings of the two arrays are tied to it on Metal1. Apart from the router's wires, comp draws only these TopMetal1 leads and Metal1 ties.
 
-The figures below are from ``signoff run signoff/amp.toml`` (sign-off 1.6c) at commit 30b7222, where comp passed drc, lvs, pex, lef and rebuilt and the open_router_segment fault was caught by lvs.
+The figures below are from ``signoff run signoff/amp.toml`` (sign-off 1.6c) at commit 0382699, where comp passed drc, lvs, pex, lef and rebuilt and the open_router_segment fault was caught by lvs.
 
 .. list-table::
    :header-rows: 1
@@ -53,17 +53,17 @@ comp_ac measures each branch on comp's extracted netlist. The sizing values come
    * - tt
      - 1400.3, 1400.6
      - 1432.2
-     - 645.7, 643.4
+     - 646.2, 643.4
      - 606.4
    * - slow_hot
      - 1536.7, 1537.0
      - 1561.5
-     - 705.9, 703.5
+     - 706.3, 703.5
      - 666.4
    * - fast_cold
      - 1269.7, 1270.0
      - 1303.0
-     - 585.6, 583.2
+     - 586.0, 583.2
      - 546.4
 
-The two figures in each cell are branches A and B. The extracted capacitance is 37 to 39 fF above the sizing value, the wiring of M1 and M2 to ground that stands in parallel with the Miller capacitor at 1 MHz. The resistance is 2 to 3% below, because the capacitance of A to ground shunts the branch at 100 MHz. On comp's subcircuit without wiring at tt, the bench gives 1422 Ohm and 607.4 fF, against a hand calculation of 1440 Ohm (2 x (260 x 2.5 + 2 x 35)) and 600 fF (4 x 100 x 1.5); ``tests/test_comp.py`` holds both within 3%.
+The two figures in each cell are branches A and B. The extracted capacitance is 37 to 40 fF above the sizing value, the wiring of M1 and M2 to ground that stands in parallel with the Miller capacitor at 1 MHz. The resistance is 2 to 3% below, because the capacitance of A to ground shunts the branch at 100 MHz. On comp's subcircuit without wiring at tt, the bench gives 1422 Ohm and 607.4 fF, against a hand calculation of 1440 Ohm (2 x (260 x 2.5 + 2 x 35)) and 600 fF (4 x 100 x 1.5); ``tests/test_comp.py`` holds both within 3%.

@@ -40,7 +40,7 @@ All currents are drawn from the 3.3 V supply and scale with the 5 uA of IBIAS. T
      - 192.5 uA
      -
 
-After the hand-over one pair carries four times its tail, 50 uA, so each input device carries 25 uA. Each top source must carry more than that plus the branch current, because a starved cascode branch gives the output branch a stable state with no current. The sizing code therefore sets the top sources to 40 uA, leaving 15 uA in each cascode branch at tt, and at every corner it refuses a design whose top source leaves 10 uA or less. That check uses the tables' output conductance to estimate the error of the 1:3 mirror and of the top sources at their drain voltages. Unit counts are even wherever a mirror is placed in common centroid: the 1:3 switch mirrors are 2 and 6 units and each summing cascode is 2 units. The cmsweep bench measures the least cascode-branch current over an input sweep from 0 to 3.3 V. It gave 12.3, 12.1 and 12.3 uA at tt, slow_hot and fast_cold (``signoff sim signoff/amp.toml cmsweep --schematic`` at commit 44d30d5 with the bench's cascode names for two units), against the sizing code's estimate of 13.1, 13.3 and 12.7 uA. The same test with 14 units per top source gives 7.3 uA and is refused.
+After the hand-over one pair carries four times its tail, 50 uA, so each input device carries 25 uA. Each top source must carry more than that plus the branch current, because a starved cascode branch gives the output branch a stable state with no current. The sizing code therefore sets the top sources to 40 uA, leaving 15 uA in each cascode branch at tt, and at every corner it refuses a design whose top source leaves 10 uA or less. That check uses the tables' output conductance to estimate the error of the 1:3 mirror and of the top sources at their drain voltages. Unit counts are even wherever a mirror is placed in common centroid: the 1:3 switch mirrors are 2 and 6 units and each summing cascode is 2 units. The cmsweep bench measures the least cascode-branch current over an input sweep from 0 to 3.3 V. It gave 12.3, 12.1 and 12.3 uA at tt, slow_hot and fast_cold (the project's stretch row cmsweep_branch in ``signoff run signoff/amp.toml`` at commit 0382699, on the schematic), against the sizing code's estimate of 13.1, 13.3 and 12.7 uA. The same test with 14 units per top source gives 7.3 uA and is refused.
 
 Sign-off's op bench measured 219.9, 221.7 and 213.2 uA of quiescent current at tt, slow_hot and fast_cold, against the limit of 250 uA. In the operating point of that tt run the output devices carry 90.5 uA and each top source 42.2 uA, above the 80 uA and 40 uA of the budget. The bias mirror units carry 2.64 uA against 2.5 uA at their larger drain voltages.
 
