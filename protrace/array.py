@@ -38,9 +38,9 @@ class ArrayParams:
 
     def __post_init__(self):
         keys = [group.key for group in self.groups]
-        missing = [group.key for group in self.groups if group.device is None and self.device is None]
         if any(row and FILLER in (row[0], row[-1]) for row in self.rows):
             raise ValueError(f"{self.name}: a filler cannot end a row")
+        missing = [group.key for group in self.groups if group.device is None and self.device is None]
         if missing:
             raise ValueError(f"{self.name}: no device for groups {missing}")
         kinds = {self.unit_device(group.key).kind for group in self.groups}

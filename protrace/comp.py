@@ -7,8 +7,8 @@ from protrace.draw import Canvas, snap_down, snap_up
 
 # the cap array turns so that its two top-plate pins face the channel below it, and the
 # resistor array turns over so that the row of its matched ends faces the channel above it
-CAPS_TURN = db.Trans.R90
-RESISTORS_TURN = db.Trans.R180
+CAPS_ANGLE = 90
+RESISTORS_ANGLE = 180
 RING_MIDDLE = ring.WIDTH_UM / 2
 CLEARANCE = 1.0
 
@@ -75,17 +75,16 @@ def from_block(block, caps, resistors, name="comp"):
 
 def layout_plan(params, layout, caps_cell, resistors_cell):
     """placements of the two arrays and the router's plan between them"""
-    dbu = layout.dbu
     joins = params.joins()
 
     # the resistors below, turned over, with the top of their boundary on y = 0
-    resistors_box = resistors_cell.dbbox().transformed(db.DCplxTrans(RESISTORS_TURN.to_dtype(dbu)))
-    resistors_trans = db.DCplxTrans(1, 180, False, -resistors_box.left, -resistors_box.top)
+    resistors_box = resistors_cell.dbbox().transformed(db.DCplxTrans(1, RESISTORS_ANGLE, False, 0, 0))
+    resistors_trans = db.DCplxTrans(1, RESISTORS_ANGLE, False, -resistors_box.left, -resistors_box.top)
     lower = {net: router.find_pin(layout, resistors_cell, net, resistors_trans) for net in joins}
 
     # the cap array's pins on its lower edge, its axis over the resistors' axis
-    caps_box = caps_cell.dbbox().transformed(db.DCplxTrans(CAPS_TURN.to_dtype(dbu)))
-    probe = db.DCplxTrans(1, 90, False, -caps_box.left, -caps_box.bottom)
+    caps_box = caps_cell.dbbox().transformed(db.DCplxTrans(1, CAPS_ANGLE, False, 0, 0))
+    probe = db.DCplxTrans(1, CAPS_ANGLE, False, -caps_box.left, -caps_box.bottom)
     upper = {net: router.find_pin(layout, caps_cell, net, probe) for net in joins}
     axis_caps = sum(x for x, _, _ in upper.values()) / len(joins)
     axis_resistors = sum(x for x, _, _ in lower.values()) / len(joins)
@@ -103,7 +102,7 @@ def layout_plan(params, layout, caps_cell, resistors_cell):
 
     # the cap array above the access points, one TopMetal1 space past their pads
     caps_bottom = snap_up(access + tech.rule("TM1_a") / 2 + tech.rule("TM1_b"))
-    caps_trans = db.DCplxTrans(1, 90, False, -caps_box.left + shift, -caps_box.bottom + caps_bottom)
+    caps_trans = db.DCplxTrans(1, CAPS_ANGLE, False, -caps_box.left + shift, -caps_box.bottom + caps_bottom)
     return resistors_trans, caps_trans, routed, access
 
 

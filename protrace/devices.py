@@ -77,19 +77,23 @@ class Rppd:
         return f"w={self.w:g}u l={self.l:g}u b=0"
 
 
+def _check_side(kind, name, value, minimum, maximum):
+    """one side of a passive unit against the kit's limits (rule names) and the 5 nm grid"""
+    low, high = (tech.um(tech.rule(rule)) for rule in (minimum, maximum))
+    if not isinstance(value, (int, float)) or isinstance(value, bool):
+        raise DeviceError(f"{kind}: {name} = {value!r} must be a number of um")
+    if value < low - 1e-9:
+        raise DeviceError(f"{kind}: {name} = {value:g} um is below the kit's minimum of {low:g} um ({minimum})")
+    if value > high + 1e-9:
+        raise DeviceError(f"{kind}: {name} = {value:g} um is above the kit's maximum of {high:g} um ({maximum})")
+    if not tech.on_grid(value):
+        raise DeviceError(f"{kind}: {name} = {value:g} um is off the 5 nm grid")
+
+
 def check_rppd(w, l):
     """refuse rppd sizes outside the kit's limits or off the grid"""
     for name, value in (("w", w), ("l", l)):
-        minimum = tech.um(tech.rule(f"rppd_min{name.upper()}"))
-        maximum = tech.um(tech.rule(f"rppd_max{name.upper()}"))
-        if not isinstance(value, (int, float)) or isinstance(value, bool):
-            raise DeviceError(f"rppd {name} = {value!r} is not a number of um")
-        if value < minimum - 1e-9:
-            raise DeviceError(f"rppd {name} = {value:g} um is below the kit's minimum of {minimum:g} um")
-        if value > maximum + 1e-9:
-            raise DeviceError(f"rppd {name} = {value:g} um is above the kit's maximum of {maximum:g} um")
-        if not tech.on_grid(value):
-            raise DeviceError(f"rppd {name} = {value:g} um is off the 5 nm grid")
+        _check_side("rppd", name, value, f"rppd_min{name.upper()}", f"rppd_max{name.upper()}")
 
 
 @dataclass(frozen=True)
@@ -118,19 +122,10 @@ class Cmim:
 
 def check_cmim(w, l):
     """refuse the MIM sizes that the kit's rules or its PCell limits do not allow"""
-    min_side = tech.um(tech.rule("cmim_minLW"))
-    max_side = tech.um(tech.rule("cmim_maxLW"))
+    for name, value in (("w", w), ("l", l)):
+        _check_side("cap_cmim", name, value, "cmim_minLW", "cmim_maxLW")
     min_area = tech.rule("Mim_f")
     max_area = tech.rule("Mim_g")
-    for name, value in (("w", w), ("l", l)):
-        if not isinstance(value, (int, float)) or isinstance(value, bool):
-            raise DeviceError(f"cap_cmim: {name} = {value!r} must be a number of um")
-        if value < min_side - 1e-9:
-            raise DeviceError(f"cap_cmim: {name} = {value:g} um is below the kit's minimum of {min_side:g} um (cmim_minLW)")
-        if value > max_side + 1e-9:
-            raise DeviceError(f"cap_cmim: {name} = {value:g} um is above the kit's maximum of {max_side:g} um (cmim_maxLW)")
-        if not tech.on_grid(value):
-            raise DeviceError(f"cap_cmim: {name} = {value:g} um is off the 5 nm grid")
     if w * l < min_area - 1e-9:
         raise DeviceError(f"cap_cmim: {w:g} x {l:g} um is below the kit's least MIM area of {min_area:g} um2 (MIM.f)")
     if w * l > max_area + 1e-9:

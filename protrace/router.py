@@ -88,7 +88,7 @@ def _check_pins(pins):
 
 
 def _constraints(pieces):
-    """piece above piece: a top pin and a bottom pin in one column, or a jog column shared"""
+    """piece above piece, where a top pin and a bottom pin share a column"""
     above = {piece.name: set() for piece in pieces}
     columns = {}
     for piece in pieces:
@@ -241,14 +241,12 @@ def _stack(canvas, x, y, lower, upper, width):
 def draw(canvas, routed, widths=None, keepouts=()):
     """Metal2 trunks and Metal3 branches and jogs of a plan; a segment over a keepout box is refused"""
     widths = widths or {}
-    drawn = []
 
     def segment(layer, x0, y0, x1, y1, net):
         box = db.DBox(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1))
         for keepout in keepouts:
             if box.overlaps(keepout):
                 raise RouterError(f"{net}: {layer} from {x0:g},{y0:g} to {x1:g},{y1:g} crosses a keepout at {keepout}")
-        drawn.append((layer, box))
 
     shapes = []
     for piece in routed.pieces:
@@ -279,13 +277,11 @@ def draw(canvas, routed, widths=None, keepouts=()):
             _stack(canvas, *shape[1:])
         else:
             _box(canvas, *shape)
-    return drawn
 
 
 def find_pin(layout, cell, name, trans=db.DCplxTrans(), box=False):
     """(x, y, metal) of the pin shape that the label name marks in a cell's top level, in the
     parent's coordinates, and with box true the shape's box too"""
-    dbu = layout.dbu
     for metal in STACK[::2]:
         shapes = cell.shapes(layout.layer(*tech.layer(metal, "pin")))
         labels = cell.shapes(layout.layer(*tech.layer(metal, "text")))
