@@ -20,7 +20,28 @@ Every hole of a merged tap polygon is the inside of a ring. Sides that meet only
 Pins
 ----
 
-Every pin shape in the top cell must have its centre on the 0.5 um routing grid, lie on drawn metal of its layer, and carry its label on both the pin purpose and the text purpose (datatype 25). Magic reads the pin-purpose label as a port, and the kit's KLayout LVS deck reads the text purpose. A label on the pin purpose with no pin shape under it fails, and one label name on two unconnected nets fails. A label on the text purpose alone, over no pin shape, names a net without making it a port, as comp does for the nets its router joins.
+Every pin shape in the top cell must have its centre exactly on the 0.5 um routing grid, whose origin is the cell origin, and must lie on drawn metal of its layer. It must carry one name, labelled on both the pin purpose (datatype 2) and the text purpose (datatype 25) of its metal, with each label placed on the pin shape. Magic reads the pin-purpose label as a port and the kit's KLayout LVS deck reads the text purpose, so a label on either purpose alone fails. Labels on the drawing or label purpose name the shape in the report but do not count toward this rule.
+
+The centre is judged without tolerance. Twice the centre in database units is compared with twice the grid pitch, so the centre of a box with an odd-nm side lies 0.5 nm off the grid and fails. A cell whose database unit does not divide the pitch cannot be judged and fails.
+
+A label on the pin purpose with no pin shape under it fails, and one label name on two unconnected nets fails. A label on the text purpose alone, over no pin shape, names a net without making it a port, as comp does for the nets its router joins.
+
+Each failure names the pin by its label and its centre. The figure of the check is the largest offset in nm.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 65
+
+   * - Fault
+     - Message
+   * - centre off the grid
+     - ``pin E on Metal3.pin at 3.0010,4.0000 is off the 0.5 um grid by 1 nm in x``
+   * - label missing on one purpose
+     - ``pin E on Metal3.pin at 3.0000,4.0000 lacks its label on Metal3.text (datatype 25)``
+   * - two names on one pin shape
+     - ``pin shape on Metal3.pin at 3.0000,4.0000 carries 2 names (E on Metal3.pin, F on Metal3.text)``
+   * - database unit not dividing the pitch
+     - ``pin centres cannot be judged: the database unit of 0.0003 um does not divide the 0.5 um routing grid``
 
 Wiring
 ------
@@ -45,7 +66,7 @@ A via counts once per cut shape of the net, after merging, so a cut drawn twice 
 Cases judged wrongly before
 ---------------------------
 
-Ten kinds of layout were judged wrongly by an earlier version of the checks. Each has a case in ``tests/cases/review.py``, judged in ``tests/test_review.py`` together with its just-past neighbour and a garbled input for the rule that now judges it. All ten are judged right now, and no case is listed as a miss.
+Twelve kinds of layout were judged wrongly by an earlier version of the checks. Each has a case in ``tests/cases/review.py``, judged in ``tests/test_review.py`` together with its just-past neighbour and a garbled input for the rule that now judges it. All twelve are judged right now, and no case is listed as a miss.
 
 .. list-table::
    :header-rows: 1
@@ -95,3 +116,11 @@ Ten kinds of layout were judged wrongly by an earlier version of the checks. Eac
      - One ring with a middle bar, a pair in each hole
      - ``barred_ring``
      - Every hole of a tap polygon is a ring's inside.
+   * - 11
+     - A pin centre 1 nm off the grid, within the one database unit that was allowed
+     - ``pin_off_grid``
+     - The centre must lie exactly on the grid. A centre 1 nm off in x or in y fails, as does the 0.5 nm offset of a box with an odd-nm side. Also drawn on a patched pair_hvn with one drain pin moved 1 nm.
+   * - 12
+     - A pin labelled on the text purpose only
+     - ``text_label_only``
+     - A pin needs its label on both the pin and the text purpose. Either one alone fails, as does a label on the drawing or label purpose, on another metal, or blank. Also drawn on a patched pair_hvn with one drain's pin or text label removed.

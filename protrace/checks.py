@@ -12,7 +12,6 @@ from protrace import tech, wiring
 from protrace.inspect import InspectError, inspect_gds
 
 CENTROID_LIMIT_NM = tech.GRID_UM * 1000
-PIN_LIMIT_NM = tech.DBU_UM * 1000
 CHECKS = ("centroid", "ring", "pin")
 
 # float noise allowed on top of a limit, far below one database unit
@@ -251,58 +250,88 @@ def ring_check(inspection):
 
 # pins
 
-def pin_offset_nm(centre, pitch_um=tech.ROUTING_PITCH_UM):
-    return max(abs(value - round(value / pitch_um) * pitch_um) for value in centre) * 1000
+def grid_offset_nm(box, dbu, pitch_um=tech.ROUTING_PITCH_UM):
+    """(x, y) distance in nm from the box centre to the nearest grid line; twice the centre
+    and twice the pitch are compared in database units, so a centre on a half unit is exact"""
+    pitch = pitch_um / dbu
+    if round(pitch) < 1 or abs(pitch - round(pitch)) > 1e-6:
+        raise ValueError(f"the database unit of {dbu:g} um does not divide the {pitch_um} um routing grid")
+    period = 2 * round(pitch)
+    offsets = []
+    for doubled in (box.left + box.right, box.bottom + box.top):
+        rest = doubled % period
+        offsets.append(min(rest, period - rest) * dbu * 1000 / 2)
+    return tuple(offsets)
+
+
+def _where(pin):
+    x, y = pin["centre_um"]
+    return f"on {pin['layer']} at {x:.4f},{y:.4f}"
+
+
+def _pin_name(pin):
+    return f"pin {pin['label']}" if pin["label"] else "unlabelled pin"
+
+
+def _off_text(pin):
+    parts = [f"{offset:g} nm in {axis}" for axis, offset in zip("xy", pin["offset_xy_nm"]) if offset]
+    return f"{_pin_name(pin)} {_where(pin)} is off the {tech.ROUTING_PITCH_UM} um grid by {' and '.join(parts)}"
 
 
 def pin_check(inspection):
-    """pin centres on the routing grid; every pin shape labelled, with the same label on the
-    text purpose, and on drawn metal of its layer; every pin label on a pin shape; and no label
-    name on two unconnected nets"""
-    pins = [
-        {
-            "layer": pin.layer, "label": pin.label, "centre_um": pin.centre,
-            "offset_nm": pin_offset_nm(pin.centre), "on_metal": pin.on_metal, "text_label": pin.text_label,
-        }
-        for pin in inspection.pins
-    ]
-    loose = [
-        {"layer": label.layer, "label": label.label, "position_um": label.centre, "offset_nm": pin_offset_nm(label.centre)}
-        for label in inspection.loose_labels
-    ]
+    """every pin centre exactly on the routing grid; every pin shape on drawn metal of its
+    layer and labelled with one name on both the pin and the text purpose of its metal; every
+    pin label on a pin shape; and no label name on two unconnected nets"""
+    try:
+        pins = [
+            {
+                "layer": pin.layer, "label": pin.label, "centre_um": pin.centre,
+                "offset_xy_nm": grid_offset_nm(pin.box, inspection.dbu), "on_metal": pin.on_metal, "labels": pin.labels,
+            }
+            for pin in inspection.pins
+        ]
+        loose = [
+            {"layer": label.layer, "label": label.label, "position_um": label.centre,
+             "offset_nm": max(grid_offset_nm(label.box, inspection.dbu))}
+            for label in inspection.loose_labels
+        ]
+    except ValueError as error:
+        return _failed("pin", f"pin centres cannot be judged: {error}")
+    for pin in pins:
+        pin["offset_nm"] = max(pin["offset_xy_nm"])
     details = {"pins": pins, "loose_labels": loose}
     if not pins:
         return _failed("pin", "no pin shape in the top cell", **details)
 
     problems = []
-    worst = max(pins, key=lambda pin: pin["offset_nm"])
-    figure = worst["offset_nm"]
-    off = sum(pin["offset_nm"] > PIN_LIMIT_NM + NOISE_NM for pin in pins)
-    if off:
-        x, y = worst["centre_um"]
-        problems.append(
-            f"{off} of {len(pins)} pins off the {tech.ROUTING_PITCH_UM} um grid, worst {figure:.1f} nm "
-            f"({worst['label'] or 'unlabelled'} on {worst['layer']} at {x:.4f},{y:.4f})"
-        )
+    figure = max(pin["offset_nm"] for pin in pins)
+    off = [pin for pin in pins if pin["offset_nm"] > 0]
+    problems += [_off_text(pin) for pin in sorted(off, key=lambda pin: -pin["offset_nm"])]
+
     unlabelled = [pin for pin in pins if not pin["label"]]
     if unlabelled:
-        x, y = unlabelled[0]["centre_um"]
-        problems.append(f"{len(unlabelled)} pin shapes without a label (first on {unlabelled[0]['layer']} at {x:.4f},{y:.4f})")
-    untexted = [pin for pin in pins if pin["label"] and pin["text_label"] != pin["label"]]
-    if untexted:
-        first = untexted[0]
-        x, y = first["centre_um"]
-        layer = first["layer"].replace(".pin", ".text")
-        problems.append(
-            f"{len(untexted)} pins without their label on the text purpose "
-            f"(first {first['label']} at {x:.4f},{y:.4f}, {layer} holds {first['text_label'] or 'none'})"
-        )
+        problems.append(f"{len(unlabelled)} pin shapes without a label (first {_where(unlabelled[0])})")
+
+    for pin in pins:
+        if not pin["label"]:
+            continue
+        metal = pin["layer"].split(".")[0]
+        names = sorted({text for purpose in ("pin", "text") for text in pin["labels"].get(purpose, ())})
+        if len(names) > 1:
+            held = ", ".join(
+                f"{text} on {metal}.{purpose}" for purpose in ("pin", "text") for text in pin["labels"].get(purpose, ())
+            )
+            problems.append(f"pin shape {_where(pin)} carries {len(names)} names ({held})")
+            continue
+        for purpose in ("pin", "text"):
+            if pin["label"] not in pin["labels"].get(purpose, ()):
+                datatype = tech.layer(metal, purpose)[1]
+                problems.append(f"{_pin_name(pin)} {_where(pin)} lacks its label on {metal}.{purpose} (datatype {datatype})")
+
     bare = [pin for pin in pins if not pin["on_metal"]]
     if bare:
-        x, y = bare[0]["centre_um"]
         problems.append(
-            f"{len(bare)} pin shapes not covered by drawn metal of their layer "
-            f"(first {bare[0]['label'] or 'unlabelled'} on {bare[0]['layer']} at {x:.4f},{y:.4f})"
+            f"{len(bare)} pin shapes not covered by drawn metal of their layer (first {_pin_name(bare[0])} {_where(bare[0])})"
         )
     for label in loose:
         x, y = label["position_um"]
@@ -318,7 +347,11 @@ def pin_check(inspection):
 
     if problems:
         return CheckResult("pin", False, figure, "; ".join(problems), details)
-    return CheckResult("pin", True, figure, f"worst offset {figure:.1f} nm over {len(pins)} pins", details)
+    return CheckResult(
+        "pin", True, figure,
+        f"{plural(len(pins), 'pin')} centred on the {tech.ROUTING_PITCH_UM} um grid and labelled on the pin and text purposes",
+        details,
+    )
 
 
 def plural(count, word):

@@ -9,6 +9,8 @@ from protrace import tech
 
 METALS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2")
 LABEL_PURPOSES = ("pin", "drawing", "label", "text")
+# a pin shape takes its name from the first of these purposes that labels it
+NAMING_ORDER = ("pin", "text", "drawing", "label")
 GDS_HEADER = b"\x00\x06\x00\x02"
 GDS_ENDLIB = 0x04
 CONTEXT_CELL = b"$$$CONTEXT_INFO$$$"
@@ -70,12 +72,15 @@ class Label:
 
 @dataclass
 class Pin:
+    """a pin shape, or a pin label on no pin shape, whose box is then its text position;
+    labels: purpose -> the distinct texts on the shape, sorted"""
+
     layer: str
     centre: tuple
     box: db.Box = field(repr=False, default=None)
     label: str = None
     on_metal: bool = True
-    text_label: str = None
+    labels: dict = field(default_factory=dict)
 
 
 @dataclass
@@ -267,19 +272,20 @@ def _top_pins(layout, cell, texts):
             polygon = shape.polygon
             box = polygon.bbox()
 
-            # pin-purpose text wins over other purposes of the same metal
-            found = sorted(
-                (purpose != "pin", text, number) for number, (layer, purpose, text, position) in enumerate(texts)
-                if layer == metal and polygon.inside(position)
-            )
-            placed.update(number for pin_text, _, number in found if not pin_text)
+            labels = {}
+            for number, (layer, purpose, text, position) in enumerate(texts):
+                if layer == metal and polygon.inside(position):
+                    labels.setdefault(purpose, set()).add(text)
+                    if purpose == "pin":
+                        placed.add(number)
+            labels = {purpose: tuple(sorted(found)) for purpose, found in labels.items()}
+
+            label = next((labels[purpose][0] for purpose in NAMING_ORDER if purpose in labels), None)
             centre = ((box.left + box.right) / 2 * layout.dbu, (box.bottom + box.top) / 2 * layout.dbu)
             on_metal = (db.Region(polygon) - drawn).is_empty()
-            text_label = next((text for layer, purpose, text, position in texts
-                               if layer == metal and purpose == "text" and polygon.inside(position)), None)
-            pins.append(Pin(f"{metal}.pin", centre, box, found[0][1] if found else None, on_metal, text_label))
+            pins.append(Pin(f"{metal}.pin", centre, box, label, on_metal, labels))
     loose = [
-        Pin(f"{metal}.pin", (position.x * layout.dbu, position.y * layout.dbu), None, text)
+        Pin(f"{metal}.pin", (position.x * layout.dbu, position.y * layout.dbu), db.Box(position, position), text)
         for number, (metal, purpose, text, position) in enumerate(texts)
         if purpose == "pin" and number not in placed
     ]

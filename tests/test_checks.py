@@ -308,10 +308,24 @@ def test_ring_closed_and_broken(tmp_path, closed_first):
 
 # pins
 
-def pins(offsets_nm):
+def pins(offsets_nm, dbu=None):
+    """one Metal2 pin per offset, dx or (dx, dy) in nm from its grid point"""
     sketch = Sketch()
+    if dbu is not None:
+        sketch.layout.dbu = dbu
     for number, offset in enumerate(offsets_nm):
-        sketch.pin("Metal2", f"P{number}", 1.0 + nm(offset), 0.5 * number)
+        dx, dy = offset if isinstance(offset, tuple) else (offset, 0)
+        sketch.pin("Metal2", f"P{number}", 1.0 + nm(dx), 0.5 * number + nm(dy))
+    return sketch
+
+
+def odd_pin(x0, y0, x1, y1):
+    """a Metal2 pin P0 drawn as the given box, labelled at the grid point (1.0, 0.0)"""
+    sketch = Sketch()
+    for purpose in ("drawing", "pin"):
+        sketch.box("Metal2", x0, y0, x1, y1, purpose)
+    for purpose in ("pin", "text"):
+        sketch.text("Metal2", purpose, "P0", 1.0, 0.0)
     return sketch
 
 
@@ -320,29 +334,69 @@ def test_pins_on_grid_pass(tmp_path):
     sketch.pin("Metal3", "Q", -2.5, 3.0)
     result = checks.pin_check(inspect(sketch, tmp_path))
     assert result.passed, result.message
-    assert result.figure == pytest.approx(0.0)
-    assert len(result.details["pins"]) == 3
+    assert result.figure == 0
+    assert result.message == "3 pins centred on the 0.5 um grid and labelled on the pin and text purposes"
 
 
 def test_pin_off_grid_fails(tmp_path):
     result = checks.pin_check(inspect(pins([0, 5]), tmp_path))
     assert not result.passed
-    assert result.figure == pytest.approx(5.0, abs=1e-3)
-    assert "P1" in result.message
+    assert result.figure == pytest.approx(5.0, abs=1e-9)
+    assert result.message == "pin P1 on Metal2.pin at 1.0050,0.5000 is off the 0.5 um grid by 5 nm in x"
 
 
-@pytest.mark.parametrize("offset_nm, passed", [(1, True), (2, False)])
-def test_pin_limit_is_one_database_unit(tmp_path, offset_nm, passed):
-    result = checks.pin_check(inspect(pins([0, offset_nm]), tmp_path))
-    assert result.passed == passed
-    assert result.figure == pytest.approx(offset_nm, abs=1e-3)
+@pytest.mark.parametrize("box, passed, text", [
+    ((0.9, -0.1, 1.1, 0.1), True, None),
+    ((0.9, -0.1, 1.101, 0.1), False, "at 1.0005,0.0000 is off the 0.5 um grid by 0.5 nm in x"),
+    ((0.899, -0.1, 1.1, 0.1), False, "at 0.9995,0.0000 is off the 0.5 um grid by 0.5 nm in x"),
+    ((0.9, -0.1, 1.1, 0.101), False, "at 1.0000,0.0005 is off the 0.5 um grid by 0.5 nm in y"),
+    ((0.9, -0.101, 1.1, 0.1), False, "at 1.0000,-0.0005 is off the 0.5 um grid by 0.5 nm in y"),
+])
+def test_pin_centre_on_a_half_nm(tmp_path, box, passed, text):
+    # an odd-nm side puts the centre half a database unit off the grid point
+    result = checks.pin_check(inspect(odd_pin(*box), tmp_path))
+    assert result.passed is passed, result.message
+    assert result.figure == (0 if passed else 0.5)
+    if text:
+        assert result.message == f"pin P0 on Metal2.pin {text}"
 
 
-@pytest.mark.parametrize("offsets", [[5, 20], [20, 5]])
-def test_pin_worst_offset(tmp_path, offsets):
+@pytest.mark.parametrize("offsets, figure, first", [
+    ([5, 20], 20, "P1"), ([20, 5], 20, "P0"), ([(1, 2)], 2, "P0"), ([(2, 1)], 2, "P0"),
+    ([(0, 3), 7], 7, "P1"), ([7, (0, 3)], 7, "P0"),
+])
+def test_pin_worst_offset(tmp_path, offsets, figure, first):
     result = checks.pin_check(inspect(pins(offsets), tmp_path))
     assert not result.passed
-    assert result.figure == pytest.approx(20.0, abs=1e-3)
+    assert result.figure == figure
+    assert result.message.startswith(f"pin {first} ")
+    assert result.message.count("is off the 0.5 um grid") == len(offsets)
+
+
+@pytest.mark.parametrize("box, offsets", [
+    (db.Box(-1001, -501, -999, -499), (0, 0)),
+    (db.Box(-1002, -501, -999, -499), (0.5, 0)),
+    (db.Box(-1001, -502, -999, -499), (0, 0.5)),
+    (db.Box(249, 249, 251, 251), (250, 250)),
+    (db.Box(250, 250, 251, 251), (249.5, 249.5)),
+])
+def test_grid_offset_is_exact(box, offsets):
+    assert checks.grid_offset_nm(box, 0.001) == offsets
+
+
+@pytest.mark.parametrize("offset_nm, passed", [(0, True), (0.5, False)])
+def test_pin_grid_at_a_finer_database_unit(tmp_path, offset_nm, passed):
+    result = checks.pin_check(inspect(pins([0, offset_nm], dbu=0.0005), tmp_path))
+    assert result.passed is passed, result.message
+    assert result.figure == offset_nm
+
+
+def test_pin_grid_not_a_whole_number_of_database_units_fails(tmp_path):
+    result = checks.pin_check(inspect(pins([0, 0], dbu=0.0003), tmp_path))
+    assert not result.passed
+    assert result.message == (
+        "pin centres cannot be judged: the database unit of 0.0003 um does not divide the 0.5 um routing grid"
+    )
 
 
 def test_no_pin_fails(tmp_path):
@@ -418,7 +472,7 @@ def test_cli_passes_and_reports(tmp_path):
     assert run.stdout.splitlines() == [
         "centroid check: pass, worst offset 0.0 nm over A,B, units as declared (A 2, B 2)",
         "ring check: pass, all 4 device bodies in a closed ring of their kind (4 in ptap; 1 ring)",
-        "pin check: pass, worst offset 0.0 nm over 2 pins",
+        "pin check: pass, 2 pins centred on the 0.5 um grid and labelled on the pin and text purposes",
     ]
 
     report = json.loads(report_path.read_text())

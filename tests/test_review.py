@@ -173,22 +173,22 @@ def test_pin_shape_on_drawn_metal_just_past(tmp_path, short_nm, passed):
         assert "1 pin shapes not covered by drawn metal" in results["pin"].message
 
 
-@pytest.mark.parametrize("purposes, passed", [(("pin", "text"), True), (("pin",), False), (("text",), True)])
-def test_pin_label_on_the_text_purpose(tmp_path, purposes, passed):
-    sketch = review.ringed(review.ABBA)
-    sketch.pin("Metal3", "E", 3.0, 4.0, purposes=purposes)
-    results = verdicts(sketch, [review.PAIR], tmp_path)
-    assert results["pin"].passed is passed, results["pin"].message
-    if not passed:
-        assert "1 pins without their label on the text purpose" in results["pin"].message
-
-
 def test_pin_labels_that_disagree_fail(tmp_path):
     sketch = review.ringed(review.ABBA)
     sketch.pin("Metal3", "E", 3.0, 4.0, purposes=("pin",))
     sketch.text("Metal3", "text", "F", 3.0, 4.0)
     results = verdicts(sketch, [review.PAIR], tmp_path)
-    assert "Metal3.text holds F" in results["pin"].message
+    assert results["pin"].message == "pin shape on Metal3.pin at 3.0000,4.0000 carries 2 names (E on Metal3.pin, F on Metal3.text)"
+
+
+def test_two_names_on_the_pin_purpose_fail(tmp_path):
+    sketch = review.ringed(review.ABBA)
+    sketch.pin("Metal3", "E", 3.0, 4.0)
+    sketch.text("Metal3", "pin", "F", 3.05, 4.0)
+    results = verdicts(sketch, [review.PAIR], tmp_path)
+    assert results["pin"].message == (
+        "pin shape on Metal3.pin at 3.0000,4.0000 carries 2 names (E on Metal3.pin, F on Metal3.pin, E on Metal3.text)"
+    )
 
 
 # 7: damaged files
@@ -266,6 +266,46 @@ def test_barred_ring_has_two_rings(tmp_path):
     assert results["ring"].details["rings"] == {"ptap": 2, "ntap": 0}
 
 
+# 11: pin centres exactly on the grid
+
+@pytest.mark.parametrize("dx, dy, passed", [(0, 0, True), (1, 0, False), (-1, 0, False), (0, 1, False), (0, -1, False)])
+def test_pin_centre_just_past_the_grid(tmp_path, dx, dy, passed):
+    results = verdicts(review.pin_off_grid(dx, dy).sketch, [review.PAIR], tmp_path)
+    assert results["pin"].passed is passed, results["pin"].message
+    assert results["pin"].figure == abs(dx + dy)
+    if not passed:
+        axis = "x" if dx else "y"
+        where = f"{3.0 + dx / 1000:.4f},{4.0 + dy / 1000:.4f}"
+        assert results["pin"].message == f"pin E on Metal3.pin at {where} is off the 0.5 um grid by 1 nm in {axis}"
+
+
+# 12: labels on both purposes
+
+@pytest.mark.parametrize("purposes, lacking", [
+    (("pin", "text"), []),
+    (("pin",), ["Metal3.text (datatype 25)"]),
+    (("text",), ["Metal3.pin (datatype 2)"]),
+    (("drawing", "text"), ["Metal3.pin (datatype 2)"]),
+    (("pin", "label"), ["Metal3.text (datatype 25)"]),
+    (("drawing",), ["Metal3.pin (datatype 2)", "Metal3.text (datatype 25)"]),
+])
+def test_pin_label_on_both_purposes(tmp_path, purposes, lacking):
+    results = verdicts(review.text_label_only(purposes).sketch, [review.PAIR], tmp_path)
+    assert results["pin"].passed is not lacking, results["pin"].message
+    if lacking:
+        expected = [f"pin E on Metal3.pin at 3.0000,4.0000 lacks its label on {layer}" for layer in lacking]
+        assert results["pin"].message == "; ".join(expected)
+
+
+@pytest.mark.parametrize("metal, text", [("Metal2", "E"), ("Metal3", " ")])
+def test_text_label_on_another_metal_or_blank_fails(tmp_path, metal, text):
+    sketch = review.ringed(review.ABBA)
+    sketch.pin("Metal3", "E", 3.0, 4.0, purposes=("pin",))
+    sketch.text(metal, "text", text, 3.0, 4.0)
+    results = verdicts(sketch, [review.PAIR], tmp_path)
+    assert results["pin"].message == "pin E on Metal3.pin at 3.0000,4.0000 lacks its label on Metal3.text (datatype 25)"
+
+
 # the built pair, patched
 
 def _report(cell):
@@ -322,6 +362,36 @@ def test_pair_hvn_with_pin_label_moved_off_fails(tmp_path):
     assert not results["pin"].passed
     assert f"pin label {DRAINS[0]} on Metal2.pin" in results["pin"].message
     assert "1 pin shapes without a label" in results["pin"].message
+
+
+@pytest.mark.parametrize("purpose, datatype", [("pin", 2), ("text", 25)])
+def test_pair_hvn_with_one_label_dropped_fails(tmp_path, purpose, datatype):
+    def drop(layout, top, texts):
+        for shape in texts[DRAINS[0]]:
+            if shape.layer == layout.layer(*tech.layer("Metal2", purpose)):
+                shape.delete()
+
+    results = _patched_pair(tmp_path, drop)
+    assert not results["pin"].passed
+    assert f"pin {DRAINS[0]} on Metal2.pin at " in results["pin"].message
+    assert results["pin"].message.endswith(f"lacks its label on Metal2.{purpose} (datatype {datatype})")
+
+
+@pytest.mark.parametrize("dx, dy, axis", [(1, 0, "x"), (0, 1, "y")])
+def test_pair_hvn_with_pin_moved_1_nm_fails(tmp_path, dx, dy, axis):
+    def move(layout, top, texts):
+        anchor = texts[DRAINS[0]][0].text_pos
+        pins = top.shapes(layout.layer(*tech.layer("Metal2", "pin")))
+        (shape,) = [shape for shape in pins.each() if not shape.is_text() and shape.polygon.inside(anchor)]
+        shape.transform(db.Trans(dx, dy))
+        for text in texts[DRAINS[0]]:
+            text.transform(db.Trans(dx, dy))
+
+    results = _patched_pair(tmp_path, move)
+    assert not results["pin"].passed
+    assert results["pin"].figure == 1
+    assert f"pin {DRAINS[0]} on Metal2.pin at " in results["pin"].message
+    assert f"is off the 0.5 um grid by 1 nm in {axis}" in results["pin"].message
 
 
 def test_pair_hvn_passes_unpatched(tmp_path):

@@ -156,6 +156,20 @@ def ntap_ring_on_other_well():
     return Case(sketch, [PAIR], {"centroid": True, "ring": False, "pin": True})
 
 
+def pin_off_grid(dx_nm=1, dy_nm=0):
+    """11: a Metal3 pin E drawn dx_nm right of and dy_nm above the grid point (3.0, 4.0)"""
+    sketch = ringed(ABBA)
+    sketch.pin("Metal3", "E", 3.0 + dx_nm / 1000, 4.0 + dy_nm / 1000)
+    return Case(sketch, [PAIR], {"centroid": True, "ring": True, "pin": not (dx_nm or dy_nm)})
+
+
+def text_label_only(purposes=("text",)):
+    """12: a Metal3 pin E on the grid point (3.0, 4.0), labelled on the given purposes"""
+    sketch = ringed(ABBA)
+    sketch.pin("Metal3", "E", 3.0, 4.0, purposes=purposes)
+    return Case(sketch, [PAIR], {"centroid": True, "ring": True, "pin": {"pin", "text"} <= set(purposes)})
+
+
 # failed, but must pass
 
 def two_rings():
@@ -193,6 +207,8 @@ KINDS = {
     8: [ntap_around_nmos, ptap_around_pmos, ntap_ring_on_other_well],
     9: [two_rings],
     10: [barred_ring],
+    11: [pin_off_grid],
+    12: [text_label_only],
 }
 
 
