@@ -1,3 +1,4 @@
+import itertools
 import math
 from dataclasses import dataclass, field
 
@@ -17,6 +18,14 @@ class RouterError(ValueError):
     pass
 
 
+class ProofError(RouterError):
+    """a plan that breaks the router's own rules, with every (net, rule, detail) found"""
+
+    def __init__(self, problems):
+        self.problems = problems
+        super().__init__("plan refused: " + "; ".join(f"net {net}, rule {rule}: {detail}" for net, rule, detail in problems))
+
+
 @dataclass(frozen=True)
 class Pin:
     """a pin seen from the channel: its column x, the side of the channel its cell is on, the y
@@ -33,7 +42,8 @@ class Pin:
 
 @dataclass(frozen=True)
 class Piece:
-    """one trunk of a net, or of a part of a net split by a dogleg"""
+    """one trunk of a net, or of a part of a net split by a dogleg; the trunk runs from left to
+    right over its pins and its jogs"""
 
     name: str
     net: str
@@ -128,20 +138,46 @@ def _cycle(above):
     return None
 
 
+def _column(x):
+    return round(x / PITCH)
+
+
 def _split(piece, pins_columns, count):
-    """two pieces of one net, joined by a jog at a free column between its pins"""
-    columns = sorted({round(pin.x / PITCH) for pin in piece.pins})
+    """the column of a jog at a free column between a piece's pins, and the two parts it joins;
+    each part keeps the jogs on its own side, and its trunk runs over its pins and its jogs"""
+    columns = sorted({_column(pin.x) for pin in piece.pins})
     middle = (columns[0] + columns[-1]) / 2
     free = [column for column in range(columns[0] + 1, columns[-1]) if column not in pins_columns]
     if not free:
         return None
     jog = min(free, key=lambda column: (abs(column - middle), column))
-    left = tuple(pin for pin in piece.pins if round(pin.x / PITCH) < jog)
-    right = tuple(pin for pin in piece.pins if round(pin.x / PITCH) > jog)
     x = jog * PITCH
-    return (
-        Piece(f"{piece.net}#{count}", piece.net, min(pin.x for pin in left), x, left, piece.jogs + (x,)),
-        Piece(f"{piece.net}#{count + 1}", piece.net, x, max(pin.x for pin in right), right, (x,)),
+    parts = []
+    for index, side in enumerate((lambda column: column < jog, lambda column: column > jog)):
+        pins = tuple(pin for pin in piece.pins if side(_column(pin.x)))
+        jogs = tuple(sorted({item for item in piece.jogs if side(_column(item))} | {x}))
+        ends = [pin.x for pin in pins] + list(jogs)
+        parts.append(Piece(f"{piece.net}#{count + index}", piece.net, min(ends), max(ends), pins, jogs))
+    return jog, tuple(parts)
+
+
+def _reach(width):
+    """how far a trunk's Metal2 runs past its end columns, the landing pad of the end via"""
+    return max(_pad("Metal2", "Via2"), width) / 2
+
+
+def _trunk_space():
+    """the least Metal2 between two trunks on one track: what two plain trunks leave with two
+    pitches from one's right end to the other's left end"""
+    return 2 * PITCH - 2 * _reach(WIRE_UM)
+
+
+def _gap(first, second, widths):
+    """Metal2 between two trunks as drawn, negative where they overlap"""
+    first_reach, second_reach = (_reach(widths.get(piece.net, WIRE_UM)) for piece in (first, second))
+    return max(
+        second.left - second_reach - first.right - first_reach,
+        first.left - first_reach - second.right - second_reach,
     )
 
 
@@ -155,7 +191,7 @@ def plan(pins, widths=None, top=None, bottom=0.0):
         Piece(net, net, min(pin.x for pin in found), max(pin.x for pin in found), tuple(found))
         for net, found in sorted(nets.items())
     ]
-    pins_columns = {round(pin.x / PITCH) for pin in pins}
+    pins_columns = {_column(pin.x) for pin in pins}
     doglegs, count = [], 0
     while True:
         above = _constraints(pieces)
@@ -164,31 +200,33 @@ def plan(pins, widths=None, top=None, bottom=0.0):
             break
         candidates = sorted((piece for piece in pieces if piece.name in cycle), key=lambda piece: (piece.left - piece.right, piece.name))
         for piece in candidates:
-            parts = _split(piece, pins_columns, count)
-            if parts:
+            found = _split(piece, pins_columns, count)
+            if found:
+                jog, parts = found
                 count += 2
                 pieces = [item for item in pieces if item is not piece] + list(parts)
-                pins_columns.add(round(parts[0].right / PITCH))
-                doglegs.append((piece.net, parts[0].right))
+                pins_columns.add(jog)
+                doglegs.append((piece.net, jog * PITCH))
                 break
         else:
             raise RouterError(f"vertical constraint cycle {' > '.join(cycle)} has no free column for a dogleg")
 
     # left edge: fill tracks from the top, a piece only once everything above it is placed
     track_of, placed, track = {}, set(), 0
+    space = _trunk_space()
     remaining = sorted(pieces, key=lambda piece: (piece.left, piece.right, piece.name))
     while remaining:
-        ends = []
+        row = []
         for piece in list(remaining):
             width = widths.get(piece.net, WIRE_UM)
             if any(upper not in placed for upper, lowers in above.items() if piece.name in lowers):
                 continue
-            if any(piece.left - end < PITCH * 2 - 1e-9 for end in ends):
+            if any(_gap(item, piece, widths) < space - 1e-9 for item in row):
                 continue
             track_of[piece.name] = (track, demand(width))
-            ends.append(piece.right)
+            row.append(piece)
             remaining.remove(piece)
-        if not ends:
+        if not row:
             raise RouterError("no piece could be placed: the constraints are cyclic")
         used = max(demand_ for name, (start, demand_) in track_of.items() if start == track)
         placed |= {name for name, (start, _) in track_of.items() if start == track}
@@ -203,7 +241,140 @@ def plan(pins, widths=None, top=None, bottom=0.0):
     track_y = {}
     for name, (start, span) in track_of.items():
         track_y[name] = upper - PITCH * (1 + start + (span - 1) / 2)
-    return Plan(pieces, track_of, tracks, track_y, upper - bottom, doglegs)
+    routed = Plan(pieces, track_of, tracks, track_y, upper - bottom, doglegs)
+    prove(routed, pins, widths)
+    return routed
+
+
+def _grid_index(x):
+    return round(x / tech.GRID_UM)
+
+
+def _metal3(routed, widths):
+    """(column, low, high, net, what) of every Metal3 branch and jog as drawn, pads included"""
+    found = []
+    for piece in routed.pieces:
+        if piece.name not in routed.track_y:
+            continue
+        y = routed.track_y[piece.name]
+        pad = _reach(widths.get(piece.net, WIRE_UM))
+        for pin in piece.pins:
+            reach = pin.y if pin.end is None else pin.end
+            found.append((_grid_index(pin.x), min(y, pin.y, reach) - pad, max(y, pin.y, reach) + pad, piece.net, f"branch at x = {pin.x:g} um"))
+    for first, second in itertools.combinations(routed.pieces, 2):
+        if first.net != second.net or first.name not in routed.track_y or second.name not in routed.track_y:
+            continue
+        pad = _reach(widths.get(first.net, WIRE_UM))
+        ends = sorted((routed.track_y[first.name], routed.track_y[second.name]))
+        for x in sorted(set(first.jogs) & set(second.jogs)):
+            found.append((_grid_index(x), ends[0] - pad, ends[1] + pad, first.net, f"jog at x = {x:g} um"))
+    return found
+
+
+def prove(routed, pins, widths=None):
+    """refuse a plan whose drawing would leave a net open, short two nets or put a via off its
+    trunk, naming every net and rule it breaks"""
+    widths = widths or {}
+    problems = []
+    nets, pieces = {}, {}
+    for pin in pins:
+        nets.setdefault(pin.net, []).append(pin)
+    for piece in routed.pieces:
+        pieces.setdefault(piece.net, []).append(piece)
+
+    def on(piece, x):
+        return piece.left - 1e-9 <= x <= piece.right + 1e-9
+
+    def spans(piece):
+        return f"{piece.name} ({piece.left:g} to {piece.right:g} um)"
+
+    # pins joined through their trunks
+    channel = set(pins)
+    for net in sorted(set(nets) | set(pieces)):
+        found = pieces.get(net, [])
+        held = set()
+        for piece in found:
+            for pin in piece.pins:
+                held.add(pin)
+                if pin.net != net:
+                    problems.append((net, "joined", f"{piece.name} holds a pin of {pin.net} at x = {pin.x:g} um"))
+                elif pin not in channel:
+                    problems.append((net, "joined", f"{piece.name} holds a pin at x = {pin.x:g} um ({pin.side}) that the channel does not have"))
+                elif not on(piece, pin.x):
+                    problems.append((net, "joined", f"pin at x = {pin.x:g} um ({pin.side}) is off its trunk {spans(piece)}"))
+        for pin in nets.get(net, []):
+            if pin not in held:
+                problems.append((net, "joined", f"pin at x = {pin.x:g} um ({pin.side}) is on no piece"))
+        group = {piece.name: piece.name for piece in found}
+
+        def root(name):
+            while group[name] != name:
+                name = group[name]
+            return name
+
+        for first, second in itertools.combinations(found, 2):
+            if any(on(first, x) and on(second, x) for x in set(first.jogs) & set(second.jogs)):
+                group[root(first.name)] = root(second.name)
+        parts = {}
+        for piece in found:
+            parts.setdefault(root(piece.name), []).append(piece.name)
+        if len(parts) > 1:
+            listed = " | ".join(", ".join(names) for names in sorted(parts.values()))
+            problems.append((net, "joined", f"its pieces fall apart into {len(parts)} parts ({listed})"))
+
+    # trunks apart on each track
+    space = _trunk_space()
+    for piece in routed.pieces:
+        if piece.name not in routed.track_y:
+            problems.append((piece.net, "track", f"{piece.name} has no track"))
+    for first, second in itertools.combinations(routed.pieces, 2):
+        if first.net == second.net or first.name not in routed.track_y or second.name not in routed.track_y:
+            continue
+        band = PITCH * (demand(widths.get(first.net, WIRE_UM)) + demand(widths.get(second.net, WIRE_UM))) / 2
+        if abs(routed.track_y[first.name] - routed.track_y[second.name]) > band - 1e-9:
+            continue
+        gap = _gap(first, second, widths)
+        if gap < space - 1e-9:
+            first, second = sorted((first, second), key=lambda piece: (piece.net, piece.name))
+            problems.append((first.net, "track", f"trunk {spans(first)} shares a track with {spans(second)} of {second.net}, {gap:.3f} um of Metal2 apart against the least {space:.3f} um"))
+
+    # branches and jogs apart in each column
+    for first, second in itertools.combinations(_metal3(routed, widths), 2):
+        if first[0] != second[0] or first[3] == second[3]:
+            continue
+        if min(first[2], second[2]) - max(first[1], second[1]) > -1e-9:
+            first, second = sorted((first, second), key=lambda item: (item[3], item[1]))
+            problems.append((first[3], "column", f"Metal3 {first[4]} ({first[1]:.3f} to {first[2]:.3f} um) meets the {second[4]} of {second[3]} ({second[1]:.3f} to {second[2]:.3f} um)"))
+
+    # doglegs off the pin columns
+    occupied = {}
+    for pin in [*pins, *(pin for piece in routed.pieces for pin in piece.pins)]:
+        occupied.setdefault(_grid_index(pin.x), set()).add(pin.net)
+    jogs = {(piece.net, _grid_index(x)): x for piece in routed.pieces for x in piece.jogs}
+    listed = {(net, _grid_index(x)): x for net, x in routed.doglegs}
+    for (net, key), x in sorted({**listed, **jogs}.items()):
+        if not _on_grid(x):
+            problems.append((net, "dogleg", f"jog at x = {x:g} um is off the {PITCH} um routing grid"))
+        elif key in occupied:
+            problems.append((net, "dogleg", f"jog at x = {x:g} um is on a pin column of {', '.join(sorted(occupied[key]))}"))
+        if (net, key) not in jogs:
+            problems.append((net, "dogleg", f"dogleg at x = {x:g} um has no jog"))
+        elif (net, key) not in listed:
+            problems.append((net, "dogleg", f"jog at x = {x:g} um is not listed as a dogleg"))
+
+    # vias on their own trunks
+    for piece in routed.pieces:
+        for pin in piece.pins:
+            if not on(piece, pin.x):
+                problems.append((piece.net, "via", f"branch via at x = {pin.x:g} um is off its trunk {spans(piece)}"))
+        for x in piece.jogs:
+            if not on(piece, x):
+                problems.append((piece.net, "via", f"jog via at x = {x:g} um is off its trunk {spans(piece)}"))
+            if not any(x in other.jogs for other in pieces[piece.net] if other is not piece):
+                problems.append((piece.net, "via", f"jog via at x = {x:g} um on {piece.name} leads to no other piece"))
+
+    if problems:
+        raise ProofError(problems)
 
 
 def _box(canvas, layer, x0, y0, x1, y1):
@@ -242,6 +413,9 @@ def draw(canvas, routed, widths=None, keepouts=()):
     """Metal2 trunks and Metal3 branches and jogs of a plan; a segment over a keepout box is refused"""
     widths = widths or {}
 
+    # a plan can be changed after plan() returns it, so it is proven again before any shape
+    prove(routed, [pin for piece in routed.pieces for pin in piece.pins], widths)
+
     def segment(layer, x0, y0, x1, y1, net):
         box = db.DBox(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1))
         for keepout in keepouts:
@@ -253,7 +427,7 @@ def draw(canvas, routed, widths=None, keepouts=()):
         width = widths.get(piece.net, WIRE_UM)
         half = width / 2
         y = routed.track_y[piece.name]
-        pad = max(_pad("Metal2", "Via2"), width) / 2
+        pad = _reach(width)
         segment("Metal2", piece.left - pad, y - half, piece.right + pad, y + half, piece.net)
         shapes.append(("Metal2", piece.left - pad, y - half, piece.right + pad, y + half))
         for pin in piece.pins:
@@ -266,11 +440,17 @@ def draw(canvas, routed, widths=None, keepouts=()):
                 shapes.append(("stack", pin.x, pin.y, lower, upper, width))
         for x in piece.jogs:
             shapes.append(("stack", x, y, "Metal2", "Metal3", width))
-        if piece.jogs and piece.right in piece.jogs:
-            other = next(item for item in routed.pieces if item.net == piece.net and piece.right in item.jogs and item is not piece)
-            y1 = routed.track_y[other.name]
-            segment("Metal3", piece.right - half, y, piece.right + half, y1, piece.net)
-            shapes.append(("Metal3", piece.right - half, min(y, y1) - pad, piece.right + half, max(y, y1) + pad))
+
+    # a jog between every two pieces of a net that share its column
+    for first, second in itertools.combinations(routed.pieces, 2):
+        if first.net != second.net:
+            continue
+        width = widths.get(first.net, WIRE_UM)
+        half, pad = width / 2, _reach(width)
+        y0, y1 = routed.track_y[first.name], routed.track_y[second.name]
+        for x in sorted(set(first.jogs) & set(second.jogs)):
+            segment("Metal3", x - half, y0, x + half, y1, first.net)
+            shapes.append(("Metal3", x - half, min(y0, y1) - pad, x + half, max(y0, y1) + pad))
 
     for shape in shapes:
         if shape[0] == "stack":

@@ -1,3 +1,5 @@
+import dataclasses
+
 import klayout.db as db
 import pytest
 
@@ -41,6 +43,28 @@ def test_cycle_is_broken_by_a_dogleg(tmp_path):
     inspection = inspect_gds(sketch.save(tmp_path), CELL)
     assert len(inspection.nets_named("a")) == 1 and len(inspection.nets_named("b")) == 1
     assert inspection.nets_named("a") != inspection.nets_named("b")
+
+
+# a's pins alternate top, bottom, top, bottom, and b and c each face two of them
+TWICE_SPLIT = [
+    pin("a", 0.0, "top"), pin("b", 0.0, "bottom"), pin("b", 2.0, "top"), pin("a", 2.0, "bottom"),
+    pin("a", 4.0, "top"), pin("c", 4.0, "bottom"), pin("c", 6.0, "top"), pin("a", 6.0, "bottom"),
+]
+
+
+def test_twice_split_net_stays_joined(tmp_path):
+    sketch, plan = routed_sketch(TWICE_SPLIT)
+    assert plan.doglegs == [("a", 3.0), ("a", 1.0), ("a", 5.0)]
+    assert plan.tracks == 3
+
+    # every piece of a reaches the jogs it shares with its neighbours
+    spans = sorted((piece.left, piece.right, piece.jogs) for piece in plan.pieces if piece.net == "a")
+    assert spans == [(0.0, 1.0, (1.0,)), (1.0, 3.0, (1.0, 3.0)), (3.0, 5.0, (3.0, 5.0)), (5.0, 6.0, (5.0,))]
+
+    inspection = inspect_gds(sketch.save(tmp_path), CELL)
+    found = {net: inspection.nets_named(net) for net in "abc"}
+    assert all(len(nets) == 1 for nets in found.values())
+    assert len({nets[0].index for nets in found.values()}) == 3
 
 
 def test_constraint_orders_tracks():
@@ -147,3 +171,187 @@ def test_wiring_of_two_nets_by_hand(tmp_path):
     assert found["p"]["vias"] == {"Via2": 2}
     assert found["q"]["length_um"] == pytest.approx({"Metal2": 4.58, "Metal3": 3.76}, abs=1e-3)
     assert found["q"]["vias"] == {"Via2": 3}
+
+
+# the plan's proof
+
+def edited(plan, changes=None, **fields):
+    """a copy of a plan with some pieces replaced, by name, and some fields set"""
+    changes = changes or {}
+    pieces = [dataclasses.replace(piece, **changes[piece.name]) if piece.name in changes else piece for piece in plan.pieces]
+    copy = dataclasses.replace(plan, pieces=pieces, track_of=dict(plan.track_of), track_y=dict(plan.track_y), doglegs=list(plan.doglegs))
+    for name, value in fields.items():
+        setattr(copy, name, value)
+    return copy
+
+
+def refused(plan, pins, widths=None):
+    with pytest.raises(router.ProofError) as caught:
+        router.prove(plan, pins, widths)
+    for net, rule, _ in caught.value.problems:
+        assert f"net {net}, rule {rule}:" in str(caught.value)
+    return {(net, rule) for net, rule, _ in caught.value.problems}
+
+
+ORDERED = [pin("a", 1.0, "top"), pin("a", 4.0, "top"), pin("b", 1.0, "bottom"), pin("b", 3.0, "bottom")]
+OVERLAPPING = [pin("a", 0.0, "top"), pin("a", 3.0, "top"), pin("b", 2.0, "top"), pin("b", 5.0, "top")]
+# a's one dogleg can move onto the column of its own pin at x = 3 and stay on both trunks
+OWN_COLUMN = [pin("a", 0.0, "top"), pin("b", 0.0, "bottom"), pin("b", 2.0, "top"), pin("a", 2.0, "bottom"), pin("a", 3.0, "top")]
+
+
+def swapped_tracks():
+    plan = router.plan(ORDERED)
+    swap = {"a": "b", "b": "a"}
+    return edited(plan, track_of={name: plan.track_of[swap[name]] for name in swap}, track_y={name: plan.track_y[swap[name]] for name in swap})
+
+
+def overlapping_trunks():
+    plan = router.plan(OVERLAPPING)
+    assert plan.track_y["a"] != plan.track_y["b"]
+    return edited(plan, track_of={**plan.track_of, "b": plan.track_of["a"]}, track_y={**plan.track_y, "b": plan.track_y["a"]})
+
+
+def trunk_cut_short():
+    # a#3 runs from its jog at x = 1 to its jog at x = 3, and now stops one grid step short
+    return edited(router.plan(TWICE_SPLIT), {"a#3": {"right": 2.995}})
+
+
+def stray_via():
+    # a#2 runs from x = 0 to 1 and now also holds the jog at x = 3
+    return edited(router.plan(TWICE_SPLIT), {"a#2": {"jogs": (1.0, 3.0)}})
+
+
+def dogleg_on_a_pin_column():
+    plan = router.plan(OWN_COLUMN)
+    assert plan.doglegs == [("a", 1.5)]
+    return edited(plan, {"a#0": {"right": 3.0, "jogs": (3.0,)}, "a#1": {"left": 2.0, "jogs": (3.0,)}}, doglegs=[("a", 3.0)])
+
+
+@pytest.mark.parametrize("broken, pins, rules", [
+    (swapped_tracks, ORDERED, {("a", "column")}),
+    (overlapping_trunks, OVERLAPPING, {("a", "track")}),
+    (trunk_cut_short, TWICE_SPLIT, {("a", "joined"), ("a", "via")}),
+    (stray_via, TWICE_SPLIT, {("a", "via")}),
+    (dogleg_on_a_pin_column, OWN_COLUMN, {("a", "dogleg")}),
+])
+def test_broken_plan_is_refused_before_any_shape(broken, pins, rules):
+    plan = broken()
+    assert refused(plan, pins) == rules
+    sketch = Sketch()
+    with pytest.raises(router.ProofError):
+        router.draw(Canvas(sketch.layout, sketch.top), plan)
+    assert sketch.top.bbox().empty()
+
+
+@pytest.mark.parametrize("mirror", [False, True])
+@pytest.mark.parametrize("step, passed", [(0.0, True), (0.005, False)])
+def test_trunks_on_one_track_just_apart(mirror, step, passed):
+    # ends two pitches apart leave 1.0 - 2 x 0.19 = 0.62 um of Metal2, the least the track rule takes
+    x = (lambda value: 5.0 - value) if mirror else (lambda value: value)
+    pins = [pin("a", x(0.0), "top"), pin("a", x(2.0), "top"), pin("b", x(3.0), "top"), pin("b", x(5.0), "top")]
+    plan = router.plan(pins)
+    assert plan.tracks == 1
+    plan = edited(plan, {"b": {"right": 2.0 + step} if mirror else {"left": 3.0 - step}})
+    if passed:
+        router.prove(plan, pins)
+    else:
+        assert refused(plan, pins) == {("a", "track")}
+
+
+@pytest.mark.parametrize("wide", ["a", "b"])
+@pytest.mark.parametrize("left, passed", [(3.21, True), (3.205, False)])
+def test_wide_trunk_on_one_track_just_apart(wide, left, passed):
+    # a 0.8 um trunk runs 0.4 um past its end columns, a plain one 0.19 um
+    pins = [pin("a", 0.0, "top"), pin("a", 2.0, "top"), pin("b", 3.5, "top"), pin("b", 5.0, "top")]
+    widths = {wide: 0.8}
+    plan = router.plan(pins, widths=widths)
+    assert plan.track_of["a"][0] == plan.track_of["b"][0] == 0
+    plan = edited(plan, {"b": {"left": left}})
+    if passed:
+        router.prove(plan, pins, widths)
+    else:
+        assert refused(plan, pins, widths) == {("a", "track")}
+
+
+@pytest.mark.parametrize("wide, plain", [("a", "b"), ("b", "a")])
+@pytest.mark.parametrize("step, passed", [(0.0, True), (0.005, False)])
+def test_track_demand_just_apart(wide, plain, step, passed):
+    # the wide trunk takes two tracks, so its centre lies 0.75 um from the plain trunk's track below
+    pins = [pin(wide, 0.0, "top"), pin(wide, 6.0, "top"), pin(plain, 1.0, "top"), pin(plain, 5.0, "top")]
+    widths = {wide: 0.8}
+    plan = router.plan(pins, widths=widths)
+    assert plan.track_y[wide] - plan.track_y[plain] == pytest.approx(0.75)
+    plan = edited(plan, track_y={**plan.track_y, plain: plan.track_y[plain] + step})
+    if passed:
+        router.prove(plan, pins, widths)
+    else:
+        assert refused(plan, pins, widths) == {("a", "track")}
+
+
+@pytest.mark.parametrize("upper, lower", [("a", "b"), ("b", "a")])
+@pytest.mark.parametrize("y, passed", [(0.615, True), (0.62, False)])
+def test_branches_in_one_column_just_apart(upper, lower, y, passed):
+    # the tracks lie at 1.0 and 0.5 um and each branch runs 0.19 um past its ends, so the upper
+    # branch starts at 0.81 um and the lower one ends at y + 0.19 um. Touching Metal3 would join
+    # the two nets.
+    pins = [pin(upper, 1.0, "top"), pin(upper, 3.0, "top"), pin(lower, 1.0, "bottom", y=y), pin(lower, 3.0, "bottom")]
+    if passed:
+        plan = router.plan(pins)
+        assert (plan.track_y[upper], plan.track_y[lower]) == (1.0, 0.5)
+    else:
+        with pytest.raises(router.ProofError, match="net a, rule column"):
+            router.plan(pins)
+
+
+@pytest.mark.parametrize("end, passed", [(3.0, True), (2.995, False)])
+def test_pin_at_the_end_of_its_trunk(end, passed):
+    pins = [pin("a", 0.0, "top"), pin("a", 3.0, "bottom")]
+    plan = edited(router.plan(pins), {"a": {"right": end}})
+    if passed:
+        router.prove(plan, pins)
+    else:
+        assert refused(plan, pins) == {("a", "joined"), ("a", "via")}
+
+
+# garbled plans and missing inputs
+
+def without_track():
+    plan = router.plan(OVERLAPPING)
+    del plan.track_y["b"]
+    return plan, OVERLAPPING
+
+
+def without_pins():
+    return router.plan(OVERLAPPING), []
+
+
+def with_a_pin_on_no_piece():
+    return router.plan(OVERLAPPING), [*OVERLAPPING, pin("b", 6.0, "bottom")]
+
+
+def with_a_dogleg_without_jog():
+    plan = router.plan(OVERLAPPING)
+    return edited(plan, doglegs=[("a", 1.0)]), OVERLAPPING
+
+
+def with_a_jog_off_the_grid():
+    plan = router.plan(OWN_COLUMN)
+    return edited(plan, {"a#0": {"right": 1.25, "jogs": (1.25,)}, "a#1": {"left": 1.25, "jogs": (1.25,)}}, doglegs=[("a", 1.25)]), OWN_COLUMN
+
+
+def with_a_lone_jog():
+    plan = router.plan(OWN_COLUMN)
+    return edited(plan, {"a#1": {"jogs": (1.5, 2.5)}}, doglegs=[("a", 1.5), ("a", 2.5)]), OWN_COLUMN
+
+
+@pytest.mark.parametrize("garbled, rules", [
+    (without_track, {("b", "track")}),
+    (without_pins, {("a", "joined"), ("b", "joined")}),
+    (with_a_pin_on_no_piece, {("b", "joined")}),
+    (with_a_dogleg_without_jog, {("a", "dogleg")}),
+    (with_a_jog_off_the_grid, {("a", "dogleg")}),
+    (with_a_lone_jog, {("a", "via")}),
+])
+def test_garbled_plan_fails(garbled, rules):
+    plan, pins = garbled()
+    assert refused(plan, pins) == rules
