@@ -15,17 +15,20 @@ ifeq ($(CONFIGS),)
 $(error no sign-off configuration in signoff/)
 endif
 
-.PHONY: all test views clean amp $(CELLS)
+.PHONY: all test views clean amp $(CELLS) $(CELLS:%=draw-%)
 .DELETE_ON_ERROR:
 .SECONDARY:
 
 all: $(CELLS) gmid amp
 
-$(CELLS): %: build/report/%.json
+$(CELLS): %: build/report/%.json build/kitlvs/%.json
+
+# views only, without the own checks or the kit's LVS deck, for the faults that sign-off judges on a layout
+$(CELLS:%=draw-%): draw-%: build/gds/%.gds build/spice/%.spice build/lef/%.lef build/cdl/%.cdl
 
 # the kit's PCell library writes its preprocessed modules under fixed names in the
 # temporary folder, so each run gets its own folder to keep parallel builds apart
-build/gds/%.gds build/gds/%.matched build/spice/%.spice build/lef/%.lef: cells/%.py $(SOURCES)
+build/gds/%.gds build/gds/%.matched build/spice/%.spice build/lef/%.lef build/cdl/%.cdl: cells/%.py $(SOURCES)
 	scratch=$$(mktemp -d) && TMPDIR=$$scratch $(KLAYOUT) -zz -rd cell_name=$* -rd out_dir=build -r protrace/build.py; \
 	status=$$?; rm -rf $$scratch; exit $$status
 
@@ -33,9 +36,13 @@ build/report/%.json: build/gds/%.gds build/gds/%.matched
 	mkdir -p $(@D)
 	$(PYTHON) -m protrace.checks --gds $< --cell $* $$(cat build/gds/$*.matched) --report $@
 
+build/kitlvs/%.json: build/gds/%.gds build/cdl/%.cdl protrace/kitlvs.py protrace/cdl.py
+	$(PYTHON) -m protrace.kitlvs --cell $* --gds $< --cdl build/cdl/$*.cdl --run-dir build/kitlvs/$* --report $@
+
 views: all
-	mkdir -p views/spice views/lef
+	mkdir -p views/spice views/lef views/cdl
 	cp $(CELLS:%=build/spice/%.spice) build/spice/amp.spice views/spice/
+	cp $(CELLS:%=build/cdl/%.cdl) views/cdl/
 	cp build/sizing/amp.py cells/amp.py
 	cp $(CELLS:%=build/lef/%.lef) views/lef/
 	mkdir -p protrace/sizing/tables

@@ -1,7 +1,7 @@
 Design review
 =============
 
-A design review of the architecture came before any design work. It worked by reading and calculation without simulation, and reported only faults shown by a failing case. A second reading of the plan added R9. The plan was corrected for every fault, and no limit of the specification was changed. The table keeps each failing case, its fix and the test or run that covers it.
+A design review of the architecture came before any design work. It worked by reading and calculation without simulation, and reported only faults shown by a failing case. A second reading of the plan added R9, and a review of the plan for the amplifier's layout and the kit's LVS deck added R10 to R13. The plan was corrected for every fault, and no limit of the specification was changed. The table keeps each failing case, its fix and the test or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -57,3 +57,13 @@ A design review of the architecture came before any design work. It worked by re
      - serious
      - Both checks also find cmim units (MIM) and resistor units (GatPoly under SalBlock), and fail a cell with no device. Matched resistors are placed ABBA.
      - Centroid-check tests with rppd and cmim arrays placed ABAB (fail) and ABBA (pass), ring-check tests with a resistor and a MIM outside the ring and with no device. The cells nulling_resistors (ABBA) and miller_caps (ABBA columns) pass the centroid and ring checks, and their tests fail a swapped unit and an open ring on copies.
+   * - R10
+     - open_router_segment built with ``make comp`` once ``make`` runs the kit's LVS deck. The patched layout no longer matches its CDL view, the build fails, and sign-off counts a fault whose build fails as no catch.
+     - serious
+     - Every cell has a ``draw-CELL`` target that writes its views without the own checks or the kit's deck, and the faults that sign-off judges on a layout build with it. The own check's catch of the same patch is a test of its own.
+     - Sign-off's faults check, where open_router_segment builds with ``make draw-comp`` and is caught by lvs, and a test that applies the patch to a copy of the project, builds ``draw-comp`` cleanly and sees ``make comp`` fail on the kit deck's mismatch.
+   * - R13
+     - The cap_cmim array, the rppd array and comp under the kit's LVS deck with a view of M cards alone. The deck's netlist reader takes cmim and rppd as capacitor and resistor devices with their models and sizes, so X calls for them match nothing in the layout.
+     - serious
+     - The CDL view writes M cards for MOS devices, C cards with the cap_cmim model and R cards with the rppd model and the bulk as third terminal, and leaves out a dummy whose every terminal sits on one net, as the deck's extraction does.
+     - The kit's deck on every cell in ``make`` (16 of 16 cells match), and a test that runs it on a MOS row, miller_caps, nulling_resistors and comp and sees a 1% wider or narrower device of each kind fail.

@@ -1,6 +1,6 @@
 # protrace
 
-protrace is a Python library of SG13G2 analog layout primitives written on klayout.db, and the blocks built from them. The first block is the 3.3 V rail-to-rail baseband amplifier of a 915 MHz direct-conversion receiver, built from sg13_hv_nmos and sg13_hv_pmos devices. Every cell is described by one frozen parameter object in `cells/`, and the same object gives the cell's layout, SPICE subcircuit, LEF abstract and report.
+protrace is a Python library of SG13G2 analog layout primitives written on klayout.db, and the blocks built from them. The first block is the 3.3 V rail-to-rail baseband amplifier of a 915 MHz direct-conversion receiver, built from sg13_hv_nmos and sg13_hv_pmos devices. Every cell is described by one frozen parameter object in `cells/`, and the same object gives the cell's layout, SPICE subcircuit, CDL netlist, LEF abstract and report.
 
 Devices are the kit's SG13_dev PCells, so the layout generators run inside `klayout -zz -r` with `KLAYOUT_PATH` at the kit's klayout folder. Layer numbers and design rules are read from the kit's own files at run time.
 
@@ -34,9 +34,10 @@ The amplifier's ports are VDD, VSS, INP, INN, OUT and IBIAS (5 uA sourced into t
 
 | Command | What it does |
 | --- | --- |
-| `make` | builds every cell (GDS, SPICE, LEF) and runs the own checks, which write the report |
+| `make` | builds every cell (GDS, SPICE, LEF, CDL), runs the own checks, which write the report, and runs the kit's KLayout LVS deck on every cell |
+| `make draw-CELL` | builds one cell's views without the own checks or the kit's deck, as the layout faults need |
 | `make test` | runs `make`, the test suite (`python3 -m pytest`), prints `signoff/pending` and runs `signoff run` on every configuration in `signoff/` |
-| `make views` | copies the built SPICE and LEF views into `views/`, the gm/ID tables into `protrace/sizing/tables/` and the sized parameter object into `cells/amp.py`, for committing |
+| `make views` | copies the built SPICE, CDL and LEF views into `views/`, the gm/ID tables into `protrace/sizing/tables/` and the sized parameter object into `cells/amp.py`, for committing |
 | `make gmid` | sweeps the gm/ID tables, one single-threaded ngspice run per device and corner |
 | `make amp` | sizes the amplifier from the committed tables and writes its subcircuit |
 
@@ -49,6 +50,8 @@ The amplifier's ports are VDD, VSS, INP, INN, OUT and IBIAS (5 uA sourced into t
 | GDS | build/gds/CELL.gds |
 | SPICE subcircuit | build/spice/CELL.spice, committed in views/spice/ |
 | LEF abstract | build/lef/CELL.lef, committed in views/lef/ |
+| CDL netlist | build/cdl/CELL.cdl, committed in views/cdl/ |
+| kit LVS report | build/kitlvs/CELL.json: the verdict, the first error, the schematic's device count and the deck's time; the deck's own files in build/kitlvs/CELL/ |
 | report | build/report/CELL.json: area, bounding box, centroid and found and declared unit counts of every matched group, rings, pin centres, pin labels without a shape, and per net the drawn length on each metal and the count of each via type |
 | gm/ID tables | build/gmid/DEVICE_CORNER.csv, committed in protrace/sizing/tables/ |
 | sizing report | build/sizing/amp.json: the branch currents after the hand-over and the phase-margin estimates at every corner and common mode |
@@ -79,12 +82,15 @@ Sign-off runs only the benches that a specification row uses. The project adds i
 | --- | --- |
 | zero errors on the kit's KLayout DRC deck | `signoff`, check drc |
 | clean LVS with device sizes | `signoff`, check lvs (Magic and netgen) |
+| a clean match on the kit's KLayout LVS deck, with device sizes | `protrace.kitlvs`, run by `make`: the kit's `run_lvs.py`, unedited, on the cell's GDS and CDL view |
 | matched sets: distinct nets, disjoint units of one size, the declared unit count on each net, centroids within 5 nm | `protrace.checks`, run by `make` |
 | every device body inside a closed ring of its kind: ptap outside NWell, ntap in the same NWell as the body | `protrace.checks`, run by `make` |
-| every pin centre on the 0.5 um routing grid; every pin shape on drawn metal and labelled on the pin and the text purpose (datatype 25), as the kit's LVS deck reads ports; every pin label on a pin shape; no label name on two nets | `protrace.checks`, run by `make` |
+| every pin centre exactly on the 0.5 um routing grid; every pin shape on drawn metal and labelled on the pin and the text purpose (datatype 25), as the kit's LVS deck reads ports; every pin label on a pin shape; no label name on two nets | `protrace.checks`, run by `make` |
 | a readable GDS: records intact up to the end of the library, only zero padding after it, every referenced cell defined | `protrace.checks`, run by `make` |
 
-LVS is sign-off's, done by Magic and netgen. The kit's KLayout LVS deck is not run by the project.
+Sign-off's lvs is done by Magic and netgen, so it cannot judge the match on the kit's KLayout LVS deck that the specification asks for, and that row stays in `signoff/pending` as a 'tool:' row. `make` stands in: for every cell it runs the kit's deck (`libs.tech/klayout/tech/lvs/run_lvs.py` under `PDK_ROOT`) on build/gds/CELL.gds against build/cdl/CELL.cdl with the cell as top cell, in the run folder build/kitlvs/CELL/, and fails the build on any mismatch with the cell and the deck's first unmatched device, net or pin named. The deck's log and its cross-reference (CELL.lvsdb) must both say that the netlists match. The deck exits with status 0 on a mismatch, so its status alone is never taken as a pass. A missing or unparsed view, a deck that cannot start and a run that writes no log or cross-reference each fail the build.
+
+The CDL view is written from the same parameter object as the SPICE view, in the forms that the deck's netlist reader takes: an M card for every MOS unit, a C card with the cap_cmim model, W, L and M for every cmim unit (top plate first), and an R card with the rppd model, its bulk as third terminal, W, L and B for every rppd unit. The C and R values are the typical ones from the kit's model files and are not compared by the deck. A dummy whose every terminal sits on one net is left out, because the deck's extraction drops such a device from the layout too. The SPICE view calls devices as X subcircuits for ngspice and keeps its dummies, and sign-off's lvs reads it.
 
 The checks find each unit from the drawn geometry and trace its nets through the drawn metal with klayout.db's netlist extraction. A MOS unit is the gate fingers (GatPoly over Activ) that share one poly polygon, one diffusion polygon and one pair of source and drain nets; a cmim unit is one MIM body and a resistor unit one GatPoly or PolyRes body under SalBlock. A unit belongs to a matched net when its drain or a terminal lies on it. Every unit of a matched set must have the same gate fingers (W and L of each) or the same body, because a set's centroid is the plain mean of its unit centres; the check does not weight by area. Each matched net must hold the unit count that the cell's parameter object declares, given to the check as `--matched DP:4,DN:4`, and the report gives the found and declared counts.
 
@@ -95,6 +101,8 @@ A ptap is Activ under pSD outside NWell, and an ntap is Activ inside NWell not u
 ## Sign-off
 
 Sign-off is the `signoff` command installed on the machine, which the project needs but does not contain. The project configures it in `signoff/amp.toml`, which includes the locked `signoff/amp.limits.toml`. Only a last line of `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, the list of rows, cells and faults not met or not built yet.
+
+The planted faults are patches in `tests/faults/`, listed in `signoff/amp.toml`. Sign-off counts a fault whose build fails as no catch, and `make` fails on the own checks and on the kit's deck. So a fault that sign-off judges on a layout (open_router_segment, caught by lvs) builds with `make draw-CELL`, and the kit deck's catch of the same patch in `make` is a test of its own. The faults that the own checks catch (swapped_pair_units, dropped_ring_side) run `make` itself and name the check's failure line.
 
 ## Requirements
 
