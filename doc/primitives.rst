@@ -80,7 +80,7 @@ Areas are from ``signoff run signoff/amp.toml`` (sign-off 1.6c) at commit 038269
      - 199.5
      - M1, M2 (2 units each)
 
-The fifteen primitive cells add up to 11,083.5 um2 before the amplifier's channels and outer ring, above the amplifier's 10,000 um2 limit. The dummy ring of miller_caps holds 16 of its 24 units and takes about 2,500 um2 of that. Smaller units do not help much, because the gaps and straps grow with the unit count: with the Miller capacitors sized as 5 um units the array measured 3,586 um2, and with 7 um units 3,770 um2, in trial builds that were not kept.
+The fifteen primitive cells add up to 11,083.5 um2 before the amplifier's channels and outer ring. That is above the plan's area target of 10,000 um2 and 55% of the specification's limit of 0.02 mm2 (20,000 um2). The dummy ring of miller_caps holds 16 of its 24 units and takes about 2,500 um2 of that. Smaller units do not help much, because the gaps and straps grow with the unit count: with the Miller capacitors sized as 5 um units the array measured 3,586 um2, and with 7 um units 3,770 um2, in trial builds that were not kept.
 
 Coupling of matched nets
 ------------------------
