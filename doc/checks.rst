@@ -63,6 +63,30 @@ The length is measured on the merged shapes of the net on one layer. Each polygo
 
 A via counts once per cut shape of the net, after merging, so a cut drawn twice counts once. A net whose shapes cannot be read stops the report with an error instead of counting zero. ``protrace.wiring.compare_matched`` lists the differences between the nets of each matched set: cut counts of every type must be equal and lengths on every layer within one grid step (5 nm). It is not part of the three checks.
 
+Kit LVS deck
+------------
+
+``python3 -m protrace.kitlvs`` runs the kit's KLayout LVS deck (``run_lvs.py`` under ``libs.tech/klayout/tech/lvs``), unedited, on one cell's GDS against its CDL view, with the cell as top cell and in the run folder ``build/kitlvs/CELL/``. ``make`` runs it on every cell after the views are built, and a cell that does not match fails the build with the cell and the first unmatched device, net or pin named. The deck exits with status 0 on a mismatch, so the verdict is read from its log and from its cross-reference (``CELL.lvsdb``), and both must say that the netlists match. Before the deck starts, every line of the view must parse as one of the forms below, and the view must hold the cell's subcircuit with at least one device.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Device
+     - Card in the CDL view
+   * - sg13_hv_nmos, sg13_hv_pmos
+     - ``MMN1_1 F1 INN STN VSS sg13_hv_nmos W=3.5u L=1u M=1``, W the total width of the unit
+   * - cap_cmim
+     - ``CCM1_1 M1 OUT cap_cmim W=10u L=10u M=1 C=151.6f``, top plate first
+   * - rppd
+     - ``RRZ1_1 M1 RZ1_1 VSS rppd W=1u L=2.5u B=0 M=1 R=716.12``, bulk third
+
+The deck combines parallel units and series resistors on both sides before it compares, and it compares MOS W and L, cmim area and perimeter, and rppd w and l. The C and R values are typical ones from the kit's model files, and the deck does not compare them. A dummy whose every terminal lies on one net is left out of the view, because the deck drops such a device from the extracted layout as well, and a view that keeps it does not match.
+
+The tests run the deck on a MOS row (row_output_n), miller_caps, nulling_resistors and comp, and on copies of their views with one device 1% wider or narrower, which must fail. A missing GDS or view, a view with an unparsed line or of another cell, a deck script that is missing, exits with an error or writes no log, and a kit that is not found each fail the step. A log that gives no verdict or both verdicts fails, and a match needs the log and the cross-reference to agree in either order. The open_router_segment fault, applied to a copy of the project, builds with ``make draw-comp`` and fails ``make comp`` on the deck's mismatch.
+
+Run on a fresh clone at commit 0f36226 by ``.ci/run`` (serial ``make``), all 16 cells matched, and the deck took 3.9 to 6.7 s per cell, most of it KLayout's start and the layout extraction.
+
 Cases judged wrongly before
 ---------------------------
 

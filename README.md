@@ -88,9 +88,7 @@ Sign-off runs only the benches that a specification row uses. The project adds i
 | every pin centre exactly on the 0.5 um routing grid; every pin shape on drawn metal and labelled on the pin and the text purpose (datatype 25), as the kit's LVS deck reads ports; every pin label on a pin shape; no label name on two nets | `protrace.checks`, run by `make` |
 | a readable GDS: records intact up to the end of the library, only zero padding after it, every referenced cell defined | `protrace.checks`, run by `make` |
 
-Sign-off's lvs is done by Magic and netgen, so it cannot judge the match on the kit's KLayout LVS deck that the specification asks for, and that row stays in `signoff/pending` as a 'tool:' row. `make` stands in: for every cell it runs the kit's deck (`libs.tech/klayout/tech/lvs/run_lvs.py` under `PDK_ROOT`) on build/gds/CELL.gds against build/cdl/CELL.cdl with the cell as top cell, in the run folder build/kitlvs/CELL/, and fails the build on any mismatch with the cell and the deck's first unmatched device, net or pin named. The deck's log and its cross-reference (CELL.lvsdb) must both say that the netlists match. The deck exits with status 0 on a mismatch, so its status alone is never taken as a pass. A missing or unparsed view, a deck that cannot start and a run that writes no log or cross-reference each fail the build.
-
-The CDL view is written from the same parameter object as the SPICE view, in the forms that the deck's netlist reader takes: an M card for every MOS unit, a C card with the cap_cmim model, W, L and M for every cmim unit (top plate first), and an R card with the rppd model, its bulk as third terminal, W, L and B for every rppd unit. The C and R values are the typical ones from the kit's model files and are not compared by the deck. A dummy whose every terminal sits on one net is left out, because the deck's extraction drops such a device from the layout too. The SPICE view calls devices as X subcircuits for ngspice and keeps its dummies, and sign-off's lvs reads it.
+Sign-off's lvs is done by Magic and netgen, so it cannot judge the match on the kit's KLayout LVS deck that the specification asks for, and that row stays in `signoff/pending` as a 'tool:' row. `make` stands in: it runs the kit's deck on every cell against the cell's CDL view and fails on any mismatch. The CDL view is written from the same parameter object as the SPICE view, with M, C and R cards in the forms that the deck's netlist reader takes and without the dummies that the deck's extraction drops. The SPICE view keeps the X calls and dummies that ngspice and sign-off read. The step and the view are described in `doc/checks.rst`.
 
 The checks find each unit from the drawn geometry and trace its nets through the drawn metal with klayout.db's netlist extraction. A MOS unit is the gate fingers (GatPoly over Activ) that share one poly polygon, one diffusion polygon and one pair of source and drain nets; a cmim unit is one MIM body and a resistor unit one GatPoly or PolyRes body under SalBlock. A unit belongs to a matched net when its drain or a terminal lies on it. Every unit of a matched set must have the same gate fingers (W and L of each) or the same body, because a set's centroid is the plain mean of its unit centres; the check does not weight by area. Each matched net must hold the unit count that the cell's parameter object declares, given to the check as `--matched DP:4,DN:4`, and the report gives the found and declared counts.
 
