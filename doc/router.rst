@@ -6,18 +6,18 @@ Channel router
 Inputs and plan
 ---------------
 
-A pin is given by its net, its column (x on the grid), the side of the channel its cell lies on, the y where its branch ends, and its metal. The router joins the pins of each net by one trunk over the net's columns. It orders the trunks by the vertical constraints, where a top pin and a bottom pin of two nets share a column and the top net's trunk must lie above. A cycle of constraints is broken by a dogleg: one net of the cycle is split at a free column between its pins, and the two parts are joined there by a Metal3 jog. A part can be split again by a later cycle. Each of its two new parts then keeps the jogs on its own side, and every trunk runs over its pins and its jogs, so that the net stays joined however often it is split. The trunks are then placed by the left-edge rule, each track filled from the left with the pieces whose upper neighbours are already placed, as far apart as the track rule of the proof requires. A net wider than a plain 0.2 um wire takes as many tracks as keep the Metal2 space to plain wires beside it, which the block gives for nets above 100 uA.
+A pin is given by its net, its column (x on the grid), the side of the channel its cell lies on, the y where its branch ends, and its metal. The router joins the pins of each net by one trunk over the net's columns. It orders the trunks by the vertical constraints, where a top pin and a bottom pin of two nets share a column and the top net's trunk must lie above. A top pin and a bottom pin in neighbouring columns are ordered the same way where their branches, at the widths of their nets, would stand closer than the Metal3 space, which happens only beside a net wider than a plain wire. A cycle of constraints is broken by a dogleg: one net of the cycle is split at a free column between its pins that keeps the Metal3 space to the pins and jogs of other nets, and the two parts are joined there by a Metal3 jog. A part can be split again by a later cycle. Each of its two new parts then keeps the jogs on its own side, and every trunk runs over its pins and its jogs, so that the net stays joined however often it is split. The trunks are then placed by the left-edge rule, each track filled from the left with the pieces whose upper neighbours are already placed, as far apart as the track rule of the proof requires. A net wider than a plain 0.2 um wire takes as many tracks as keep the Metal2 space to plain wires beside it, which the block gives for nets above 100 uA.
 
-The channel is one pitch taller than its tracks at each edge. Given a fixed channel, the router refuses one that is too short. It also refuses a pin off the grid, two nets on one pin column, a pin on a side or a metal it does not know, a net whose pins all share one column, a cycle with no free column for a dogleg, a plan that fails its proof, and a segment over a keepout box (the resistor bodies of comp). A cell's pin is found by its label on the text purpose over a pin shape, and a missing pin is refused. Every refusal comes before a shape is drawn, and the build writes no view of a cell that fails.
+The channel is one pitch taller than its tracks at each edge. Given a fixed channel, the router refuses one that is too short. It also refuses a pin off the grid, two nets on one pin column, a pin on a side or a metal it does not know, a net width that is not a number of at least 0.2 um, a net whose pins all share one column, a cycle with no free column for a dogleg, a plan that fails its proof, and a segment over a keepout box (the resistor bodies of comp). Two pins on one side whose branches would stand closer than the Metal3 space cannot be separated by the order of the tracks, and such a plan fails the column rule of the proof. A cell's pin is found by its label on the text purpose over a pin shape, and a missing pin is refused. Every refusal comes before a shape is drawn, and the build writes no view of a cell that fails.
 
-At each pin the branch goes up or down through the cuts to the pin's metal, with landing pads on the metals in between. Where a branch meets its trunk, the cut is enclosed by the two wires themselves, so that close branches keep their space.
+At each pin the branch goes up or down through the cuts to the pin's metal, with landing pads on the metals in between. Where a branch or a jog meets its trunk, the Via2 is enclosed by the two wires themselves. The Metal3 ends 0.145 um past the centre of that cut, half the 0.19 um cut and the 0.05 um endcap enclosure of Via2 by Metal3 (M3.c1), so that two branches leaving adjacent tracks in opposite directions in one column stand exactly the Metal3 space apart (0.5 - 2 x 0.145 um). At the pin the branch runs 0.19 um past, half the 0.38 um landing pad, or half its width where that is larger. A Metal3 wire below the least Metal3 area of 0.144 um2 (0.72 um of a plain wire) is lengthened, a branch on the side of its pin and a jog about its middle.
 
 Proof
 -----
 
 The router proves every plan before ``plan`` returns it, and ``draw`` proves the plan again before its first shape, because a plan can be changed in between. A plan that breaks a rule is refused with a ``ProofError``, a ``RouterError`` whose message names each net and rule broken and whose ``problems`` hold them as (net, rule, detail). Nothing of a refused plan is drawn.
 
-The proof judges the plan as it will be drawn. The Metal2 of a trunk runs past its end columns by half the Via2 landing pad (0.19 um of the 0.38 um pad) or by half the wire width where that is larger, and every Metal3 branch and jog runs the same distance past its ends.
+The proof judges the plan as it will be drawn. The Metal2 of a trunk runs past its end columns by half the Via2 landing pad (0.19 um of the 0.38 um pad) or by half the wire width where that is larger. The proof takes the Metal3 of every branch and jog from the same geometry that ``draw`` draws.
 
 .. list-table::
    :header-rows: 1
@@ -30,20 +30,20 @@ The proof judges the plan as it will be drawn. The Metal2 of a trunk runs past i
    * - track
      - Every piece has a track. Where the track bands of two nets' trunks overlap, their Metal2 as drawn must be at least 0.62 um apart, which is what two plain trunks leave with two pitches from one's end to the other's. A trunk's band is its track demand in pitches, centred on its y.
    * - column
-     - The Metal3 of two nets in one column, branches and jogs as drawn, must not overlap or touch in y.
+     - The Metal3 branches and jogs of two nets, at their drawn widths and extents, must keep the Metal3 space in one column and across columns. Where their x edges are closer than the space, their y extents must be at least the space apart. The space is 0.21 um, or 0.24 um where either wire is wider than 0.39 um over a parallel run longer than 1.0 um. The problem names both nets, both wires and the gap against the least space.
    * - dogleg
      - Every jog lies on the routing grid at a column free of pins, every jog is listed among the doglegs, and every listed dogleg has its jog.
    * - via
      - Every branch via and jog via lies on the trunk of its own piece, on that piece's track, and every jog via is met by the same jog of another piece of its net.
 
-A pin off its trunk breaks both the joined and the via rule. The column rule refuses only a short. The Metal3 space between branch ends is left to sign-off's drc, as is every shape that ``draw`` adds or leaves out after the proof (the open_router_segment fault drops a drawn branch of a proven plan, and sign-off's lvs must refuse it).
+A pin off its trunk breaks both the joined and the via rule. The column rule compares the wires as boxes, so at a corner it is stricter than the kit's space check, which measures the diagonal. It does not compare the Metal3 of one net with itself. That, and every shape that ``draw`` adds or leaves out after the proof, is left to sign-off's drc and lvs (the open_router_segment fault drops a drawn branch of a proven plan, and sign-off's lvs must refuse it).
 
 The test ``test_twice_split_net_stays_joined`` routes three nets whose pins alternate between top and bottom twice along the channel. Net a is split at x = 3.0 um and both of its parts are split again, at x = 1.0 um and 5.0 um, which gives four pieces of a (0 to 1, 1 to 3, 3 to 5 and 5 to 6 um) on 3 tracks. Each of the three nets is read back from the drawn GDS as one net, apart from the other two. Parts that took their ends from their own pins alone would lose the jog at x = 3.0 um, and net a would be drawn in two unconnected parts, which the joined and via rules now refuse.
 
 Report
 ------
 
-The router writes no figures of its own. Each cell's report reads the drawn length per metal and the cuts per via type of every net back from the GDS, as for every other cell (see the wiring section of the layout checks). A test routes two nets and compares that section with a hand count of the same geometry (3.38 um of Metal2, 3.76 um of Metal3 and two Via2 for one net, 4.58 um, 3.76 um and three Via2 for the other).
+The router writes no figures of its own. Each cell's report reads the drawn length per metal and the cuts per via type of every net back from the GDS, as for every other cell (see the wiring section of the layout checks). A test routes two nets and compares that section with a hand count of the same geometry (3.38 um of Metal2, 3.67 um of Metal3 and two Via2 for one net, 4.58 um, 3.67 um and three Via2 for the other, from ``test_wiring_of_two_nets_by_hand``).
 
 comp
 ----
@@ -64,7 +64,7 @@ The figures below are from ``signoff run signoff/amp.toml`` (sign-off 1.6c) at c
    * - routing time
      - 1.4 ms for the plan and the drawing
    * - M1 and M2 each
-     - Metal1 2.765 um, Metal2 21.88 um, Metal3 5.26 um, Metal4 0.38 um, Metal5 0.62 um, TopMetal1 109.8 um; Cont 1, Via1 1, Via2 3, Via3 1, Via4 1, TopVia1 1, Vmim 256
+     - Metal1 2.765 um, Metal2 21.88 um, Metal3 5.17 um (from ``make comp``), Metal4 0.38 um, Metal5 0.62 um, TopMetal1 109.8 um; Cont 1, Via1 1, Via2 3, Via3 1, Via4 1, TopVia1 1, Vmim 256
    * - A and B each
      - Metal1 2.765 um, Metal2 14.5 um; Cont 1, Via1 1
 

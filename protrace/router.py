@@ -63,6 +63,24 @@ class Plan:
     doglegs: list = field(default_factory=list)
 
 
+@dataclass(frozen=True)
+class Wire:
+    """one Metal3 branch or jog of a net as drawn"""
+
+    net: str
+    what: str
+    left: float
+    bottom: float
+    right: float
+    top: float
+
+    def width(self):
+        return min(self.right - self.left, self.top - self.bottom)
+
+    def spans(self):
+        return f"x {self.left:.3f} to {self.right:.3f} um, y {self.bottom:.3f} to {self.top:.3f} um"
+
+
 def _on_grid(value):
     return abs(value / PITCH - round(value / PITCH)) < 1e-6
 
@@ -72,6 +90,22 @@ def demand(width):
     tracks beside it keep the Metal2 space"""
     space = tech.rule("Mn_b")
     return max(1, math.ceil(round((width + WIRE_UM + 2 * space) / PITCH - 1, 6)))
+
+
+def _space(width, other, run=math.inf):
+    """the least Metal3 between two wires: the wide-metal space (Mn_e) where either is wider than
+    Mn_e_w over a parallel run longer than Mn_e_cr, the plain space (Mn_b) elsewhere"""
+    if max(width, other) > tech.rule("Mn_e_w") + 1e-9 and run > tech.rule("Mn_e_cr") + 1e-9:
+        return tech.rule("Mn_e")
+    return tech.rule("Mn_b")
+
+
+def _check_widths(widths):
+    least = tech.rule("Mn_a")
+    for net, width in widths.items():
+        if isinstance(width, bool) or not isinstance(width, (int, float)) or not width >= least:
+            raise RouterError(f"width of net {net} is {width!r}, not a number of um at least the {least} um Metal2 and Metal3 width")
+    return widths
 
 
 def _check_pins(pins):
@@ -97,18 +131,19 @@ def _check_pins(pins):
     return nets
 
 
-def _constraints(pieces):
-    """piece above piece, where a top pin and a bottom pin share a column"""
+def _constraints(pieces, widths):
+    """piece above piece, where a top pin and a bottom pin share a column, or stand so close that
+    their branches would come within the Metal3 space unless the top one's trunk lies above"""
     above = {piece.name: set() for piece in pieces}
-    columns = {}
-    for piece in pieces:
-        for pin in piece.pins:
-            columns.setdefault(round(pin.x / PITCH), {}).setdefault(pin.side, set()).add(piece.name)
-    for sides in columns.values():
-        for upper in sides.get("top", ()):
-            for lower in sides.get("bottom", ()):
-                if upper != lower:
-                    above[upper].add(lower)
+    ends = [(piece, pin, widths.get(piece.net, WIRE_UM)) for piece in pieces for pin in piece.pins]
+    for upper, top, top_width in ends:
+        if top.side != "top":
+            continue
+        for lower, bottom, bottom_width in ends:
+            if bottom.side != "bottom" or upper.name == lower.name:
+                continue
+            if abs(top.x - bottom.x) - (top_width + bottom_width) / 2 < _space(top_width, bottom_width) - 1e-9:
+                above[upper.name].add(lower.name)
     return above
 
 
@@ -142,12 +177,22 @@ def _column(x):
     return round(x / PITCH)
 
 
-def _split(piece, pins_columns, count):
+def _split(piece, pieces, pins_columns, count, widths):
     """the column of a jog at a free column between a piece's pins, and the two parts it joins;
     each part keeps the jogs on its own side, and its trunk runs over its pins and its jogs"""
     columns = sorted({_column(pin.x) for pin in piece.pins})
     middle = (columns[0] + columns[-1]) / 2
-    free = [column for column in range(columns[0] + 1, columns[-1]) if column not in pins_columns]
+    width = widths.get(piece.net, WIRE_UM)
+    others = [
+        (x, widths.get(other.net, WIRE_UM))
+        for other in pieces if other.net != piece.net
+        for x in [*(pin.x for pin in other.pins), *other.jogs]
+    ]
+
+    def clear(column):
+        return all(abs(column * PITCH - x) - (width + other) / 2 > _space(width, other) - 1e-9 for x, other in others)
+
+    free = [column for column in range(columns[0] + 1, columns[-1]) if column not in pins_columns and clear(column)]
     if not free:
         return None
     jog = min(free, key=lambda column: (abs(column - middle), column))
@@ -162,7 +207,8 @@ def _split(piece, pins_columns, count):
 
 
 def _reach(width):
-    """how far a trunk's Metal2 runs past its end columns, the landing pad of the end via"""
+    """how far a trunk's Metal2 runs past its end columns, and a branch's Metal3 past its pin, the
+    landing pad of the end via"""
     return max(_pad("Metal2", "Via2"), width) / 2
 
 
@@ -185,7 +231,7 @@ def plan(pins, widths=None, top=None, bottom=0.0):
     """tracks for every net's trunk, by the left-edge rule under the vertical constraints, with
     doglegs to break their cycles; top is the y of the channel's upper edge, or None for the
     height the tracks need"""
-    widths = widths or {}
+    widths = _check_widths(widths or {})
     nets = _check_pins(pins)
     pieces = [
         Piece(net, net, min(pin.x for pin in found), max(pin.x for pin in found), tuple(found))
@@ -194,13 +240,13 @@ def plan(pins, widths=None, top=None, bottom=0.0):
     pins_columns = {_column(pin.x) for pin in pins}
     doglegs, count = [], 0
     while True:
-        above = _constraints(pieces)
+        above = _constraints(pieces, widths)
         cycle = _cycle(above)
         if cycle is None:
             break
         candidates = sorted((piece for piece in pieces if piece.name in cycle), key=lambda piece: (piece.left - piece.right, piece.name))
         for piece in candidates:
-            found = _split(piece, pins_columns, count)
+            found = _split(piece, pieces, pins_columns, count, widths)
             if found:
                 jog, parts = found
                 count += 2
@@ -250,31 +296,73 @@ def _grid_index(x):
     return round(x / tech.GRID_UM)
 
 
+def _snap_up(value):
+    return math.ceil(round(value / tech.GRID_UM, 6)) * tech.GRID_UM
+
+
+def _trunk_end():
+    """how far Metal3 runs past the centre of the Via2 on its trunk: half the cut and the endcap
+    enclosure (Mn_c1), short of the square pad so that branches from adjacent tracks keep the
+    Metal3 space"""
+    return _snap_up(_cut_size("Via2") / 2 + tech.rule("Mn_c1"))
+
+
+def _lengthened(low, high, width, direction):
+    """the y extent of a Metal3 wire grown to the least Metal3 area, upward (1), downward (-1) or
+    about its middle (0)"""
+    short = _snap_up(tech.rule("Mn_d") / width) - (high - low)
+    if short <= 1e-9:
+        return low, high
+    if direction == 0:
+        half = _snap_up(short / 2)
+        return low - half, high + half
+    return (low, high + short) if direction > 0 else (low - short, high)
+
+
+def _branch(pin, y, width):
+    """the Metal3 of a branch as drawn, from the endcap at its trunk to the landing at its pin"""
+    pad, enclosure = _reach(width), _trunk_end()
+    reach = pin.y if pin.end is None else pin.end
+    low = min(y - enclosure, pin.y - pad, reach - pad)
+    high = max(y + enclosure, pin.y + pad, reach + pad)
+    low, high = _lengthened(low, high, width, 1 if pin.side == "top" else -1)
+    return pin.x - width / 2, low, pin.x + width / 2, high
+
+
+def _jog(x, y0, y1, width):
+    """the Metal3 of a jog as drawn, with the endcap at both of its trunks"""
+    enclosure = _trunk_end()
+    low, high = _lengthened(min(y0, y1) - enclosure, max(y0, y1) + enclosure, width, 0)
+    return x - width / 2, low, x + width / 2, high
+
+
+def _named(piece):
+    return piece.name if piece.name == piece.net else f"{piece.name} (net {piece.net})"
+
+
 def _metal3(routed, widths):
-    """(column, low, high, net, what) of every Metal3 branch and jog as drawn, pads included"""
+    """every Metal3 branch and jog of a plan as draw() will draw it"""
     found = []
     for piece in routed.pieces:
         if piece.name not in routed.track_y:
             continue
-        y = routed.track_y[piece.name]
-        pad = _reach(widths.get(piece.net, WIRE_UM))
+        y, width = routed.track_y[piece.name], widths.get(piece.net, WIRE_UM)
         for pin in piece.pins:
-            reach = pin.y if pin.end is None else pin.end
-            found.append((_grid_index(pin.x), min(y, pin.y, reach) - pad, max(y, pin.y, reach) + pad, piece.net, f"branch at x = {pin.x:g} um"))
+            found.append(Wire(piece.net, f"branch of {_named(piece)} at x = {pin.x:g} um", *_branch(pin, y, width)))
     for first, second in itertools.combinations(routed.pieces, 2):
         if first.net != second.net or first.name not in routed.track_y or second.name not in routed.track_y:
             continue
-        pad = _reach(widths.get(first.net, WIRE_UM))
-        ends = sorted((routed.track_y[first.name], routed.track_y[second.name]))
+        width = widths.get(first.net, WIRE_UM)
         for x in sorted(set(first.jogs) & set(second.jogs)):
-            found.append((_grid_index(x), ends[0] - pad, ends[1] + pad, first.net, f"jog at x = {x:g} um"))
+            box = _jog(x, routed.track_y[first.name], routed.track_y[second.name], width)
+            found.append(Wire(first.net, f"jog of {_named(first)} and {second.name} at x = {x:g} um", *box))
     return found
 
 
 def prove(routed, pins, widths=None):
-    """refuse a plan whose drawing would leave a net open, short two nets or put a via off its
-    trunk, naming every net and rule it breaks"""
-    widths = widths or {}
+    """refuse a plan whose drawing would leave a net open, short two nets, bring their Metal3
+    within the space or put a via off its trunk, naming every net and rule it breaks"""
+    widths = _check_widths(widths or {})
     problems = []
     nets, pieces = {}, {}
     for pin in pins:
@@ -338,13 +426,19 @@ def prove(routed, pins, widths=None):
             first, second = sorted((first, second), key=lambda piece: (piece.net, piece.name))
             problems.append((first.net, "track", f"trunk {spans(first)} shares a track with {spans(second)} of {second.net}, {gap:.3f} um of Metal2 apart against the least {space:.3f} um"))
 
-    # branches and jogs apart in each column
+    # branches and jogs of two nets one Metal3 space apart, in one column or in neighbouring ones
     for first, second in itertools.combinations(_metal3(routed, widths), 2):
-        if first[0] != second[0] or first[3] == second[3]:
+        if first.net == second.net:
             continue
-        if min(first[2], second[2]) - max(first[1], second[1]) > -1e-9:
-            first, second = sorted((first, second), key=lambda item: (item[3], item[1]))
-            problems.append((first[3], "column", f"Metal3 {first[4]} ({first[1]:.3f} to {first[2]:.3f} um) meets the {second[4]} of {second[3]} ({second[1]:.3f} to {second[2]:.3f} um)"))
+        across = max(first.left - second.right, second.left - first.right)
+        along = max(first.bottom - second.top, second.bottom - first.top)
+        space = _space(first.width(), second.width(), max(0.0, -min(across, along)))
+        if across > space - 1e-9 or along > space - 1e-9:
+            continue
+        gap = max(across, along)
+        first, second = sorted((first, second), key=lambda wire: (wire.net, wire.what))
+        apart = "overlaps" if gap < -1e-9 else "touches" if gap < 1e-9 else f"is {gap:.3f} um from"
+        problems.append((first.net, "column", f"Metal3 {first.what} ({first.spans()}) {apart} the {second.what} ({second.spans()}), against the least space of {space:.3f} um"))
 
     # doglegs off the pin columns
     occupied = {}
@@ -433,7 +527,7 @@ def draw(canvas, routed, widths=None, keepouts=()):
         for pin in piece.pins:
             reach = pin.y if pin.end is None else pin.end
             segment("Metal3", pin.x - half, y, pin.x + half, reach, piece.net)
-            shapes.append(("Metal3", pin.x - half, min(y, pin.y, reach) - pad, pin.x + half, max(y, pin.y, reach) + pad))
+            shapes.append(("Metal3", *_branch(pin, y, width)))
             shapes.append(("stack", pin.x, y, "Metal2", "Metal3", width))
             lower, upper = sorted((pin.layer, "Metal3"), key=STACK.index)
             if lower != upper:
@@ -446,11 +540,11 @@ def draw(canvas, routed, widths=None, keepouts=()):
         if first.net != second.net:
             continue
         width = widths.get(first.net, WIRE_UM)
-        half, pad = width / 2, _reach(width)
+        half = width / 2
         y0, y1 = routed.track_y[first.name], routed.track_y[second.name]
         for x in sorted(set(first.jogs) & set(second.jogs)):
             segment("Metal3", x - half, y0, x + half, y1, first.net)
-            shapes.append(("Metal3", x - half, min(y0, y1) - pad, x + half, max(y0, y1) + pad))
+            shapes.append(("Metal3", *_jog(x, y0, y1, width)))
 
     for shape in shapes:
         if shape[0] == "stack":

@@ -5,7 +5,7 @@ import pytest
 
 from cases import kit, layouts
 from cases.layouts import Sketch
-from protrace import router, wiring
+from protrace import router, tech, wiring
 from protrace.draw import Canvas
 from protrace.inspect import inspect_gds
 
@@ -16,11 +16,11 @@ def pin(net, x, side, layer="Metal3", y=None):
     return router.Pin(net, x, side, (2.0 if side == "top" else -1.0) if y is None else y, layer)
 
 
-def routed_sketch(pins, top=None, **options):
+def routed_sketch(pins, top=None, widths=None):
     """a channel from y = 0 routed on a sketch, each pin labelled on its own metal"""
     sketch = Sketch()
-    plan = router.plan(pins, top=top, **options)
-    router.draw(Canvas(sketch.layout, sketch.top), plan)
+    plan = router.plan(pins, widths=widths, top=top)
+    router.draw(Canvas(sketch.layout, sketch.top), plan, widths=widths)
     for item in pins:
         if item.layer != "Metal3":
             sketch.square(item.layer, item.x, item.y, 0.2)
@@ -165,11 +165,11 @@ def test_wiring_of_two_nets_by_hand(tmp_path):
 
     # trunks on Metal2 run 0.19 um past the end branches: p 3 + 0.38, q 4 + 0.38, and q's
     # pin is a lone 0.2 um square of Metal2. Branches on Metal3 run from the track at 0.5 to
-    # the pins at 2.0 and -1.0, 0.19 um past both ends: 1.5 + 0.38 each. One Via2 where each
-    # branch meets its trunk, and one more on q's Metal2 pin.
-    assert found["p"]["length_um"] == pytest.approx({"Metal2": 3.38, "Metal3": 3.76}, abs=1e-3)
+    # the pins at 2.0 and -1.0, 0.19 um past the pin and 0.145 um past the Via2 on the trunk.
+    # One Via2 where each branch meets its trunk, and one more on q's Metal2 pin.
+    assert found["p"]["length_um"] == pytest.approx({"Metal2": 3.38, "Metal3": 2 * (1.5 + 0.19 + 0.145)}, abs=1e-3)
     assert found["p"]["vias"] == {"Via2": 2}
-    assert found["q"]["length_um"] == pytest.approx({"Metal2": 4.58, "Metal3": 3.76}, abs=1e-3)
+    assert found["q"]["length_um"] == pytest.approx({"Metal2": 4.58, "Metal3": 2 * (1.5 + 0.19 + 0.145)}, abs=1e-3)
     assert found["q"]["vias"] == {"Via2": 3}
 
 
@@ -289,18 +289,137 @@ def test_track_demand_just_apart(wide, plain, step, passed):
 
 
 @pytest.mark.parametrize("upper, lower", [("a", "b"), ("b", "a")])
-@pytest.mark.parametrize("y, passed", [(0.615, True), (0.62, False)])
+@pytest.mark.parametrize("y, passed", [(0.455, True), (0.46, False)])
 def test_branches_in_one_column_just_apart(upper, lower, y, passed):
-    # the tracks lie at 1.0 and 0.5 um and each branch runs 0.19 um past its ends, so the upper
-    # branch starts at 0.81 um and the lower one ends at y + 0.19 um. Touching Metal3 would join
-    # the two nets.
+    # the tracks lie at 1.0 and 0.5 um. The upper branch starts 0.145 um below its track, at
+    # 0.855 um, and the lower one ends 0.19 um above its pin or 0.145 um above its track,
+    # whichever is higher, so its pin at 0.455 um leaves exactly the 0.21 um Metal3 space.
     pins = [pin(upper, 1.0, "top"), pin(upper, 3.0, "top"), pin(lower, 1.0, "bottom", y=y), pin(lower, 3.0, "bottom")]
     if passed:
         plan = router.plan(pins)
         assert (plan.track_y[upper], plan.track_y[lower]) == (1.0, 0.5)
     else:
-        with pytest.raises(router.ProofError, match="net a, rule column"):
+        with pytest.raises(router.ProofError, match="net a, rule column: .* is 0.205 um from .* least space of 0.210 um"):
             router.plan(pins)
+
+
+@pytest.mark.parametrize("upper, lower", [("a", "b"), ("b", "a")])
+@pytest.mark.parametrize("step, passed", [(0.0, True), (0.005, False)])
+def test_opposite_branches_on_adjacent_tracks_just_apart(upper, lower, step, passed):
+    # tracks 0.5 um apart less twice 0.145 um of endcap leave exactly the 0.21 um Metal3 space.
+    # Tracks brought closer also break the track rule.
+    pins = [pin(upper, 1.0, "top"), pin(upper, 4.0, "top"), pin(lower, 1.0, "bottom"), pin(lower, 3.0, "bottom")]
+    plan = router.plan(pins)
+    assert plan.track_y[upper] - plan.track_y[lower] == pytest.approx(0.5)
+    plan = edited(plan, track_y={**plan.track_y, lower: plan.track_y[lower] + step})
+    if passed:
+        router.prove(plan, pins)
+    else:
+        assert refused(plan, pins) == {("a", "column"), ("a", "track")}
+        with pytest.raises(router.ProofError, match="branch of a at x = 1 um .* is 0.205 um from the branch of b at x = 1 um"):
+            router.prove(plan, pins)
+
+
+@pytest.mark.parametrize("wide, plain", [("a", "b"), ("b", "a")])
+@pytest.mark.parametrize("width, passed", [(0.38, True), (0.39, False)])
+def test_wide_branch_beside_a_plain_one_just_apart(wide, plain, width, passed):
+    # both branches run up to the top row, one column apart: 0.5 - 0.1 - width / 2
+    pins = [pin(wide, 1.0, "top"), pin(wide, 4.0, "bottom"), pin(plain, 1.5, "top"), pin(plain, 5.0, "bottom")]
+    widths = {wide: width}
+    if passed:
+        sketch, _ = routed_sketch(pins, widths=widths)
+        metal3 = db.Region(sketch.top.begin_shapes_rec(sketch.index("Metal3")))
+        assert metal3.merged().count() == 4
+        assert metal3.space_check(tech.to_dbu(tech.rule("Mn_b"))).is_empty()
+    else:
+        with pytest.raises(router.ProofError) as caught:
+            router.plan(pins, widths=widths)
+        assert {(net, rule) for net, rule, _ in caught.value.problems} == {("a", "column")}
+        assert "x = 1 um" in str(caught.value) and "x = 1.5 um" in str(caught.value)
+        assert "is 0.205 um from" in str(caught.value)
+
+
+@pytest.mark.parametrize("wide, plain", [("a", "b"), ("b", "a")])
+@pytest.mark.parametrize("width, run, passed", [(0.39, None, True), (0.395, None, False), (0.8, 1.0, True), (0.8, 1.005, False)])
+def test_wide_metal3_space_past_its_width_and_run(wide, plain, width, run, passed):
+    # the plain branch is moved off the grid to stand 0.22 um from the wide one, enough for a
+    # wire of at most 0.39 um or a parallel run of at most 1.0 um, short of the 0.24 um that a
+    # wider wire over a longer run needs
+    pins = [pin(wide, 0.0, "top", y=4.0), pin(wide, 3.0, "top", y=4.0), pin(plain, 1.0, "top", y=4.0), pin(plain, 5.0, "top", y=4.0)]
+    widths = {wide: width}
+    plan = router.plan(pins, widths=widths)
+    assert plan.track_y[wide] > plan.track_y[plain]
+    y = 4.0 if run is None else plan.track_y[wide] - 0.145 + run - 0.19
+    moved = pin(plain, width / 2 + 0.1 + 0.22, "top", y=y)
+    pins = [moved if item.net == plain and item.x == 1.0 else item for item in pins]
+    plan = edited(plan, {plain: {"left": moved.x, "pins": tuple(item for item in pins if item.net == plain)}})
+    if passed:
+        router.prove(plan, pins, widths)
+    else:
+        assert refused(plan, pins, widths) == {("a", "column")}
+        with pytest.raises(router.ProofError, match="is 0.220 um from .* least space of 0.240 um"):
+            router.prove(plan, pins, widths)
+
+
+@pytest.mark.parametrize("wide, plain", [("a", "b"), ("b", "a")])
+def test_wide_branch_orders_tracks_beside_a_plain_one(wide, plain, tmp_path):
+    # a 0.8 um branch down from one column touches a plain branch up from the next unless the
+    # plain net's trunk lies above
+    pins = [pin(wide, 1.0, "bottom"), pin(wide, 4.0, "top"), pin(plain, 1.5, "top"), pin(plain, 5.0, "bottom")]
+    widths = {wide: 0.8}
+    sketch, plan = routed_sketch(pins, widths=widths)
+    assert plan.track_y[plain] > plan.track_y[wide]
+    metal3 = db.Region(sketch.top.begin_shapes_rec(sketch.index("Metal3")))
+    assert metal3.space_check(tech.to_dbu(tech.rule("Mn_b"))).is_empty()
+    inspection = inspect_gds(sketch.save(tmp_path), CELL)
+    assert inspection.nets_named("a") != inspection.nets_named("b")
+
+    swap = {wide: plain, plain: wide}
+    swapped = edited(plan, track_of={name: plan.track_of[swap[name]] for name in swap}, track_y={name: plan.track_y[swap[name]] for name in swap})
+    assert ("a", "column") in refused(swapped, pins, widths)
+
+
+def test_constrained_channel_drawn_one_space_apart():
+    sketch, plan = routed_sketch(ORDERED)
+    assert plan.track_y == {"a": 1.0, "b": 0.5}
+    metal3 = db.Region(sketch.top.begin_shapes_rec(sketch.index("Metal3"))).merged()
+    column = metal3 & db.Region(db.Box(900, -2000, 1100, 3000))
+    lower, upper = sorted((polygon.bbox() for polygon in column.each()), key=lambda box: box.bottom)
+    assert (upper.bottom - lower.top) * sketch.layout.dbu == pytest.approx(tech.rule("Mn_b"))
+
+    # the kit's space check finds the gap at 210 nm, and nothing below it
+    space = tech.to_dbu(tech.rule("Mn_b"))
+    assert metal3.space_check(space).is_empty()
+    assert [pair.distance() for pair in metal3.space_check(space + 5).each()] == [210]
+
+    # every Via2 on a trunk keeps the endcap enclosure above and below
+    enclosure = tech.to_dbu(tech.rule("Mn_c1"))
+    for via in db.Region(sketch.top.begin_shapes_rec(sketch.index("Via2"))).each():
+        assert (db.Region(via.bbox().enlarged(0, enclosure)) - metal3).is_empty()
+
+
+@pytest.mark.parametrize("y, top", [(0.885, 1.075), (0.88, 1.075)])
+def test_short_branch_keeps_the_least_area(y, top):
+    # from 0.145 um below the track at 0.5 to 0.19 um past the pin, a branch to a pin at
+    # 0.885 um is 0.72 um long, the least length of a 0.2 um wire of 0.144 um2. A pin 5 nm lower
+    # leaves the branch 5 nm short, so it runs on past the pin.
+    sketch, plan = routed_sketch([pin("a", 0.0, "top", y=y), pin("a", 3.0, "bottom")])
+    assert plan.track_y == {"a": 0.5}
+    metal3 = db.Region(sketch.top.begin_shapes_rec(sketch.index("Metal3")))
+    branch = next(polygon.bbox() for polygon in metal3.each() if polygon.bbox().center().x == 0)
+    assert (branch.bottom * sketch.layout.dbu, branch.top * sketch.layout.dbu) == pytest.approx((0.355, top))
+    assert min(polygon.area() for polygon in metal3.each()) * sketch.layout.dbu ** 2 >= tech.rule("Mn_d") - 1e-9
+
+
+def test_dogleg_kept_clear_of_a_wide_branch():
+    # the cycle of a and b would split a at x = 1.5 um, next to c's 0.8 um branch at 2.0 um
+    pins = [pin("a", 0.0, "top", y=4.0), pin("b", 0.0, "bottom"), pin("b", 3.0, "top", y=4.0), pin("a", 3.0, "bottom")]
+    assert router.plan(pins).doglegs == [("a", 1.5)]
+    crowded = [*pins, pin("c", 2.0, "top", y=4.0), pin("c", 6.0, "top", y=4.0)]
+    sketch, plan = routed_sketch(crowded, widths={"c": 0.8})
+    assert plan.doglegs == [("a", 1.0)]
+    metal3 = db.Region(sketch.top.begin_shapes_rec(sketch.index("Metal3")))
+    assert metal3.space_check(tech.to_dbu(tech.rule("Mn_b"))).is_empty()
 
 
 @pytest.mark.parametrize("end, passed", [(3.0, True), (2.995, False)])
@@ -355,3 +474,17 @@ def with_a_lone_jog():
 def test_garbled_plan_fails(garbled, rules):
     plan, pins = garbled()
     assert refused(plan, pins) == rules
+
+
+@pytest.mark.parametrize("width", [0.195, 0.0, -0.8, None, "0.8", float("nan")])
+def test_garbled_width_fails(width):
+    widths = {"a": width}
+    with pytest.raises(router.RouterError, match="width of net a"):
+        router.plan(OVERLAPPING, widths=widths)
+    plan = router.plan(OVERLAPPING)
+    with pytest.raises(router.RouterError, match="width of net a"):
+        router.prove(plan, OVERLAPPING, widths)
+
+
+def test_least_width_passes():
+    router.prove(router.plan(OVERLAPPING, widths={"a": 0.2}), OVERLAPPING, {"a": 0.2})
