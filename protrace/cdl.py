@@ -47,9 +47,12 @@ def card(words, where, corner="tt"):
     for key in ("w", "l"):
         if key not in parameters:
             raise CdlError(f"{where}: {model} {name} has no {key}")
+    for key in ("w", "l"):
+        if not re.match(r"^\d+(\.\d+)?u$", parameters[key]):
+            raise CdlError(f"{where}: {model} {name} has {key} = {parameters[key]}, not a plain number of um")
     if len(set(nets)) == 1:
         return None
-    w, l = (float(parameters[key].rstrip("u")) for key in ("w", "l"))
+    w, l = (float(parameters[key][:-1]) for key in ("w", "l"))
 
     if model in MOS_MODELS:
         return f"M{name} {' '.join(nets)} {model} W={parameters['w']} L={parameters['l']} M=1"

@@ -78,6 +78,8 @@ def test_passive_values_against_hand_figures():
     ("XMN1 A B VSS sg13_hv_nmos w=1u l=1u", "no device"),
     ("XMN1 A B VSS VSS sg13_hv_nmos w=1u", "has no l"),
     ("XMN1 A B VSS VSS sg13_hv_nmos w=one l=1u", "is not a parameter"),
+    ("XMN1 A B VSS VSS sg13_hv_nmos w=1e-6 l=1u", "not a plain number of um"),
+    ("XCM1 A B cap_cmim w=10u l=10n", "not a plain number of um"),
     ("MMN1 A B VSS VSS sg13_hv_nmos w=1u l=1u", "not a subcircuit instance"),
     ("XRZ1 A B VSS rppd w=1u l=2.5u b=1", "bent"),
     ("XCM1 A B= cap_cmim w=10u l=10u", "not a net name"),
