@@ -47,7 +47,6 @@ def card(words, where, corner="tt"):
     for key in ("w", "l"):
         if key not in parameters:
             raise CdlError(f"{where}: {model} {name} has no {key}")
-    for key in ("w", "l"):
         if not re.match(r"^\d+(\.\d+)?u$", parameters[key]):
             raise CdlError(f"{where}: {model} {name} has {key} = {parameters[key]}, not a plain number of um")
     if len(set(nets)) == 1:
