@@ -68,6 +68,13 @@ build/spice/amp.spice: cells/amp.py protrace/amplifier.py protrace/sizing/topolo
 	mkdir -p $(@D)
 	$(PYTHON) -m protrace.amplifier --cell amp --out $@
 
+# loop bench at the temperature crossings, on the schematic, outside CI
+
+.PHONY: loop-crossings
+loop-crossings: build/spice/amp.spice
+	$(PYTHON) -m protrace.sizing.crossings --netlist build/spice/amp.spice --bench benches/loop.sp \
+		--folder build/crossings/loop --report build/crossings/loop.json --out doc/sizing_crossings.rst
+
 # gm/ID tables
 
 GMID_DEVICES := sg13_hv_nmos sg13_hv_pmos

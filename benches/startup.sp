@@ -9,8 +9,9 @@ rload out cm 10k
 cload out 0 2p
 vcm cm 0 1.65
 
-* the trapezoidal rule stalls while the supply is still below the thresholds
-.option method=gear reltol=1e-4
+* the trapezoidal rule stalls while the supply is still below the thresholds, and at fast_cold the
+* time step collapses at the ibias node during the slow ramps unless the charge tolerance is tighter
+.option method=gear reltol=1e-4 itl4=200 chgtol=1e-15
 
 .control
 set num_threads=1

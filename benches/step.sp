@@ -7,8 +7,9 @@ xdut vdd vss inp out out ibias amp
 rload out cm 10k
 cload out 0 2p
 vcm cm 0 1.65
-* more Newton iterations per time point: the rail-to-rail edge needs them at fast_cold
-.option method=gear reltol=1e-4 itl4=200
+* more Newton iterations per time point and a tighter charge tolerance: the rail-to-rail edge
+* needs both at fast_cold, where the time step otherwise collapses at the ibias node
+.option method=gear reltol=1e-4 itl4=200 chgtol=1e-15
 
 .control
 set num_threads=1

@@ -14,8 +14,8 @@ TRANSISTORS = {
     "MTP": (Mos(P, w=4.5, l=1, ng=1), 5),
     "MP3": (Mos(P, w=4.5, l=1, ng=1), 2),
     "MP4": (Mos(P, w=4.5, l=1, ng=1), 2),
-    "MPC": (Mos(P, w=1.5, l=1.6, ng=1), 1),
-    "MNC": (Mos(N, w=0.7, l=3, ng=1), 1),
+    "MPC": (Mos(P, w=1.65, l=1.6, ng=1), 1),
+    "MNC": (Mos(N, w=0.75, l=3, ng=1), 1),
     "MSP1": (Mos(P, w=4, l=0.45, ng=1), 1),
     "MSP2": (Mos(P, w=5.5, l=0.45, ng=1), 1),
     "MSN1": (Mos(N, w=1, l=0.45, ng=1), 1),
@@ -32,23 +32,23 @@ TRANSISTORS = {
     "MXP3": (Mos(P, w=8, l=1, ng=1), 6),
     "MT1": (Mos(P, w=4.5, l=1, ng=1), 16),
     "MT2": (Mos(P, w=4.5, l=1, ng=1), 16),
-    "MC1": (Mos(P, w=20, l=0.6, ng=2), 1),
-    "MC2": (Mos(P, w=20, l=0.6, ng=2), 1),
+    "MC1": (Mos(P, w=31, l=0.6, ng=4), 1),
+    "MC2": (Mos(P, w=31, l=0.6, ng=4), 1),
     "MFP": (Mos(P, w=9.5, l=0.45, ng=1), 2),
     "MFN": (Mos(N, w=4.5, l=0.45, ng=1), 2),
     "MAP": (Mos(P, w=9.5, l=0.45, ng=1), 2),
     "MAN": (Mos(N, w=4.5, l=0.45, ng=1), 2),
-    "MC3": (Mos(N, w=7.5, l=1, ng=1), 2),
-    "MC4": (Mos(N, w=7.5, l=1, ng=1), 2),
-    "MM1": (Mos(N, w=5, l=1.5, ng=1), 2),
-    "MM2": (Mos(N, w=5, l=1.5, ng=1), 2),
+    "MC3": (Mos(N, w=12.5, l=1, ng=2), 2),
+    "MC4": (Mos(N, w=12.5, l=1, ng=2), 2),
+    "MM1": (Mos(N, w=9.5, l=1.5, ng=1), 2),
+    "MM2": (Mos(N, w=9.5, l=1.5, ng=1), 2),
     "MSU": (Mos(P, w=1.5, l=1, ng=1), 1),
     "MOP": (Mos(P, w=8, l=0.45, ng=1), 8),
     "MON": (Mos(N, w=8.5, l=0.45, ng=1), 2),
 }
 
 # w, l and units of each branch
-MILLER_CAPACITOR = (10, 10, 4)
-NULLING_RESISTOR = (1, 2.5, 2)
+MILLER_CAPACITOR = (20, 20, 1)
+NULLING_RESISTOR = (1, 6.5, 2)
 
 PARAMS = topology.build(TRANSISTORS, MILLER_CAPACITOR, NULLING_RESISTOR)

@@ -82,10 +82,10 @@ def test_pair_units_as_declared():
 
 
 def test_fingers_on_one_poly_are_one_unit():
-    # row_cascode_p holds devices of one and of two fingers
+    # row_cascode_p holds devices of one finger and of several
     params = cells.params("row_cascode_p")
     fingers = sorted(device.ng for row in params.array().placement() for _, device in row)
-    assert set(fingers) == {1, 2}
+    assert fingers[0] == 1 and fingers[-1] > 1
     assert sorted(unit["fingers"] for unit in _report("row_cascode_p")["units"]) == fingers
 
 

@@ -7,7 +7,7 @@ import re
 from pathlib import Path
 
 from protrace.devices import Mos
-from protrace.sizing import tables, topology
+from protrace.sizing import headroom, tables, topology
 
 N, P = topology.N, topology.P
 
@@ -33,15 +33,20 @@ IQ_OUT = 80e-6
 LOAD_R = 10e3
 LOAD_C = 2e-12
 MILLER_C = 1.2e-12
-CMIM_UNIT_UM = 10.0
+# one square cmim unit per branch: the least area for the capacitance, since the ratio of the
+# two branches sets no row
+MILLER_UNITS = 1
 RPPD_W_UM = 1.0
 # two units in series per nulling resistor, so the pair can be placed ABBA
 RPPD_UNITS = 2
+# the nulling resistor at twice 1/gm of the output device it wraps puts the zero in the left half
+# plane near the second pole, instead of at infinity
+RZ_FACTOR = 2.5
 
 # drain and source junction per um of width at about 1 V reverse bias (PSP cjd, 10 um device at tt)
 JUNCTION_F_UM = 0.3e-15
-HEADROOM_TOP_V = 0.35
-HEADROOM_MIRROR_V = 0.4
+HEADROOM_TOP_V = 0.38
+HEADROOM_MIRROR_V = 0.42
 
 # start-up device: pull-up on the PMOS 1:3 mirror with the fold node at ground, leakage at the normal fold node
 STARTUP_KICK = 100e-6
@@ -57,9 +62,9 @@ CHOICES = {
     "MSWP": (P, 1.0, 8.0, 1.65),
     "pair_n": (N, 1.0, 15.7, 1.65),
     "pair_p": (P, 1.0, 14.0, 1.65),
-    "cascode_p": (P, 0.6, 7.0, 0.3),
-    "cascode_n": (N, 1.0, 8.6, 0.8),
-    "mirror_sum": (N, 1.5, 5.6, 0.3),
+    "cascode_p": (P, 0.6, 8.5, 0.3),
+    "cascode_n": (N, 1.0, 10.5, 0.8),
+    "mirror_sum": (N, 1.5, 7.5, 0.3),
     "floating_p": (P, 0.45, 10.7, 1.65),
     "floating_n": (N, 0.45, 14.0, 1.65),
     "output_p": (P, 0.45, 9.4, 1.65),
@@ -223,13 +228,13 @@ def size():
 
     # miller branches: half the capacitance each, resistor at 1/gm of the output device it wraps
     sheet_tt, area_tt = kit_passives("tt")
-    capacitor_units = round(MILLER_C / 2 / cmim_farad(CMIM_UNIT_UM, CMIM_UNIT_UM, area_tt))
+    side = _round(math.sqrt(MILLER_C / 2 / MILLER_UNITS / area_tt), 0.5)
     worst = 0.0
     for corner in CORNERS:
         sheet, _ = kit_passives(corner)
         for name in ("MOP", "MON"):
             gm = IQ_OUT * _gm_id(corner, transistors[name], IQ_OUT)
-            worst = max(worst, sheet_tt / sheet / gm)
+            worst = max(worst, RZ_FACTOR * sheet_tt / sheet / gm)
     length = _round((worst / RPPD_UNITS - 2 * 35e-6 / (RPPD_W_UM * 1e-6)) * (RPPD_W_UM + 0.006) / sheet_tt, 0.5)
 
     notes = {
@@ -237,7 +242,7 @@ def size():
         "choices": {name: choice for name, (_, choice) in widths.items()},
     }
     return topology.build(
-        transistors, (CMIM_UNIT_UM, CMIM_UNIT_UM, capacitor_units), (RPPD_W_UM, length, RPPD_UNITS), notes=notes
+        transistors, (side, side, MILLER_UNITS), (RPPD_W_UM, length, RPPD_UNITS), notes=notes
     )
 
 
@@ -441,9 +446,11 @@ def main():
     params = size()
     check_r1(params)
     check_startup(params)
+    figures = report(params)
+    figures["headroom"] = headroom.check(params, Path(arguments.report).parent / "headroom")
     Path(arguments.params).parent.mkdir(parents=True, exist_ok=True)
     Path(arguments.params).write_text(module_text(params))
-    Path(arguments.report).write_text(json.dumps(report(params), indent=1, sort_keys=True) + "\n")
+    Path(arguments.report).write_text(json.dumps(figures, indent=1, sort_keys=True) + "\n")
 
 
 if __name__ == "__main__":

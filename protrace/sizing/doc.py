@@ -54,6 +54,21 @@ def render(report, figures, run, halved):
                      f"{device['w_um'] * device['units']:g}", device["units"], device["ng"]])
     out.append(table(["Device", "Group", "Kind", "L (um)", "gm/ID (1/V)", "W (um)", "Units", "Fingers"], rows))
 
+    out += ["Headroom", "--------", ""]
+    out.append(
+        "Simulated by ``python3 -m protrace.sizing.amp`` in the loaded follower, as vds less vdss of each "
+        "conducting unit that must stay saturated. The two devices with the least headroom at each point:\n"
+    )
+    rows = []
+    for corner in amp.CORNERS:
+        for vcm, figures in report["headroom"][corner].items():
+            least = {}
+            for figure in figures:
+                least.setdefault(figure["device"], figure["headroom_v"])
+            ranked = sorted(least.items(), key=lambda item: item[1])[:2]
+            rows.append([corner, vcm] + [f"{device} {value * 1e3:.0f}" for device, value in ranked])
+    out.append(table(["Corner", "vcm (V)", "Least (mV)", "Next (mV)"], rows))
+
     out += ["Phase margin", "------------", ""]
     out.append(
         f"Estimates by ``python3 -m protrace.sizing.amp``. Measured figures by {run}, on the schematic. "
@@ -86,8 +101,8 @@ def main():
     parser.add_argument("--out", default="doc/sizing_figures.rst")
     arguments = parser.parse_args()
     report = json.loads(Path(arguments.report).read_text())
-    if set(report.get("corners", {})) != set(amp.CORNERS):
-        raise ValueError(f"{arguments.report}: corners {sorted(report.get('corners', {}))} are not {sorted(amp.CORNERS)}")
+    if set(report.get("corners", {})) != set(amp.CORNERS) or set(report.get("headroom", {})) != set(amp.CORNERS):
+        raise ValueError(f"{arguments.report}: the estimates or the headroom do not cover the corners {sorted(amp.CORNERS)}")
     text = render(report, measured(arguments.values), arguments.run, arguments.halved)
     Path(arguments.out).write_text(text)
 
