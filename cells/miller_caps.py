@@ -23,7 +23,10 @@ def params(sizing=amp.PARAMS):
         w=capacitors[0].w,
         l=capacitors[0].l,
         capacitors=tuple((item.name, item.plus, item.minus, item.units) for item in capacitors),
-        dummies=1,
+        # each capacitor wraps its own output device, so their ratio sets no figure: side by side,
+        # without dummies, only their wiring is kept alike
+        common_centroid=False,
+        dummies=0,
         ring_net="VSS",
     )
 

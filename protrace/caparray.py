@@ -20,19 +20,21 @@ class Member(NamedTuple):
 
 @dataclass(frozen=True)
 class CapArrayParams:
-    """two matched cap_cmim capacitors on one shared bottom plate, each filling whole columns of
-    `rows` units, with a ring of dummy units `dummies` wide and a ptap ring on ring_net"""
+    """two cap_cmim capacitors on one shared bottom plate, each filling whole columns of `rows`
+    units, in a ptap ring on ring_net; in common centroid with a ring of dummy units `dummies`
+    wide, or side by side as mirror images where their ratio sets nothing"""
 
     name: str
     w: float
     l: float
     capacitors: tuple
-    # None takes the squarest row count that places both capacitors in common centroid
+    # None takes the squarest row count that the placement allows
     rows: int = None
     dummies: int = 1
     ring_net: str = "VSS"
     # capacitor name of each column, left to right; empty for the common-centroid order
     columns: tuple = ()
+    common_centroid: bool = True
 
     def __post_init__(self):
         object.__setattr__(self, "capacitors", tuple(Member(*item) for item in self.capacitors))
@@ -63,6 +65,10 @@ class CapArrayParams:
             raise ValueError(f"{self.name}: {first.name} and {second.name} have the same plus net {first.plus}")
         if self.dummies not in (0, 1):
             raise ValueError(f"{self.name}: dummies = {self.dummies!r}; the dummy ring is one unit wide (1) or left out (0)")
+        if not isinstance(self.common_centroid, bool):
+            raise ValueError(f"{self.name}: common_centroid = {self.common_centroid!r} must be True or False")
+        if not self.common_centroid:
+            self.check_side_by_side()
 
         if self.rows is None:
             object.__setattr__(self, "rows", self.squarest_rows())
@@ -79,13 +85,31 @@ class CapArrayParams:
         else:
             problem = self.unplaceable(self.rows)
             if problem:
-                raise ValueError(f"{self.name}: {problem}, which cannot be placed in common centroid")
+                form = "in common centroid" if self.common_centroid else "side by side"
+                raise ValueError(f"{self.name}: {problem}, which cannot be placed {form}")
+
+    def check_side_by_side(self):
+        """the side-by-side form mirrors one capacitor onto the other, so both need the same units;
+        dummies there would guard a ratio that nothing depends on"""
+        first, second = self.capacitors
+        if first.units != second.units:
+            raise ValueError(
+                f"{self.name}: side by side, {first.name} (units = {first.units}) and {second.name} "
+                f"(units = {second.units}) must have equal units, so that one is the mirror image of the other"
+            )
+        if self.dummies:
+            raise ValueError(f"{self.name}: dummies = {self.dummies} needs common_centroid = True; side by side the array has no dummies")
+        if self.columns:
+            raise ValueError(f"{self.name}: columns need common_centroid = True; side by side each capacitor takes one half")
 
     def unplaceable(self, rows):
-        """why whole columns of `rows` units cannot hold both capacitors in a palindrome, or None"""
+        """why whole columns of `rows` units cannot hold both capacitors in a palindrome (or side
+        by side, in two halves), or None"""
         for item in self.capacitors:
             if item.units % rows:
                 return f"capacitor {item.name} has units = {item.units}, no whole number of columns of rows = {rows}"
+        if not self.common_centroid:
+            return None
         odd = [item for item in self.capacitors if item.units // rows % 2]
         if len(odd) > 1:
             counts = " and ".join(f"{item.name} units = {item.units}" for item in odd)
@@ -118,7 +142,15 @@ class CapArrayParams:
 
     @property
     def matched(self):
+        """the centroid set; side by side the two centroids lie one half apart, so none is declared"""
+        if not self.common_centroid:
+            return ()
         return (tuple((item.plus, item.units) for item in self.capacitors),)
+
+    @property
+    def twins(self):
+        """plus nets whose wiring must be alike, in either form"""
+        return (tuple(item.plus for item in self.capacitors),)
 
     def member(self, name):
         return next(item for item in self.capacitors if item.name == name)
@@ -128,6 +160,8 @@ class CapArrayParams:
         if self.columns:
             return tuple(self.columns)
         counts = {item.name: item.units // self.rows for item in self.capacitors}
+        if not self.common_centroid:
+            return tuple(name for name, count in counts.items() for _ in range(count))
         odd = [name for name, count in counts.items() if count % 2]
         left = {name: count // 2 for name, count in counts.items()}
         half = []
@@ -154,7 +188,9 @@ class CapArrayParams:
         return capacitance(self, corner)
 
     def draw(self, layout):
-        return draw(self, layout)
+        if self.common_centroid:
+            return draw(self, layout)
+        return draw_side_by_side(self, layout)
 
     def spice(self):
         return spice(self)
@@ -393,6 +429,93 @@ def draw(params, layout):
     # the boundary's corner becomes the origin, so it stays on the routing grid
     margin = 0.5
     boundary = (snap_down(drawn[0] - margin), snap_down(drawn[1] - margin), snap_up(drawn[2] + margin), snap_up(drawn[3] + margin))
+    canvas.box("prBoundary", *boundary)
+    cell.transform(db.Trans(-tech.to_dbu(boundary[0]), -tech.to_dbu(boundary[1])))
+    return cell
+
+
+class SideBySide:
+    """pitch, plate bars, pin row and ring box of the side-by-side form, from the kit's rules"""
+
+    def __init__(self, params, unit):
+        self.w, self.l = params.w, params.l
+        self.top_width = tech.rule("TM1_a")
+        self.cut = tech.rule("TV1_a")
+        self.enclosure = unit.enclosure
+
+        # each column's TopMetal1 bar keeps the plate's inset from the body edges, so that the
+        # bars of the two capacitors need only the MIM space between their bodies
+        self.inset = min(unit.top[0] - unit.body[0], unit.top[1] - unit.body[1], unit.body[2] - unit.top[2], unit.body[3] - unit.top[3])
+        gap = max(tech.rule("Mim_b"), tech.rule("TM1_b") - 2 * self.inset, tech.rule("Mim_e") - self.inset)
+        self.gap = snap_up(gap, tech.GRID_UM)
+        self.row_gap = snap_up(tech.rule("Mim_b"), tech.GRID_UM)
+        self.pitch_x = round(self.w + self.gap, 6)
+        self.pitch_y = round(self.l + self.row_gap, 6)
+        self.height = round((params.rows - 1) * self.pitch_y + self.l, 6)
+        self.half = len(params.order()) // 2
+
+        # the plus pins sit on the lower ring side, far enough below the bottom plate that a via
+        # stack lands on them from below: the Metal5 pad of its TopVia1 keeps the Metal5 space to
+        # the plate, and the TopVia1 keeps the distance to the Vmim cuts that Magic's kit rules ask
+        pad = self.cut + 2 * tech.rule("TV1_c")
+        below = max(unit.enclosure + tech.rule("Mn_b") + pad / 2,
+                    tech.rule("Mim_c") + tech.rule("Mim_d") + tech.rule("Mn_b") - unit.cut_inset + self.cut / 2)
+        self.pin_y = snap_down(-below)
+
+    def x(self, column):
+        return round((column - self.half) * self.pitch_x + self.gap / 2, 6)
+
+    def y(self, row):
+        return round(row * self.pitch_y, 6)
+
+
+def draw_side_by_side(params, layout):
+    """the first capacitor's columns left of the axis, the second's mirrored right of it; every
+    column's bar runs down to its capacitor's strap on the lower ring side, where the plus pin
+    is, and the bottom plate leads up over the upper ring side to the minus pin"""
+    import klayout.db as db
+
+    cell = layout.create_cell(params.name)
+    canvas = Canvas(layout, cell)
+    unit_cell = devices.pcell(layout, params.unit)
+    unit = UnitShape(canvas, unit_cell)
+    size = SideBySide(params, unit)
+    columns = params.order()
+    count = len(columns)
+
+    for (column, row), name in params.placement().items():
+        canvas.place(unit_cell, size.x(column) - unit.body[0], size.y(row) - unit.body[1])
+
+    # one bottom plate under every unit
+    left, right = size.x(0), size.x(count - 1) + size.w
+    canvas.box("Metal5", left - unit.enclosure, -unit.enclosure, right + unit.enclosure, size.height + unit.enclosure)
+
+    # top plates: a bar down each column to its capacitor's strap, with the pin on the strap
+    inset, half = size.inset, size.top_width / 2
+    for index, item in enumerate(params.capacitors):
+        own = [column for column, name in enumerate(columns) if name == item.name]
+        x0, x1 = size.x(own[0]) + inset, size.x(own[-1]) + size.w - inset
+        for column in own:
+            canvas.box("TopMetal1", size.x(column) + inset, size.pin_y, size.x(column) + size.w - inset, size.height - inset)
+        canvas.box("TopMetal1", x0, size.pin_y - half, x1, size.pin_y + half)
+        centre = snap_up((x0 + x1) / 2) if index else -snap_up(-(x0 + x1) / 2)
+        canvas.pin("TopMetal1", item.plus, centre - 0.5, size.pin_y - 0.5, centre + 0.5, size.pin_y + 0.5)
+
+    # the ring, its lower side centred on the plus pins
+    middle = ring.WIDTH_UM / 2
+    reach = snap_up(-min(left, left + inset))
+    inner = (-reach, size.pin_y + middle, reach, snap_up(size.height - min(0.0, inset)))
+    outer = ring.draw(canvas, "ptap", inner, params.ring_net)
+    canvas.pin("Metal1", params.ring_net, -0.25, size.pin_y - 0.25, 0.25, size.pin_y + 0.25)
+
+    # minus lead from the bottom plate up over the ring, on the axis
+    top_middle = inner[3] + middle
+    canvas.box("Metal5", -0.5, size.height, 0.5, top_middle + 0.5)
+    canvas.pin("Metal5", params.minus, -0.5, top_middle - 0.5, 0.5, top_middle + 0.5)
+
+    # the boundary's corner becomes the origin, so it stays on the routing grid
+    margin = 0.5
+    boundary = (outer[0] - margin, outer[1] - margin, outer[2] + margin, outer[3] + margin)
     canvas.box("prBoundary", *boundary)
     cell.transform(db.Trans(-tech.to_dbu(boundary[0]), -tech.to_dbu(boundary[1])))
     return cell

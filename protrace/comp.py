@@ -3,14 +3,11 @@ from dataclasses import dataclass
 import klayout.db as db
 
 from protrace import ring, router, tech
-from protrace.draw import Canvas, snap_down, snap_up
+from protrace.draw import Canvas, snap_down
 
-# the cap array turns so that its two top-plate pins face the channel below it, and the
-# resistor array turns over so that the row of its matched ends faces the channel above it
-CAPS_ANGLE = 90
-RESISTORS_ANGLE = 180
+# the resistor array is mirrored so that the row of its matched ends faces the channel above it
+RESISTORS_TRANS = db.DCplxTrans(1, 0, True, 0, 0)
 RING_MIDDLE = ring.WIDTH_UM / 2
-CLEARANCE = 1.0
 
 
 @dataclass(frozen=True)
@@ -25,6 +22,11 @@ class CompParams:
     bulk: str = "VSS"
 
     def __post_init__(self):
+        if self.caps.common_centroid:
+            raise ValueError(
+                f"{self.name}: the channel lands on the plus pins on the lower ring side of the cap array, "
+                f"which only its side-by-side form has (common_centroid = False)"
+            )
         joined = self.joins()
         if not joined:
             raise ValueError(f"{self.name}: the cap array and the resistor array share no net to join")
@@ -39,9 +41,12 @@ class CompParams:
 
     @property
     def matched(self):
-        caps = tuple((f"{item.plus}/{item.minus}", item.units) for item in self.caps.capacitors)
         far = tuple((item.b if item.a in self.joins() else item.a, item.units) for item in self.resistors.resistors)
-        return (caps, far)
+        return (far,)
+
+    @property
+    def twins(self):
+        return (*self.caps.twins, tuple(net for net, _ in self.matched[0]))
 
     def draw(self, layout):
         return draw(self, layout)
@@ -73,37 +78,47 @@ def from_block(block, caps, resistors, name="comp"):
     return CompParams(name, caps, resistors, tuple(net for net in nets if net in outside))
 
 
+def _extent(layout, cell, name, trans):
+    region = db.Region(cell.begin_shapes_rec(layout.layer(*tech.layer(name))))
+    return region.bbox().to_dtype(layout.dbu).transformed(trans)
+
+
 def layout_plan(params, layout, caps_cell, resistors_cell):
-    """placements of the two arrays and the router's plan between them"""
+    """placements of the two arrays and the router's plan between them: the channel lands on the
+    plus pins of the cap array, and the resistor array's ring abuts the cap array's ring below"""
     joins = params.joins()
+    caps_trans = db.DCplxTrans()
+    upper = {net: router.find_pin(layout, caps_cell, net, caps_trans) for net in joins}
+    access = min(y for _, y, _ in upper.values())
+    if any(abs(y - access) > 1e-6 for _, y, _ in upper.values()):
+        raise router.RouterError(f"{params.name}: the plus pins of {caps_cell.name} do not lie in one row")
 
-    # the resistors below, turned over, with the top of their boundary on y = 0
-    resistors_box = resistors_cell.dbbox().transformed(db.DCplxTrans(1, RESISTORS_ANGLE, False, 0, 0))
-    resistors_trans = db.DCplxTrans(1, RESISTORS_ANGLE, False, -resistors_box.left, -resistors_box.top)
-    lower = {net: router.find_pin(layout, resistors_cell, net, resistors_trans) for net in joins}
-
-    # the cap array's pins on its lower edge, its axis over the resistors' axis
-    caps_box = caps_cell.dbbox().transformed(db.DCplxTrans(1, CAPS_ANGLE, False, 0, 0))
-    probe = db.DCplxTrans(1, CAPS_ANGLE, False, -caps_box.left, -caps_box.bottom)
-    upper = {net: router.find_pin(layout, caps_cell, net, probe) for net in joins}
+    # the resistors' axis under the caps' axis
+    lower = {net: router.find_pin(layout, resistors_cell, net, RESISTORS_TRANS) for net in joins}
     axis_caps = sum(x for x, _, _ in upper.values()) / len(joins)
     axis_resistors = sum(x for x, _, _ in lower.values()) / len(joins)
-    shift = round((axis_resistors - axis_caps) / tech.ROUTING_PITCH_UM) * tech.ROUTING_PITCH_UM
+    shift_x = round((axis_caps - axis_resistors) / tech.ROUTING_PITCH_UM) * tech.ROUTING_PITCH_UM
+
+    # the channel as high as its tracks need, its upper edge on the plus pins; the trial gives
+    # only the track count, so its lower pins may stand at any depth below the channel
+    probe = [router.Pin(net, x + shift_x, "bottom", access - 10.0, layer) for net, (x, _, layer) in lower.items()]
+    trial = router.plan(probe + [router.Pin(net, x, "top", access, "TopMetal1") for net, (x, _, _) in upper.items()])
+    bottom = access - trial.height
+
+    # the rings abut, unless the resistors' wiring would then reach into the channel
+    ring_caps = _extent(layout, caps_cell, "Activ", caps_trans).bottom
+    ring_resistors = _extent(layout, resistors_cell, "Activ", RESISTORS_TRANS).top
+    wiring_resistors = _extent(layout, resistors_cell, "Metal2", RESISTORS_TRANS).top
+    shift_y = snap_down(min(ring_caps - ring_resistors, bottom - wiring_resistors))
+    resistors_trans = db.DCplxTrans(shift_x, shift_y) * RESISTORS_TRANS
 
     # every lower branch runs down to the deepest resistor pin, so that the branches match
+    lower = {net: router.find_pin(layout, resistors_cell, net, resistors_trans) for net in joins}
     deepest = min(y for _, y, _ in lower.values())
-    bottom = [router.Pin(net, x, "bottom", y, layer, end=deepest) for net, (x, y, layer) in lower.items()]
-
-    # the channel as high as its tracks need, the access points on its upper edge
-    trial = router.plan(bottom + [router.Pin(net, x + shift, "top", 0.0, "TopMetal1") for net, (x, _, _) in upper.items()])
-    access = snap_up(trial.height)
-    top = [router.Pin(net, x + shift, "top", access, "TopMetal1") for net, (x, _, _) in upper.items()]
-    routed = router.plan(bottom + top, bottom=0.0, top=access)
-
-    # the cap array above the access points, one TopMetal1 space past their pads
-    caps_bottom = snap_up(access + tech.rule("TM1_a") / 2 + tech.rule("TM1_b"))
-    caps_trans = db.DCplxTrans(1, CAPS_ANGLE, False, -caps_box.left + shift, -caps_box.bottom + caps_bottom)
-    return resistors_trans, caps_trans, routed, access
+    pins = [router.Pin(net, x, "bottom", y, layer, end=deepest) for net, (x, y, layer) in lower.items()]
+    pins += [router.Pin(net, x, "top", access, "TopMetal1") for net, (x, _, _) in upper.items()]
+    routed = router.plan(pins, bottom=bottom, top=access)
+    return resistors_trans, caps_trans, routed
 
 
 def draw(params, layout):
@@ -112,15 +127,9 @@ def draw(params, layout):
     caps_cell = params.caps.draw(layout)
     resistors_cell = params.resistors.draw(layout)
     dbu = layout.dbu
-    resistors_trans, caps_trans, routed, access = layout_plan(params, layout, caps_cell, resistors_cell)
+    resistors_trans, caps_trans, routed = layout_plan(params, layout, caps_cell, resistors_cell)
     cell.insert(db.DCellInstArray(caps_cell.cell_index(), caps_trans))
     cell.insert(db.DCellInstArray(resistors_cell.cell_index(), resistors_trans))
-
-    # TopMetal1 from each top-plate pin down to its access point in the channel
-    width = tech.rule("TM1_a")
-    for net in params.joins():
-        x, y, _ = router.find_pin(layout, caps_cell, net, caps_trans)
-        canvas.box("TopMetal1", x - width / 2, access - width / 2, x + width / 2, y)
 
     # the router, kept off the resistor bodies
     bodies = db.Region()
@@ -134,26 +143,15 @@ def draw(params, layout):
         piece = next(item for item in routed.pieces if item.net == net)
         canvas.text("Metal2", net, (piece.left + piece.right) / 2, routed.track_y[piece.name], purpose="text")
 
-    # the block's ring around everything, with the arrays' rings tied to it
-    content = db.Region()
-    for name in ("Metal1", "Metal2", "Metal3", "Metal5", "TopMetal1", "Activ", "pSD"):
-        content.insert(db.Region(cell.begin_shapes_rec(canvas.index(name))))
-    box = content.bbox().to_dtype(dbu)
-    inner = (snap_down(box.left - CLEARANCE), snap_down(box.bottom - CLEARANCE), snap_up(box.right + CLEARANCE), snap_up(box.top + CLEARANCE))
-    outer = ring.draw(canvas, "ptap", inner, params.bulk)
-    _, y, _ = router.find_pin(layout, resistors_cell, params.bulk, resistors_trans)
-    placed = resistors_cell.dbbox().transformed(resistors_trans)
-    canvas.box("Metal1", inner[0] - RING_MIDDLE, y - RING_MIDDLE, placed.left + 1.0, y + RING_MIDDLE)
-    _, y, _ = router.find_pin(layout, caps_cell, params.bulk, caps_trans)
-    placed = caps_cell.dbbox().transformed(caps_trans)
-    canvas.box("Metal1", placed.right - 1.0, y - RING_MIDDLE, inner[2] + RING_MIDDLE, y + RING_MIDDLE)
+    # rings that do not abut are tied on Metal1 at the axis
+    ring_caps = _extent(layout, caps_cell, "Activ", caps_trans)
+    ring_resistors = _extent(layout, resistors_cell, "Activ", resistors_trans)
+    if ring_resistors.top < ring_caps.bottom - 1e-6:
+        x = snap_down(ring_resistors.center().x)
+        canvas.box("Metal1", x - RING_MIDDLE, ring_resistors.top - RING_MIDDLE, x + RING_MIDDLE, ring_caps.bottom + RING_MIDDLE)
 
-    # ports over the arrays' own pins, and the bulk on the block's ring
+    # ports over the arrays' own pins
     for net in params.ports:
-        if net == params.bulk:
-            x, y = snap_down((inner[0] + inner[2]) / 2), inner[1] - RING_MIDDLE
-            canvas.pin("Metal1", net, x - 0.25, y - 0.25, x + 0.25, y + 0.25)
-            continue
         for child, trans in ((caps_cell, caps_trans), (resistors_cell, resistors_trans)):
             try:
                 _, _, metal, box = router.find_pin(layout, child, net, trans, box=True)
@@ -164,8 +162,10 @@ def draw(params, layout):
         else:
             raise router.RouterError(f"{params.name}: port {net} is on neither array")
 
-    margin = 0.5
-    boundary = (outer[0] - margin, outer[1] - margin, outer[2] + margin, outer[3] + margin)
-    canvas.box("prBoundary", *boundary)
-    cell.transform(db.Trans(-tech.to_dbu(boundary[0]), -tech.to_dbu(boundary[1])))
+    # the boundary holds both arrays' boundaries
+    boundary = db.DBox()
+    for child, trans in ((caps_cell, caps_trans), (resistors_cell, resistors_trans)):
+        boundary += _extent(layout, child, "prBoundary", trans)
+    canvas.box("prBoundary", boundary.left, boundary.bottom, boundary.right, boundary.top)
+    cell.transform(db.Trans(-tech.to_dbu(boundary.left), -tech.to_dbu(boundary.bottom)))
     return cell

@@ -10,7 +10,7 @@ import pytest
 
 import cells
 from cells import amp, miller_caps
-from protrace import amplifier, caparray, checks, devices, tech
+from protrace import amplifier, caparray, checks, devices, tech, wiring
 from protrace.inspect import inspect_gds
 from protrace.sizing import topology
 
@@ -18,6 +18,9 @@ ROOT = Path(__file__).resolve().parents[1]
 NAME = "miller_caps"
 PARAMS = cells.params(NAME)
 SWAPPED = ("CM2", "CM1", "CM2", "CM1")
+# the common-centroid form that the amplifier used before one unit per branch
+ABBA_MATCHED = ((("M1", 4), ("M2", 4)),)
+ABBA = "capacitors=(('CM1', 'M1', 'OUT', 4), ('CM2', 'M2', 'OUT', 4)), w=10, l=10, rows=None, common_centroid=True"
 
 GENERATOR = """
 import dataclasses
@@ -40,9 +43,14 @@ def run_generator(folder, setup):
     return subprocess.run(["klayout", "-zz", "-r", str(script)], cwd=ROOT, env=environment, capture_output=True, text=True, timeout=120)
 
 
-def judge(path):
-    results = checks.run_checks(inspect_gds(path, NAME), [dict(declared) for declared in PARAMS.matched])
+def judge(path, matched=PARAMS.matched):
+    declared = [dict(items) for items in matched]
+    results = checks.run_checks(inspect_gds(path, NAME), declared, unmatched=not declared)
     return {result.name: result for result in results}
+
+
+def passed(results):
+    return all(result.passed for result in results.values())
 
 
 def centroid(params, name):
@@ -57,9 +65,16 @@ def cap_array(units=(4, 4), rows=2, **changes):
 
 @pytest.fixture(scope="module")
 def built(tmp_path_factory):
-    """the product, a copy with its first two columns swapped and one without dummies, built in one klayout run"""
+    """the product, two rows per branch side by side, and the common-centroid form with its dummy
+    ring, without it and with its first two columns swapped, built in one klayout run"""
     folder = tmp_path_factory.mktemp("caparray")
-    changes = {"product": "", "swapped": f"columns={SWAPPED!r}", "bare": "dummies=0"}
+    changes = {
+        "product": "",
+        "rows": "capacitors=(('CM1', 'M1', 'OUT', 2), ('CM2', 'M2', 'OUT', 2)), w=10, l=10, rows=2",
+        "abba": f"{ABBA}, dummies=1",
+        "bare": f"{ABBA}, dummies=0",
+        "swapped": f"{ABBA}, dummies=1, columns={SWAPPED!r}",
+    }
     setup = "".join(f"build.write(dataclasses.replace(base, {change}), Path({str(folder / kind)!r}))\n" for kind, change in changes.items())
     run = run_generator(folder, setup)
     assert run.returncode == 0, run.stdout + run.stderr
@@ -79,14 +94,34 @@ def test_order_is_common_centroid(units, rows):
     assert centroid(params, "CA") == pytest.approx(centroid(params, "CB"))
 
 
-def test_miller_caps_columns_are_abba():
-    assert PARAMS.rows == 2
-    assert PARAMS.order() == ("CM1", "CM2", "CM2", "CM1")
+def test_miller_caps_are_one_unit_each_side_by_side():
+    assert PARAMS.rows == 1 and not PARAMS.common_centroid
+    assert PARAMS.order() == ("CM1", "CM2")
+    assert PARAMS.placement() == {(0, 0): "CM1", (1, 0): "CM2"}
+    assert PARAMS.matched == ()
+    assert PARAMS.twins == (("M1", "M2"),)
+
+
+@pytest.mark.parametrize("units, rows, order", [
+    ((1, 1), 1, ("CA", "CB")), ((2, 2), 1, ("CA", "CA", "CB", "CB")), ((2, 2), 2, ("CA", "CB")), ((3, 3), 3, ("CA", "CB")),
+])
+def test_side_by_side_gives_each_capacitor_one_half(units, rows, order):
+    params = cap_array(units, rows, common_centroid=False, dummies=0)
+    assert params.order() == order
+    assert params.matched == () and params.twins == (("PA", "PB"),)
+
+
+def test_abba_columns_in_common_centroid():
+    params = cap_array((4, 4), None)
+    assert params.rows == 2
+    assert params.order() == ("CA", "CB", "CB", "CA")
+    assert params.matched == ((("PA", 4), ("PB", 4)),)
 
 
 def test_dummy_ring_is_one_unit_wide():
-    sites = PARAMS.placement()
-    columns, rows = len(PARAMS.order()), PARAMS.rows
+    params = cap_array((4, 4), 2)
+    sites = params.placement()
+    columns, rows = len(params.order()), params.rows
     dummies = [site for site, key in sites.items() if key == caparray.DUMMY]
     assert len(dummies) == (columns + 2) * (rows + 2) - columns * rows
     assert {column for column, _ in dummies} == set(range(-1, columns + 1))
@@ -104,7 +139,7 @@ def test_spice_unit_counts_equal_the_parameters():
     assert not re.search(r"\bm\s*=", netlist)
     for item in PARAMS.capacitors:
         units = [words for words in instances if words[1:3] == [item.plus, item.minus]]
-        assert [words[0] for words in units] == [f"X{item.name}_{index}" for index in range(1, item.units + 1)]
+        assert [words[0] for words in units] == caparray.instance_names(item.name, item.units)
     dummies = [words for words in instances if words[0].startswith("XDUM")]
     assert len(dummies) == sum(key == caparray.DUMMY for key in PARAMS.placement().values())
     assert all(words[1:3] == [PARAMS.ring_net] * 2 for words in dummies)
@@ -117,12 +152,12 @@ def test_spice_holds_the_amplifier_units():
     assert ours == theirs
 
 
-@pytest.mark.parametrize("units, rows", [(6, 3), (2, 1)])
+@pytest.mark.parametrize("units, rows", [(6, 3), (2, 2), (1, 1)])
 def test_a_sizing_change_reaches_the_cell(units, rows):
     sizing = topology.build(amp.TRANSISTORS, (8, 12, units), amp.NULLING_RESISTOR)
     params = miller_caps.params(sizing)
     assert (params.w, params.l, params.rows) == (8, 12, rows)
-    assert params.matched == ((("M1", units), ("M2", units)),)
+    assert params.order() == ("CM1",) * (units // rows) + ("CM2",) * (units // rows)
     assert [line for line in params.spice().splitlines() if line.startswith("XCM")] == \
         [line for line in amplifier.spice(sizing).splitlines() if line.startswith("XCM")]
 
@@ -136,6 +171,12 @@ def test_capacitance_by_hand():
     assert cap_array((4, 4)).capacitance() == {"CA": pytest.approx(expected), "CB": pytest.approx(expected)}
 
 
+def test_one_unit_by_hand():
+    # one 20 um by 20 um unit per branch at 1.5 fF/um2: 600 fF
+    assert cap_array((1, 1), 1, w=20.0, l=20.0, common_centroid=False, dummies=0).capacitance() == \
+        {"CA": pytest.approx(600e-15), "CB": pytest.approx(600e-15)}
+
+
 def test_miller_caps_capacitance_follows_the_sizing():
     area = 1.5e-15
     expected = {item.name: item.units * item.w * item.l * area for item in miller_caps.members()}
@@ -145,11 +186,17 @@ def test_miller_caps_capacitance_follows_the_sizing():
 # bad input
 
 BAD = {
-    "units": ({"capacitors": (("CM1", "M1", "OUT", 3), ("CM2", "M2", "OUT", 3)), "rows": None},
+    "units": ({"capacitors": (("CM1", "M1", "OUT", 3), ("CM2", "M2", "OUT", 3)), "rows": None, "common_centroid": True},
               "miller_caps: CM1 units = 3 and CM2 units = 3 cannot be placed in common centroid in any number of rows"),
     "size": ({"w": 1.0}, "miller_caps: unit cap_cmim: w = 1 um is below the kit's minimum of 1.14 um (cmim_minLW)"),
+    "area": ({"w": 80.0, "l": 80.0}, "miller_caps: unit cap_cmim: 80 x 80 um is above the kit's largest MIM area of 5625 um2 (MIM.g)"),
     "ratio": ({"capacitors": (("CM1", "M1", "OUT", 8), ("CM2", "M2", "OUT", 0))},
               "miller_caps: capacitor CM2 has units = 0; every capacitor needs at least one unit"),
+    "halves": ({"capacitors": (("CM1", "M1", "OUT", 2), ("CM2", "M2", "OUT", 1))},
+               "miller_caps: side by side, CM1 (units = 2) and CM2 (units = 1) must have equal units"),
+    "dummies": ({"dummies": 1}, "miller_caps: dummies = 1 needs common_centroid = True; side by side the array has no dummies"),
+    "columns": ({"columns": ("CM2", "CM1")}, "miller_caps: columns need common_centroid = True"),
+    "form": ({"common_centroid": "yes"}, "miller_caps: common_centroid = 'yes' must be True or False"),
 }
 
 
@@ -158,7 +205,7 @@ def test_bad_input_is_refused(case):
     change, message = BAD[case]
     with pytest.raises(ValueError) as error:
         dataclasses.replace(PARAMS, **change)
-    assert str(error.value) == message
+    assert str(error.value).startswith(message)
 
 
 @pytest.mark.parametrize("case", BAD)
@@ -188,6 +235,11 @@ def test_rows_that_break_the_centroid_are_refused(units, rows, message):
         cap_array(units, rows)
 
 
+def test_rows_that_split_a_unit_side_by_side_are_refused():
+    with pytest.raises(ValueError, match="capacitor CA has units = 3, no whole number of columns of rows = 2, which cannot be placed side by side"):
+        cap_array((3, 3), 2, common_centroid=False, dummies=0)
+
+
 def test_bottom_plates_need_one_net():
     with pytest.raises(ValueError, match="minus must be one net"):
         caparray.CapArrayParams(NAME, 10, 10, (("CA", "PA", "N1", 4), ("CB", "PB", "N2", 4)))
@@ -197,18 +249,47 @@ def test_bottom_plates_need_one_net():
 
 def test_product_passes_the_own_checks(built):
     results = judge(built["product"] / "gds" / f"{NAME}.gds")
-    assert all(result.passed for result in results.values()), [result.line() for result in results.values()]
+    assert passed(results), [result.line() for result in results.values()]
+    assert results["ring"].details["inside"]["ptap"] == 2
 
 
-def test_array_without_dummies_passes_the_own_checks(built):
-    results = judge(built["bare"] / "gds" / f"{NAME}.gds")
-    assert all(result.passed for result in results.values()), [result.line() for result in results.values()]
+def test_product_wires_both_top_plates_alike(built):
+    found = wiring.net_wiring(inspect_gds(built["product"] / "gds" / f"{NAME}.gds", NAME))
+    assert wiring.compare_matched(found, PARAMS.twins) == []
+    assert found["M1"]["vias"] == {"Vmim": 225}
+
+
+def test_product_keeps_no_dummy(built):
+    netlist = (built["product"] / "spice" / f"{NAME}.spice").read_text()
+    assert "XDUM" not in netlist
+    layout = db.Layout()
+    layout.read(str(built["product"] / "gds" / f"{NAME}.gds"))
+    assert db.Region(layout.cell(NAME).begin_shapes_rec(layout.layer(*tech.layer("MIM")))).count() == 2
+
+
+def test_two_rows_side_by_side_pass_the_own_checks(built):
+    path = built["rows"] / "gds" / f"{NAME}.gds"
+    results = judge(path)
+    assert passed(results), [result.line() for result in results.values()]
+    assert wiring.compare_matched(wiring.net_wiring(inspect_gds(path, NAME)), PARAMS.twins) == []
+
+
+def test_common_centroid_with_dummies_passes_the_own_checks(built):
+    results = judge(built["abba"] / "gds" / f"{NAME}.gds", ABBA_MATCHED)
+    assert passed(results), [result.line() for result in results.values()]
+    assert results["ring"].details["inside"]["ptap"] == 24
+    assert (built["abba"] / "spice" / f"{NAME}.spice").read_text().count("XDUM") == 16
+
+
+def test_common_centroid_without_dummies_passes_the_own_checks(built):
+    results = judge(built["bare"] / "gds" / f"{NAME}.gds", ABBA_MATCHED)
+    assert passed(results), [result.line() for result in results.values()]
     netlist = (built["bare"] / "spice" / f"{NAME}.spice").read_text()
     assert "XDUM" not in netlist
 
 
 def test_swapped_columns_fail_the_centroid_check(built):
-    results = judge(built["swapped"] / "gds" / f"{NAME}.gds")
+    results = judge(built["swapped"] / "gds" / f"{NAME}.gds", ABBA_MATCHED)
     assert not results["centroid"].passed
     assert "worst offset" in results["centroid"].message
     assert results["ring"].passed and results["pin"].passed
@@ -227,5 +308,5 @@ def test_missing_ring_side_fails_the_ring_check(built, tmp_path):
 
     results = judge(edited)
     assert not results["ring"].passed
-    assert results["ring"].message.startswith(f"{len(PARAMS.placement())} of {len(PARAMS.placement())} device bodies")
+    assert results["ring"].message.startswith("2 of 2 device bodies")
     assert results["centroid"].passed
