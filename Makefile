@@ -39,6 +39,10 @@ build/report/%.json: build/gds/%.gds build/gds/%.matched
 build/kitlvs/%.json: build/gds/%.gds build/cdl/%.cdl protrace/kitlvs.py protrace/cdl.py
 	$(PYTHON) -m protrace.kitlvs --cell $* --gds $< --cdl build/cdl/$*.cdl --run-dir build/kitlvs/$* --report $@
 
+# sign-off's extracted netlist, on which the tests compare the coupling of twin nets
+build/extracted/%.spice: build/gds/%.gds build/spice/%.spice
+	signoff extract signoff/amp.toml $*
+
 views: all
 	mkdir -p views/spice views/lef views/cdl
 	cp $(CELLS:%=build/spice/%.spice) build/spice/amp.spice views/spice/
@@ -48,7 +52,7 @@ views: all
 	mkdir -p protrace/sizing/tables
 	cp $(GMID_TABLES) protrace/sizing/tables/
 
-test: all
+test: all $(CELLS:%=build/extracted/%.spice)
 	$(PYTHON) -m pytest -q
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending

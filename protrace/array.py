@@ -130,7 +130,9 @@ class UnitShape:
         activ = max(canvas.shapes_um(cell, "Activ"), key=lambda box: (box[2] - box[0]) * (box[3] - box[1]))
         self.width, self.height = activ[2] - activ[0], activ[3] - activ[1]
         self.fingers = [(box[0], box[2]) for box in canvas.shapes_um(cell, "GatPoly")]
-        self.strips = [(box[0] + box[2]) / 2 for box in canvas.shapes_um(cell, "Metal1")]
+        metal = canvas.shapes_um(cell, "Metal1")
+        self.strips = [(box[0] + box[2]) / 2 for box in metal]
+        self.strip_width = min(box[2] - box[0] for box in metal)
         if len(self.strips) != len(self.fingers) + 1:
             raise devices.DeviceError(f"{cell.name}: {len(self.strips)} strips for {len(self.fingers)} fingers")
 
@@ -176,8 +178,8 @@ def _lanes(params, row):
 
 
 def twin_groups(matched, gates=()):
-    """nets of one matched set that must be wired alike: equal declared counts, and no gate net
-    (a diode-connected reference carries its gate wiring too)"""
+    """nets of one matched set that must be wired alike: equal declared counts, and none of the
+    given gate nets (a diode-connected reference carries its gate wiring too)"""
     groups = []
     for declared in matched:
         by_count = {}
@@ -189,33 +191,134 @@ def twin_groups(matched, gates=()):
     return groups
 
 
+def references(params):
+    """gate nets that are also a drain or source in the array: the diode-connected references"""
+    ends = {net for group in params.groups for net in (group.drain, group.source)}
+    return {group.gate for group in params.groups if group.gate in ends}
+
+
 def twins(params):
-    """pairs of twin nets of an array, in declared order"""
-    gates = {group.gate for group in params.groups}
-    return [pair for nets in twin_groups(params.matched, gates) for pair in zip(nets[0::2], nets[1::2])]
+    """pairs of twin nets of an array, in declared order, then the gates of each twin pair where
+    they differ and are no reference (the inputs of a differential pair)"""
+    diodes = references(params)
+    pairs = [pair for nets in twin_groups(params.matched, diodes) for pair in zip(nets[0::2], nets[1::2])]
+    inputs = []
+    for first, second in pairs:
+        gates = [{group.gate for group in params.groups if group.drain == net} for net in (first, second)]
+        if all(len(found) == 1 for found in gates):
+            pair = (*gates[0], *gates[1])
+            if pair[0] != pair[1] and not set(pair) & diodes and pair not in inputs:
+                inputs.append(pair)
+    return pairs + inputs
+
+
+def images(params):
+    """net -> its mirror image: twins swap, and so do the other nets of two groups of one device
+    that hang on twins the same way (the cascode drains above the two sides of a mirror)"""
+    image = {}
+    for first, second in twins(params):
+        image[first], image[second] = second, first
+    grown = True
+    while grown:
+        grown = False
+        for one in params.groups:
+            for two in params.groups:
+                if params.unit_device(one.key) != params.unit_device(two.key):
+                    continue
+                ends = [(getattr(one, pin), getattr(two, pin)) for pin in ("drain", "gate", "source")]
+                ends = [(net, other) for net, other in ends if net != other]
+                if not any(image.get(net) == other for net, other in ends):
+                    continue
+                if all(image.get(net, other) == other and image.get(other, net) == net for net, other in ends):
+                    for net, other in ends:
+                        if net not in image:
+                            image[net], image[other] = other, net
+                            grown = True
+    return image
 
 
 def order_lane(params, nets, shield=None):
-    """tracks in mirror order: twin pairs innermost, the other matched nets beside them, and a
-    net of no matched set (the shield) at both ends, so that each matched net sees the same
-    neighbours at the same spacing as its twin"""
+    """tracks in mirror order. Twin pairs are nested with the first pair innermost, and a shield
+    track at both sides closes the block; a net and its image (the cascode drains of the two
+    sides) stand just outside the shields, one at each side, and every other net at the side of
+    the first track, so that each twin sees the same neighbours as its twin. The shield is the
+    given net, or the first net of no matched set; without one, the images close the block. A
+    lane without twins keeps its matched nets between two shield tracks"""
     matched = [spec.partition("/")[0] for declared in params.matched for spec, _ in declared]
-    present = [net for net in nets if net in matched]
-    if not present:
-        return list(nets)
+    image = images(params)
     pairs = [pair for pair in twins(params) if pair[0] in nets and pair[1] in nets]
-    paired = {net for pair in pairs for net in pair}
-    single = [net for net in present if net not in paired]
-    middle = [first for first, _ in reversed(pairs)] + [second for _, second in pairs]
-    lane = single[: len(single) // 2] + middle + single[len(single) // 2:]
-    others = [net for net in nets if net not in matched]
+    mirrored = [(net, image[net]) for net in nets if image.get(net) in nets and nets.index(net) < nets.index(image[net])]
+    mirrored = [pair for pair in mirrored if pair not in pairs and pair[::-1] not in pairs]
+    paired = {net for pair in pairs + mirrored for net in pair}
+    if not paired and not any(net in matched for net in nets):
+        return list(nets)
+    others = [net for net in nets if net not in matched and net not in paired]
     if shield is None and others:
         shield = others[0]
-    if shield in others:
-        lane = [net for net in others if net != shield] + [shield] + lane + [shield]
-    else:
-        lane = others + lane
-    return lane
+    if shield not in others:
+        shield = None
+    single = [net for net in nets if net in matched and net not in paired]
+    outside = [net for net in others if net != shield]
+    if not pairs:
+        return outside + ([shield] + single + [shield] if shield else single)
+    outside += single
+    block = [first for first, _ in reversed(pairs)] + [second for _, second in pairs]
+    if shield is not None:
+        block = [shield] + block + [shield]
+    return outside + [first for first, _ in reversed(mirrored)] + block + [second for _, second in mirrored]
+
+
+def order_gates(params, nets, rows, row):
+    """gate tracks of one row of a class. Twin gates (the inputs of a pair) alternate their
+    order from row to row when the class has an even number of rows, so that each is as often
+    next to the units as next to the row below; with an odd number the ring net takes a track
+    between them"""
+    if not any(set(pair) <= set(nets) for pair in twins(params)):
+        return list(nets)
+    lane = order_lane(params, nets)
+    if rows % 2 == 0:
+        return lane[::-1] if row % 2 else lane
+    return lane[: len(lane) // 2] + [params.ring_net] + lane[len(lane) // 2:]
+
+
+def strip_nets(params, key, device):
+    """the nets of a unit's source and drain strips, left to right"""
+    drain, _, source = params.unit_nets(key)
+    return [source if index % 2 == 0 else drain for index in range(device.ng + 1)]
+
+
+def middle_shield(params, row):
+    """whether a row needs a ring net strip between its two middle units: both ends of the row
+    show one net to the dummies, and the two middle units show its image to each other (the
+    cascode sources of mirror_sum_n)"""
+    units = [(key, device) for key, device in row if key != DUMMY]
+    if not units or len(units) % 2:
+        return False
+    nets = [strip_nets(params, key, device) for key, device in units]
+    half = len(nets) // 2
+    outer, middle = {nets[0][0], nets[-1][-1]}, {nets[half - 1][-1], nets[half][0]}
+    if len(outer) != 1 or len(middle) != 1:
+        return False
+    return images(params).get(outer.pop()) == middle.pop()
+
+
+def _classes(placement):
+    return [frozenset(device for key, device in row if key != DUMMY) for row in placement]
+
+
+def row_lanes(params):
+    """(gate tracks, source and drain tracks) of every row, each lane from the track nearest the
+    units outward; rows of one device class share their lanes, so that a matched net has a
+    track in each"""
+    placement = params.placement()
+    raw = [_lanes(params, row) for row in placement]
+    classes = _classes(placement)
+    lanes = []
+    for index, kind in enumerate(classes):
+        gate_nets = list(dict.fromkeys(net for other, (nets, _) in zip(classes, raw) if other == kind for net in nets))
+        sd_nets = list(dict.fromkeys(net for other, (_, nets) in zip(classes, raw) if other == kind for net in nets))
+        lanes.append((order_gates(params, gate_nets, classes.count(kind), classes[:index].count(kind)), order_lane(params, sd_nets)))
+    return lanes
 
 
 def _draw_row(canvas, params, shapes, size, row_index, row, base, lanes, frame, tracks, dummy_bars):
@@ -236,8 +339,11 @@ def _draw_row(canvas, params, shapes, size, row_index, row, base, lanes, frame, 
 
     x = 0.0
     implants = []
+    middle = len(row) // 2 if middle_shield(params, row) else None
     for position, (key, device) in enumerate(row):
         unit_cell, unit = shapes[device]
+        if position == middle:
+            x = _draw_shield(canvas, params, size, shapes, row, x, base, tracks)
         canvas.place(unit_cell, x, base)
         drain, gate, source = params.unit_nets(key)
         for lo, bottom, hi, top in canvas.shapes_um(unit_cell, "pSD"):
@@ -290,11 +396,40 @@ def _draw_row(canvas, params, shapes, size, row_index, row, base, lanes, frame, 
     return row_top + size.track * (1 + max(1, gate_depth)), x
 
 
+def _draw_shield(canvas, params, size, shapes, row, x, base, tracks):
+    """a ring net strip between the two middle units, as far from each as a dummy stands from
+    the end unit and as long as a dummy's strips, tied to the nearest ring net track below the
+    row; returns the x of the next unit"""
+    left, right = (shapes[device][1] for _, device in row[len(row) // 2 - 1:len(row) // 2 + 1])
+    step = size.pitch(left) - left.strips[-1] + right.strips[0]
+    centre = x - size.pitch(left) + left.strips[-1] + step
+    ties = [(level, key) for key, (net, level, _) in tracks.items() if net == params.ring_net and level < base]
+    if not ties:
+        raise devices.DeviceError(f"{params.name}: no {params.ring_net} track below the row to tie the middle shield to")
+    level, _ = max(ties)
+
+    # the tie crosses every lane between that track and the row, with their strips and stubs
+    lanes = {key[:2] for key, (_, other, _) in tracks.items() if level <= other < base}
+    crossed = [(net, strip) for key, (net, _, strips) in tracks.items() if key[:2] in lanes for strip in strips]
+    if any(net != params.ring_net and abs(strip - centre) < size.wide + tech.rule("M1_b") for net, strip in crossed):
+        raise devices.DeviceError(f"{params.name}: the middle shield at x = {centre:.3f} um is too close to a strip it crosses")
+
+    top = base + size.dummy_bar(shapes[row[0][1]][1])[1]
+    canvas.box("Metal1", centre - left.strip_width / 2, level, centre + left.strip_width / 2, top)
+    canvas.box("Metal1", centre - size.wide / 2, level - size.pad, centre + size.wide / 2, level + size.pad)
+    _via(canvas, "Via1", centre, level, size.cut)
+    return x + step
+
+
 def _draw_tracks(canvas, params, size, tracks, units_right, shield):
     """metal2 tracks, all over one span, with the pins at their left end; a net on several tracks
     meets on a metal3 spine at the right, and the spines stand in mirror order like the tracks"""
     names = [net for net, _, _ in tracks.values()]
     spine_nets = [net for net in dict.fromkeys(names) if names.count(net) > 1]
+
+    # a net whose image has a spine gets one too, so that the two couple alike
+    image = images(params)
+    spine_nets += [net for net in dict.fromkeys(names) if net not in spine_nets and image.get(net) in spine_nets]
     start = snap_up(units_right + 0.25)
     spine_x = {}
     for index, net in enumerate(order_lane(params, spine_nets, shield)):
@@ -312,10 +447,22 @@ def _draw_tracks(canvas, params, size, tracks, units_right, shield):
             canvas.pin("Metal2", net, pin_x - 0.25, level - half, pin_x + 0.25, level + half)
             pinned.add(net)
         canvas.box("Metal2", left, level - half, right, level + half)
-    for net, xs in spine_x.items():
+    spans = {}
+    for net in spine_x:
         levels = [level for name, level, _ in tracks.values() if name == net]
+        spans[net] = (min(levels), max(levels))
+
+    # twins on alternating tracks, or a net and its image on tracks of different rows, reach
+    # different ends, so both spines take the span of the two to cross the same tracks
+    for first, second in image.items():
+        if first in spans and second in spans:
+            (low, high), (other_low, other_high) = spans[first], spans[second]
+            if abs((high - low) - (other_high - other_low)) > tech.GRID_UM / 2:
+                spans[first] = spans[second] = (min(low, other_low), max(high, other_high))
+    for net, xs in spine_x.items():
+        low, high = spans[net]
         for x in xs:
-            canvas.box("Metal3", x - half, min(levels) - size.pad, x + half, max(levels) + size.pad)
+            canvas.box("Metal3", x - half, low - size.pad, x + half, high + size.pad)
     return pinned, left
 
 
@@ -330,15 +477,9 @@ def draw(params, layout):
                 shapes[device] = (unit_cell, UnitShape(canvas, unit_cell))
     size = Dimensions()
 
-    # rows of one device class share their lanes, so that a matched net has a track in each
     placement = params.placement()
-    raw = [_lanes(params, row) for row in placement]
-    classes = [frozenset(device for key, device in row if key != DUMMY) for row in placement]
-    lanes = []
-    for index, kind in enumerate(classes):
-        gate_nets = list(dict.fromkeys(net for other, (nets, _) in zip(classes, raw) if other == kind for net in nets))
-        sd_nets = list(dict.fromkeys(net for other, (_, nets) in zip(classes, raw) if other == kind for net in nets))
-        lanes.append((gate_nets, order_lane(params, sd_nets)))
+    classes = _classes(placement)
+    lanes = row_lanes(params)
     frame = (
         max(shapes[device][1].height for row in placement for _, device in row),
         max(len(gate_nets) for gate_nets, _ in lanes),
@@ -349,7 +490,13 @@ def draw(params, layout):
     for row_index, row in enumerate(placement):
         base, end = _draw_row(canvas, params, shapes, size, row_index, row, base, lanes[row_index], frame, tracks, dummy_bars)
         right = max(right, end)
-    shields = [nets[0] for _, nets in lanes if nets and nets[0] == nets[-1] and len(nets) > 1]
+
+    # alternating gate lanes need the same track below them in every row. The rows above the
+    # first have the top source and drain track of the row below, so the first row gets one
+    gate_nets, sd_nets = lanes[0]
+    if classes.count(classes[0]) % 2 == 0 and any(set(pair) <= set(gate_nets) for pair in twins(params)):
+        tracks[(0, 0, frame[1])] = (sd_nets[-1], -size.track * (frame[1] + 1), [])
+    shields = [net for _, nets in lanes for net in nets if nets.count(net) > 1]
     pinned, left = _draw_tracks(canvas, params, size, tracks, right, shields[0] if shields else None)
 
     # guard ring around everything drawn so far

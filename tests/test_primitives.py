@@ -16,6 +16,7 @@ from protrace.sizing import sweep
 ROOT = Path(__file__).resolve().parents[1]
 MIRRORS = [item.name for item in amp.PARAMS.primitives if item.form == "mirror"]
 ROWS = [item.name for item in amp.PARAMS.primitives if item.form == "row"]
+ARRAYS = [item.name for item in amp.PARAMS.primitives if item.form in ("pair", "mirror", "row")]
 
 
 def instances(text):
@@ -171,8 +172,9 @@ def test_one_to_three_ratio(tmp_path):
 # matched nets as mirror images
 
 def twin_pairs(params):
-    gates = {group.gate for group in params.array().groups} if hasattr(params, "array") else ()
-    return array.twin_groups(params.matched, gates)
+    if hasattr(params, "array"):
+        return array.twins(params.array())
+    return array.twin_groups(params.matched)
 
 
 @pytest.mark.parametrize("name", cells.CELLS)
@@ -186,8 +188,16 @@ def test_matched_nets_are_wired_alike(name):
 
 
 def test_pairs_have_twins():
-    assert twin_pairs(cells.params("pair_hvn")) == [cells.params("pair_hvn").drains]
+    pair = cells.params("pair_hvn")
+    assert twin_pairs(pair) == [pair.drains, pair.inputs]
     assert ("F1", "F2") in twin_pairs(cells.params("mirror_bias_p"))
+
+
+def test_reference_gates_are_no_twins():
+    # D is the cascode drain above G1 and the gate of both mirror sides
+    mirror = cells.params("mirror_sum_n").array()
+    assert array.twins(mirror) == [("G1", "G2")]
+    assert array.images(mirror) == {"G1": "G2", "G2": "G1", "D": "B", "B": "D"}
 
 
 # generator faults on copies
@@ -249,10 +259,37 @@ def test_lane_order_is_a_mirror_image():
     pair = cells.params("pair_hvn").array()
     assert array.order_lane(pair, ["STN", "F1", "F2"]) == ["STN", "F1", "F2", "STN"]
     bias = cells.params("mirror_bias_p").array()
-    lane = array.order_lane(bias, ["VDD", "PB", "STP", "NC", "NAB", "F1", "F2"])
-    assert lane[0] == lane[-1] == "VDD"
-    middle = lane[1:-1]
-    for first, second in (("F1", "F2"), ("NC", "NAB")):
-        assert middle.index(first) + middle.index(second) == len(middle) - 1
+    assert array.order_lane(bias, ["VDD", "PB", "STP", "NC", "NAB", "F1", "F2"]) == ["PB", "STP", "VDD", "F1", "NC", "NAB", "F2", "VDD"]
+    mirror = cells.params("mirror_sum_n").array()
+    assert array.order_lane(mirror, ["G1", "D", "G2", "B"]) == ["D", "G1", "G2", "B"]
+    assert array.order_lane(mirror, ["D", "VSS", "G1", "G2", "B"]) == ["D", "VSS", "G1", "G2", "VSS", "B"]
     row = cells.params("row_output_p").array()
     assert array.order_lane(row, ["VDD", "OUT"]) == ["VDD", "OUT"]
+
+
+@pytest.mark.parametrize("name", ARRAYS)
+def test_middle_shield_stands_where_the_dummies_have_no_image(name):
+    # the cascode row of mirror_sum_n shows G1 to both dummies and G2 to itself in the middle
+    params = cells.params(name).array()
+    shielded = [array.middle_shield(params, row) for row in params.placement()]
+    assert shielded == ([False, True] if name == "mirror_sum_n" else [False] * len(shielded))
+
+
+def test_input_tracks_are_a_mirror_image():
+    assert [gates for gates, _ in array.row_lanes(cells.params("pair_hvn").array())] == [["INN", "VSS", "INP"]]
+    assert [gates for gates, _ in array.row_lanes(cells.params("pair_hvp").array())] == [["INN", "INP"], ["INP", "INN"]]
+
+
+def neighbours(lane, net):
+    return {lane[index + step] for index, name in enumerate(lane) if name == net for step in (-1, 1) if 0 <= index + step < len(lane)}
+
+
+@pytest.mark.parametrize("name", ARRAYS)
+def test_twins_have_mirrored_neighbours(name):
+    params = cells.params(name).array()
+    image = array.images(params)
+    for lanes in array.row_lanes(params):
+        for lane in lanes:
+            for first, second in array.twins(params):
+                if first in lane:
+                    assert {image.get(net, net) for net in neighbours(lane, first)} == neighbours(lane, second), lane
