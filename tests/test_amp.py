@@ -1,5 +1,6 @@
 import concurrent.futures
 import dataclasses
+import json
 import re
 from pathlib import Path
 
@@ -299,3 +300,16 @@ def test_a_startup_device_too_narrow_gives_too_little_kick():
     )
     with pytest.raises(amp.SizingError, match="start-up device gives"):
         amp.check_startup(dataclasses.replace(PARAMS, transistors=narrow))
+
+
+def test_sizing_tables_name_the_least_headroom_and_the_measured_margin():
+    from protrace.sizing import doc
+
+    report = json.loads((ROOT / "build/sizing/amp.json").read_text())
+    figures = {("phase_margin", f"{corner} vcm={vcm}"): 60.0 + index for index, (corner, vcm) in
+               enumerate((corner, vcm) for corner in amp.CORNERS for vcm in ("0.6", "1.65", "2.7"))}
+    text = doc.render(report, figures, "a run", "the fault")
+    headroom = text[text.index("Headroom"):text.index("Phase margin")]
+    least = min(report["headroom"]["fast_cold"]["0.6"], key=lambda unit: unit["headroom_v"])
+    assert f"{least['device']} {least['headroom_v'] * 1e3:.0f}" in headroom
+    assert "     - 68.0\n" in text

@@ -61,10 +61,10 @@ def render(report, figures, run, halved):
     )
     rows = []
     for corner in amp.CORNERS:
-        for vcm, figures in report["headroom"][corner].items():
+        for vcm, units in report["headroom"][corner].items():
             least = {}
-            for figure in figures:
-                least.setdefault(figure["device"], figure["headroom_v"])
+            for unit in units:
+                least.setdefault(unit["device"], unit["headroom_v"])
             ranked = sorted(least.items(), key=lambda item: item[1])[:2]
             rows.append([corner, vcm] + [f"{device} {value * 1e3:.0f}" for device, value in ranked])
     out.append(table(["Corner", "vcm (V)", "Least (mV)", "Next (mV)"], rows))
