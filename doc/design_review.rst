@@ -16,12 +16,12 @@ A design review of the architecture came before any design work. It worked by re
      - Follower at 2.7 V common mode. The cut-off PMOS pair hands its tail to the NMOS pair, whose devices then draw more than the 20 uA top sources supply, so the cascode branches starve and the output branch can rest at zero current.
      - serious
      - Each fixed summing source carries the largest input-device current after the hand-over plus its branch current: 12 uA tails and 34 uA sources, 190 uA in total.
-     - The gbw and phase_margin rows at 0.6 V and 2.7 V on the schematic, the sizing code's refusal of a top source that leaves 10 uA or less at any corner, and the cmsweep bench at every corner, run by sign-off through the project's own stretch row and held above 10 uA by a goal (12.1 uA at slow_hot on the schematic), and again in the test suite. The tails are 12.5 uA and the sources 40 uA. Simulation found a second way into the starved state, through both current switches at once, which the start-up device MSU closes and the latch bench covers.
+     - The gbw and phase_margin rows at 0.6 V and 2.7 V on the schematic, the sizing code's refusal of a top source that leaves 10 uA or less at any corner, and the cmsweep bench at every corner, run by sign-off through the project's own stretch row and held above 10 uA by a goal (12.2 uA at slow_hot on the schematic), and again in the test suite. The tails are 12.5 uA and the sources 40 uA. Simulation found a second way into the starved state, through both current switches at once, which the start-up device MSU closes and the latch bench covers.
    * - R2
      - Fast_cold at 2.7 V. Input gm counted for one pair, nulling resistors at half the value, and the folding-node pole left out of the budget give 51 to 53 degrees of phase margin.
      - serious
-     - Gm is budgeted for both pairs and after the hand-over, the Miller capacitance is 1.2 pF, each nulling resistor is 1/gm of the output device it wraps, and the folding poles sit above 350 MHz.
-     - The phase_margin row at fast_cold and 2.7 V (64.1 degrees on the schematic), and the sizing estimate (59.7 degrees) compared with the loop bench there in the test suite.
+     - Gm is budgeted for both pairs and after the hand-over, the Miller capacitance is 1.2 pF, each nulling resistor is at least 1/gm of the output device it wraps (2.5/gm in the present sizing), and the folding poles sit above 350 MHz.
+     - The phase_margin row at fast_cold and 2.7 V (68.8 degrees on the schematic), and the sizing estimate (71.4 degrees) compared with the loop bench there in the test suite.
    * - R3
      - A PMOS cell in an ntap ring drawn like the kit's ntap1 (no nSD). A ring check that looks for nSD fails every PMOS cell, and nSD may not be drawn outside rhigh.
      - serious
@@ -51,7 +51,7 @@ A design review of the architecture came before any design work. It worked by re
      - With the first budget, halving the Miller capacitance left 60 to 67 degrees of phase margin, so the planted fault would not be caught.
      - minor
      - The sizing code reports phase margin with the nominal and the halved capacitance at every corner and common mode.
-     - That report (31 degrees estimated with the halved capacitance at fast_cold and 2.7 V) and the halved_miller_cap fault, which sign-off's phase_margin row catches on the schematic at 33.7 degrees.
+     - That report (40.9 degrees estimated with the halved capacitance at fast_cold and 2.7 V) and the halved_miller_cap fault, which sign-off's phase_margin row catches on the schematic at 32.9 degrees.
    * - R9
      - An rppd array of two resistors placed ABAB. The centroids lie a unit pitch apart, but a centroid check that finds units only as GatPoly over Activ sees no device and passes, and a ring check with no gate to test passes a resistor outside its ring. A cap_cmim array escapes in the same way.
      - serious

@@ -48,9 +48,9 @@ The router writes no figures of its own. Each cell's report reads the drawn leng
 comp
 ----
 
-comp holds both Miller branches of the amplifier. miller_caps is turned by 90 degrees so that the top-plate pins of CM1 and CM2 face the channel below it, and nulling_resistors is turned over so that its row of matched ends faces the channel above it. Their axes line up, so that M1 and M2 are mirror images. TopMetal1 runs from each top-plate pin down to an access point in the channel, where the branch's cuts reach it. The branches to the resistor pins all run down to the deeper of the two, so that both nets carry equal Metal3. A ptap ring on VSS surrounds the block, and the rings of the two arrays are tied to it on Metal1. Apart from the router's wires, comp draws only these TopMetal1 leads and Metal1 ties.
+comp holds both Miller branches of the amplifier. miller_caps is placed as drawn, with the top-plate pins of CM1 and CM2 on its lower ring side, and nulling_resistors is turned over below it so that its row of matched ends faces up and the two ptap rings abut. The channel's track runs over the abutting ring sides, and its branches land on the cap array's pins and on the resistor array's matched ends. The two arrays share one axis, so that M1 and M2 are mirror images. comp draws no ring of its own, because every body already lies in the ring of its array and the abutting rings join VSS, and apart from the router's wires it draws nothing.
 
-The figures below are from ``signoff run signoff/amp.toml`` (sign-off 1.6c) at commit 0382699, where comp passed drc, lvs, pex, lef and rebuilt and the open_router_segment fault was caught by lvs.
+The figures below are from ``signoff run signoff/amp.toml`` (sign-off 1.6c) at commit a3ca4fd, where comp passed drc, lvs, pex, lef and rebuilt and the open_router_segment fault was caught by lvs. The lengths and cuts are from comp's report in ``make``.
 
 .. list-table::
    :header-rows: 1
@@ -58,17 +58,15 @@ The figures below are from ``signoff run signoff/amp.toml`` (sign-off 1.6c) at c
    * - Figure
      - Value
    * - area
-     - 5735 um2 (62 um by 92.5 um)
+     - 1650 um2 (44 um by 37.5 um), of which 1056 um2 is miller_caps, 275.5 um2 nulling_resistors and 337.5 um2 an empty band beside the resistor array (the two arrays overlap by 19 um2 of margin)
    * - tracks, channel height
-     - 1 track (M1 and M2 share it, their spans apart), 1.0 um
-   * - routing time
-     - 1.4 ms for the plan and the drawing
+     - 1 track (M1 and M2 share it, their spans apart), laid over the abutting ring sides
    * - M1 and M2 each
-     - Metal1 2.765 um, Metal2 21.88 um, Metal3 5.17 um (from ``make comp``), Metal4 0.38 um, Metal5 0.62 um, TopMetal1 109.8 um; Cont 1, Via1 1, Via2 3, Via3 1, Via4 1, TopVia1 1, Vmim 256
+     - Metal1 2.765 um, Metal2 18.88 um, Metal3 4.17 um, Metal4 0.38 um, Metal5 0.62 um, TopMetal1 21.77 um; Cont 1, Via1 1, Via2 3, Via3 1, Via4 1, TopVia1 1, Vmim 225
    * - A and B each
      - Metal1 2.765 um, Metal2 14.5 um; Cont 1, Via1 1
 
-comp_ac measures each branch on comp's extracted netlist. The sizing values come from the kit's corner files for the two series rppd units and the four cmim units of each branch.
+comp_ac measures each branch on comp's extracted netlist. The sizing values come from the kit's corner files for the two series rppd units and the cmim unit of each branch.
 
 .. list-table::
    :header-rows: 1
@@ -79,19 +77,19 @@ comp_ac measures each branch on comp's extracted netlist. The sizing values come
      - C measured (fF)
      - C sizing (fF)
    * - tt
-     - 1400.3, 1400.6
-     - 1432.2
-     - 646.2, 643.4
-     - 606.4
+     - 3410.4, 3411.8
+     - 3499.8
+     - 624.4, 624.3
+     - 603.2
    * - slow_hot
-     - 1536.7, 1537.0
-     - 1561.5
-     - 706.3, 703.5
-     - 666.4
+     - 3777.0, 3778.5
+     - 3835.8
+     - 684.6, 684.5
+     - 663.2
    * - fast_cold
-     - 1269.7, 1270.0
-     - 1303.0
-     - 586.0, 583.2
-     - 546.4
+     - 3057.1, 3058.6
+     - 3163.9
+     - 564.3, 564.2
+     - 543.2
 
-The two figures in each cell are branches A and B. The extracted capacitance is 37 to 40 fF above the sizing value, the wiring of M1 and M2 to ground that stands in parallel with the Miller capacitor at 1 MHz. The resistance is 2 to 3% below, because the capacitance of A to ground shunts the branch at 100 MHz. On comp's subcircuit without wiring at tt, the bench gives 1422 Ohm and 607.4 fF, against a hand calculation of 1440 Ohm (2 x (260 x 2.5 + 2 x 35)) and 600 fF (4 x 100 x 1.5); ``tests/test_comp.py`` holds both within 3%.
+The two figures in each cell are branches A and B, which agree within 0.05%. The extracted capacitance is 21 fF above the sizing value, the wiring of M1 and M2 to ground that stands in parallel with the Miller capacitor at 1 MHz. The resistance is 1.5 to 3.4% below, because the capacitance of A to ground shunts the branch at 100 MHz. On comp's subcircuit without wiring at tt, ``tests/test_comp.py`` holds the bench within 3% of a hand calculation from the sizing, 3520 Ohm (2 x (260 x 6.5 + 2 x 35)) and 600 fF (400 x 1.5).

@@ -24,9 +24,9 @@ The amplifier is a sized schematic so far. Every primitive instance of it is a c
 | row_classab_n | MFN, MAN, MSN1, MSN2 | one row | ptap on VSS |
 | row_output_p | MOP, eight units | one row | ntap on VDD |
 | row_output_n | MON, two units | one row | ptap on VSS |
-| miller_caps | CM1, CM2: four 10 x 10 um cmim units each | ABBA columns in two rows on one bottom plate, a ring of 16 dummy units | ptap on VSS |
+| miller_caps | CM1, CM2: one 20 x 20 um cmim unit each | side by side on one bottom plate, mirror images, no dummies | ptap on VSS |
 | nulling_resistors | RZ1, RZ2: two rppd units in series each | ABBA, a dummy at each end | ptap on VSS |
-| comp | both Miller branches: miller_caps and nulling_resistors placed as instances and joined by the channel router (M1, M2) | the cap array above the channel, the resistor array below | ptap on VSS around both, their own rings tied to it |
+| comp | both Miller branches: miller_caps and nulling_resistors placed as instances and joined by the channel router (M1, M2) | the cap array above, the resistor array below, the channel over their abutting ring sides | the two arrays' ptap rings on VSS, abutting |
 
 The amplifier's ports are VDD, VSS, INP, INN, OUT and IBIAS (5 uA sourced into the cell from VDD). Its sizing, budget and measured figures are in `doc/sizing.rst`, the primitives' generators, placements and routing in `doc/primitives.rst`, and the channel router in `doc/router.rst`.
 
@@ -36,10 +36,11 @@ The amplifier's ports are VDD, VSS, INP, INN, OUT and IBIAS (5 uA sourced into t
 | --- | --- |
 | `make` | builds every cell (GDS, SPICE, LEF, CDL), runs the own checks, which write the report, and runs the kit's KLayout LVS deck on every cell |
 | `make draw-CELL` | builds one cell's views without the own checks or the kit's deck, as the layout faults need |
-| `make test` | runs `make`, the test suite (`python3 -m pytest`), prints `signoff/pending` and runs `signoff run` on every configuration in `signoff/` |
+| `make test` | runs `make`, writes sign-off's extracted netlist of every cell with `signoff extract` (for the coupling test), runs the test suite (`python3 -m pytest`), prints `signoff/pending` and runs `signoff run` on every configuration in `signoff/` |
 | `make views` | copies the built SPICE, CDL and LEF views into `views/`, the gm/ID tables into `protrace/sizing/tables/` and the sized parameter object into `cells/amp.py`, for committing |
 | `make gmid` | sweeps the gm/ID tables, one single-threaded ngspice run per device and corner |
 | `make amp` | sizes the amplifier from the committed tables and writes its subcircuit |
+| `make loop-crossings` | runs the loop bench on the schematic at ss -40 C and ff 85 C, each at 3.0, 3.3 and 3.6 V, outside CI, and writes `doc/sizing_crossings.rst` |
 
 `.ci/run` installs what CI needs and calls `make test`.
 
@@ -54,7 +55,7 @@ The amplifier's ports are VDD, VSS, INP, INN, OUT and IBIAS (5 uA sourced into t
 | kit LVS report | build/kitlvs/CELL.json: the verdict, the first error, the schematic's device count and the deck's time; the deck's own files in build/kitlvs/CELL/ |
 | report | build/report/CELL.json: area, bounding box, centroid and found and declared unit counts of every matched group, rings, pin centres, pin labels without a shape, and per net the drawn length on each metal and the count of each via type |
 | gm/ID tables | build/gmid/DEVICE_CORNER.csv, committed in protrace/sizing/tables/ |
-| sizing report | build/sizing/amp.json: the branch currents after the hand-over and the phase-margin estimates at every corner and common mode |
+| sizing report | build/sizing/amp.json: the branch currents after the hand-over, the phase-margin estimates and the simulated headroom of every device that must stay saturated, at every corner and common mode |
 
 ## Benches
 
@@ -87,6 +88,8 @@ Sign-off runs only the benches that a specification row uses. The project adds i
 | every device body inside a closed ring of its kind: ptap outside NWell, ntap in the same NWell as the body | `protrace.checks`, run by `make` |
 | every pin centre exactly on the 0.5 um routing grid; every pin shape on drawn metal and labelled on the pin and the text purpose (datatype 25), as the kit's LVS deck reads ports; every pin label on a pin shape; no label name on two nets | `protrace.checks`, run by `make` |
 | a readable GDS: records intact up to the end of the library, only zero padding after it, every referenced cell defined | `protrace.checks`, run by `make` |
+| twin nets of every cell couple alike to every third net (or its mirror image) in sign-off's extracted netlist, within 10% or 0.5 fF; two differences in mirror_sum_n are listed misses | `protrace.coupling`, run on every cell by `tests/test_coupling.py` in `make test` |
+| every amplifier device that must stay saturated keeps at least 50 mV of vds above vdss in the loaded follower at every corner and at 0.6, 1.65 and 2.7 V | `protrace.sizing.headroom`, run by `make amp` with ngspice |
 
 Sign-off's lvs is done by Magic and netgen, so it cannot judge the match on the kit's KLayout LVS deck that the specification asks for, and that row stays in `signoff/pending` as a 'tool:' row. `make` stands in: it runs the kit's deck on every cell against the cell's CDL view and fails on any mismatch. The CDL view is written from the same parameter object as the SPICE view, with M, C and R cards in the forms that the deck's netlist reader takes and without the dummies that the deck's extraction drops. The SPICE view keeps the X calls and dummies that ngspice and sign-off read. The step and the view are described in `doc/checks.rst`.
 
