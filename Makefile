@@ -60,7 +60,7 @@ test: all $(CELLS:%=build/extracted/%.spice)
 
 # amplifier, schematic only: sized from the committed tables, netlisted from cells/amp.py
 
-SIZING := $(wildcard protrace/sizing/*.py) protrace/amplifier.py protrace/devices.py $(wildcard protrace/sizing/tables/*.csv)
+SIZING := $(wildcard protrace/sizing/*.py) protrace/amplifier.py protrace/devices.py $(wildcard protrace/sizing/tables/*.csv) benches/op.sp
 
 amp: build/spice/amp.spice build/sizing/amp.py
 

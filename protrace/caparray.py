@@ -352,13 +352,18 @@ def _tie_dummies(canvas, params, size, unit, bodies, outer, centre, strips):
     return (min(edge[0], line[0] - reach), min(edge[1], line[1] - reach), max(edge[2], line[2] + reach), max(edge[3], line[3] + reach))
 
 
-def draw(params, layout):
-    import klayout.db as db
-
+def _start(params, layout):
+    """the array's cell, its canvas, and the unit's PCell with its shape"""
     cell = layout.create_cell(params.name)
     canvas = Canvas(layout, cell)
     unit_cell = devices.pcell(layout, params.unit)
-    unit = UnitShape(canvas, unit_cell)
+    return cell, canvas, unit_cell, UnitShape(canvas, unit_cell)
+
+
+def draw(params, layout):
+    import klayout.db as db
+
+    cell, canvas, unit_cell, unit = _start(params, layout)
     size = Dimensions(params, unit)
     columns = params.order()
     count = len(columns)
@@ -475,10 +480,7 @@ def draw_side_by_side(params, layout):
     is, and the bottom plate leads up over the upper ring side to the minus pin"""
     import klayout.db as db
 
-    cell = layout.create_cell(params.name)
-    canvas = Canvas(layout, cell)
-    unit_cell = devices.pcell(layout, params.unit)
-    unit = UnitShape(canvas, unit_cell)
+    cell, canvas, unit_cell, unit = _start(params, layout)
     size = SideBySide(params, unit)
     columns = params.order()
     count = len(columns)

@@ -91,3 +91,13 @@ def test_the_committed_sizing_keeps_its_headroom_at_tt(tmp_path):
     report = headroom.check(PARAMS, tmp_path, corners=runs.SIGNOFF[:1])
     for figures in report["tt"].values():
         assert figures[0]["headroom_v"] >= headroom.MINIMUM_V
+
+
+def test_the_op_bench_gives_the_circuit_at_each_common_mode(tmp_path):
+    text = headroom.deck("amp.spice", PARAMS, runs.SIGNOFF[0], 0.6)
+    assert "vin inp 0 {vcm}\n" in text and ".param vcm=0.6\n" in text and ".param vcm=1.65" not in text
+    assert text.count(".control") == 1 and "iq_ua" not in text
+    other = tmp_path / "op.sp"
+    other.write_text(headroom.OP_BENCH.read_text().replace("vin inp 0 1.65", "vin inp 0 1.2"))
+    with pytest.raises(headroom.HeadroomError, match="expected one input"):
+        headroom.bench(other)

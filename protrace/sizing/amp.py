@@ -39,8 +39,8 @@ MILLER_UNITS = 1
 RPPD_W_UM = 1.0
 # two units in series per nulling resistor, so the pair can be placed ABBA
 RPPD_UNITS = 2
-# the nulling resistor at twice 1/gm of the output device it wraps puts the zero in the left half
-# plane near the second pole, instead of at infinity
+# the nulling resistor at 2.5 times 1/gm of the output device it wraps puts the zero in the left
+# half plane near the second pole, instead of at infinity
 RZ_FACTOR = 2.5
 
 # drain and source junction per um of width at about 1 V reverse bias (PSP cjd, 10 um device at tt)
@@ -226,7 +226,7 @@ def size():
         kind, l_um = CHOICES[choice][:2]
         transistors[name] = (_mos(kind, max(width, 0.3), l_um), units.get(name, 1))
 
-    # miller branches: half the capacitance each, resistor at 1/gm of the output device it wraps
+    # miller branches: half the capacitance each, resistor at RZ_FACTOR / gm of the output device it wraps
     sheet_tt, area_tt = kit_passives("tt")
     side = _round(math.sqrt(MILLER_C / 2 / MILLER_UNITS / area_tt), 0.5)
     worst = 0.0

@@ -1,3 +1,4 @@
+import re
 from pathlib import Path
 
 from protrace.amplifier import spice
@@ -22,20 +23,9 @@ SATURATED = (
 )
 QUANTITIES = ("ids", "vds", "vdss")
 
-BENCH = """* operating point of the loaded follower
-.param vcm=1.65
-vdd vdd 0 {vdd}
-vss vss 0 0
-vin inp 0 {vcm}
-vcmload cm 0 1.65
-ibias vdd ibias dc 5u
-xdut vdd vss inp out out ibias amp
-rload out cm 10k
-cload out 0 2p
-.control
-set num_threads=1
-op
-"""
+# the loaded follower of the op bench, its input moved to each common mode
+OP_BENCH = Path(__file__).resolve().parents[2] / "benches" / "op.sp"
+INPUT = re.compile(r"^vin inp 0 1\.65$", re.M)
 
 
 class HeadroomError(ValueError):
@@ -61,11 +51,21 @@ def vector(instance, kind, quantity):
     return f"@n.xdut.{instance.lower()}.{model}[{quantity}]"
 
 
+def bench(source=OP_BENCH):
+    """the op bench's circuit with its input on the parameter vcm, without its control section"""
+    text = Path(source).read_text()
+    circuit, found = INPUT.subn("vin inp 0 {vcm}", text.split("\n.control", 1)[0])
+    if found != 1 or ".control" not in text:
+        raise HeadroomError(f"{source}: expected one input 'vin inp 0 1.65' and a control section")
+    title, _, body = circuit.partition("\n")
+    return f"{title}\n.param vcm=1.65\n{body}\n"
+
+
 def deck(netlist, params, corner, vcm):
     prints = [f"print {vector(instance, kind, quantity)}" for instance, _, kind in instances(params)
               for quantity in QUANTITIES]
-    bench = BENCH + "\n".join(prints) + "\n.endc\n.end\n"
-    return runs.deck(netlist, bench, corner, {"vcm": vcm})
+    control = ".control\nset num_threads=1\nop\n" + "\n".join(prints) + "\n.endc\n.end\n"
+    return runs.deck(netlist, bench() + control, corner, {"vcm": vcm})
 
 
 def judge(params, values, where):
