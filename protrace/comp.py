@@ -102,7 +102,7 @@ def layout_plan(params, layout, caps_cell, resistors_cell):
     # the channel as high as its tracks need, its upper edge on the plus pins; the trial gives
     # only the track count, so its lower pins may stand at any depth below the channel
     probe = [router.Pin(net, x + shift_x, "bottom", access - 10.0, layer) for net, (x, _, layer) in lower.items()]
-    trial = router.plan(probe + [router.Pin(net, x, "top", access, "TopMetal1") for net, (x, _, _) in upper.items()])
+    trial = router.plan(probe + [router.Pin(net, x, "top", access, "TopMetal1") for net, (x, _, _) in upper.items()], bottom=access - 10.0)
     bottom = access - trial.height
 
     # the rings abut, unless the resistors' wiring would then reach into the channel

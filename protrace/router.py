@@ -64,18 +64,25 @@ class Plan:
 
 
 @dataclass(frozen=True)
-class Wire:
-    """one Metal3 branch or jog of a net as drawn"""
+class Shape:
+    """one box of a net as draw() draws it: a "wire" (trunk, branch or jog), a "cut", or a "pad" on
+    a metal between two cuts; run is the stretch of a wire that no keepout may cross"""
 
     net: str
-    what: str
+    layer: str
+    kind: str
     left: float
     bottom: float
     right: float
     top: float
+    what: str = field(default="", compare=False)
+    run: tuple = field(default=None, compare=False)
 
     def width(self):
         return min(self.right - self.left, self.top - self.bottom)
+
+    def length(self):
+        return max(self.right - self.left, self.top - self.bottom)
 
     def spans(self):
         return f"x {self.left:.3f} to {self.right:.3f} um, y {self.bottom:.3f} to {self.top:.3f} um"
@@ -125,10 +132,24 @@ def _check_pins(pins):
     nets = {}
     for pin in pins:
         nets.setdefault(pin.net, []).append(pin)
-    single = sorted(net for net, found in nets.items() if len({round(pin.x / PITCH) for pin in found}) < 2)
+    # a net that only crosses the channel in one column still gets a short trunk to join its branches
+    single = sorted(
+        net for net, found in nets.items()
+        if len({round(pin.x / PITCH) for pin in found}) < 2 and len({pin.side for pin in found}) < 2
+    )
     if single:
-        raise RouterError(f"nets with pins in one column only, nothing to route: {', '.join(single)}")
+        raise RouterError(f"nets with pins in one column and on one side only, nothing to route: {', '.join(single)}")
     return nets
+
+
+def _check_sides(pins, bottom, top):
+    """a pin on the wrong side of its channel: a bottom pin above the lower edge, or a top pin
+    below the upper edge, unless that is not known yet (None)"""
+    for pin in pins:
+        if pin.side == "bottom" and pin.y > bottom + 1e-9:
+            raise RouterError(f"pin of {pin.net} at x = {pin.x:g} um is a bottom pin at y = {pin.y:g} um, above the channel's lower edge at {bottom:g} um")
+        if pin.side == "top" and top is not None and pin.y < top - 1e-9:
+            raise RouterError(f"pin of {pin.net} at x = {pin.x:g} um is a top pin at y = {pin.y:g} um, below the channel's upper edge at {top:g} um")
 
 
 def _constraints(pieces, widths):
@@ -177,6 +198,18 @@ def _column(x):
     return round(x / PITCH)
 
 
+def density(pins):
+    """the most nets whose spans, from the leftmost to the rightmost pin column, cross one column,
+    and so the fewest tracks the channel needs. Nets that end one column before another begins
+    cannot share a track either, which density does not count."""
+    spans = {}
+    for pin in pins:
+        column = _column(pin.x)
+        low, high = spans.get(pin.net, (column, column))
+        spans[pin.net] = (min(low, column), max(high, column))
+    return max((sum(low <= left <= high for low, high in spans.values()) for left, _ in spans.values()), default=0)
+
+
 def _split(piece, pieces, pins_columns, count, widths):
     """the column of a jog at a free column between a piece's pins, and the two parts it joins;
     each part keeps the jogs on its own side, and its trunk runs over its pins and its jogs"""
@@ -218,25 +251,78 @@ def _trunk_space():
     return 2 * PITCH - 2 * _reach(WIRE_UM)
 
 
+def _trunk(piece, width):
+    """the x extent of a trunk's Metal2 as drawn: past its end columns by the landing pad, and
+    grown about its middle to the least Metal2 area where it is that short"""
+    reach = _reach(width)
+    left, right = piece.left - reach, piece.right + reach
+    short = _snap_up(tech.rule("Mn_d") / width) - (right - left)
+    if short > 1e-9:
+        half = _snap_up(short / 2)
+        left, right = left - half, right + half
+    return left, right
+
+
 def _gap(first, second, widths):
     """Metal2 between two trunks as drawn, negative where they overlap"""
-    first_reach, second_reach = (_reach(widths.get(piece.net, WIRE_UM)) for piece in (first, second))
-    return max(
-        second.left - second_reach - first.right - first_reach,
-        first.left - first_reach - second.right - second_reach,
+    (first_left, first_right), (second_left, second_right) = (
+        _trunk(piece, widths.get(piece.net, WIRE_UM)) for piece in (first, second)
     )
+    return max(second_left - first_right, first_left - second_right)
 
 
-def plan(pins, widths=None, top=None, bottom=0.0):
+# a twin pair's bundle: the two trunks on its middle tracks, an empty track above and below
+BUNDLE_TRACKS = 4
+
+
+class _BundleSplit(RouterError):
+    pass
+
+
+def _bundles(nets, twins, widths):
+    """bundle name -> (upper net, lower net) for each twin pair in the channel whose branches
+    let either twin lie above the other"""
+    found = {}
+    for first, second in twins:
+        if first not in nets or second not in nets:
+            continue
+        one, two = (Piece(net, net, 0.0, 0.0, tuple(nets[net])) for net in (first, second))
+        above = _constraints([one, two], widths)
+        if second not in above[first] and first not in above[second]:
+            found[f"{first}+{second}"] = (first, second)
+        elif second in above[first] and first not in above[second]:
+            found[f"{first}+{second}"] = (first, second)
+        elif first in above[second] and second not in above[first]:
+            found[f"{first}+{second}"] = (second, first)
+    return found
+
+
+def plan(pins, widths=None, top=None, bottom=0.0, twins=()):
     """tracks for every net's trunk, by the left-edge rule under the vertical constraints, with
-    doglegs to break their cycles; top is the y of the channel's upper edge, or None for the
-    height the tracks need"""
+    doglegs to break their cycles; bottom and top are the y of the channel's edges, top None for
+    the height the tracks need, and every pin must lie on its side's edge or beyond it. Each twin
+    pair (A, B) goes on neighbouring tracks between two empty ones, so that both see the same
+    trunks beside them, unless that would need a dogleg in the pair"""
     widths = _check_widths(widths or {})
     nets = _check_pins(pins)
+    _check_sides(pins, bottom, top)
+    bundles = _bundles(nets, twins, widths)
+    while True:
+        try:
+            return _plan(pins, nets, widths, top, bottom, bundles)
+        except _BundleSplit as split:
+            del bundles[split.args[0]]
+
+
+def _plan(pins, nets, widths, top, bottom, bundles):
+    bundled = {net for pair in bundles.values() for net in pair}
     pieces = [
         Piece(net, net, min(pin.x for pin in found), max(pin.x for pin in found), tuple(found))
-        for net, found in sorted(nets.items())
+        for net, found in sorted(nets.items()) if net not in bundled
     ]
+    for name, pair in sorted(bundles.items()):
+        found = [pin for net in pair for pin in nets[net]]
+        pieces.append(Piece(name, name, min(pin.x for pin in found), max(pin.x for pin in found), tuple(found)))
     pins_columns = {_column(pin.x) for pin in pins}
     doglegs, count = [], 0
     while True:
@@ -269,7 +355,7 @@ def plan(pins, widths=None, top=None, bottom=0.0):
                 continue
             if any(_gap(item, piece, widths) < space - 1e-9 for item in row):
                 continue
-            track_of[piece.name] = (track, demand(width))
+            track_of[piece.name] = (track, BUNDLE_TRACKS if piece.net in bundles else demand(width))
             row.append(piece)
             remaining.remove(piece)
         if not row:
@@ -279,11 +365,26 @@ def plan(pins, widths=None, top=None, bottom=0.0):
         track += used
     tracks = track
 
+    # each bundle back into its two nets' trunks on its middle tracks
+    for net, _ in doglegs:
+        if net in bundles:
+            raise _BundleSplit(net)
+    for name, pair in bundles.items():
+        piece = next(item for item in pieces if item.name == name)
+        start, _ = track_of.pop(name)
+        pieces.remove(piece)
+        for offset, net in enumerate(pair, 1):
+            own = tuple(pin for pin in piece.pins if pin.net == net)
+            pieces.append(Piece(net, net, min(pin.x for pin in own), max(pin.x for pin in own), own))
+            track_of[net] = (start + offset, 1)
+
     # one pitch between the rows' edges and the nearest tracks
     height = (tracks + 1) * PITCH
     if top is not None and top - bottom < height - 1e-9:
         raise RouterError(f"channel of {top - bottom:g} um is too short for {tracks} tracks, which need {height:g} um")
     upper = bottom + height if top is None else top
+    if top is None:
+        _check_sides(pins, bottom, upper)
     track_y = {}
     for name, (start, span) in track_of.items():
         track_y[name] = upper - PITCH * (1 + start + (span - 1) / 2)
@@ -340,23 +441,58 @@ def _named(piece):
     return piece.name if piece.name == piece.net else f"{piece.name} (net {piece.net})"
 
 
-def _metal3(routed, widths):
-    """every Metal3 branch and jog of a plan as draw() will draw it"""
+def _square(x, y, side):
+    return x - side / 2, y - side / 2, x + side / 2, y + side / 2
+
+
+def _stack(net, x, y, lower, upper, width):
+    """cuts from one metal to another at one point, with one pad on each metal in between, as large
+    as the larger of its two cuts needs; the two end metals are wires or pins that run past the
+    cut and enclose it themselves"""
+    low, high = sorted((STACK.index(lower), STACK.index(upper)))
+    found, sides = [], {}
+    for index in range(low + 1, high, 2):
+        cut = STACK[index]
+        found.append(Shape(net, cut, "cut", *_square(x, y, _cut_size(cut))))
+        for metal in (STACK[index - 1], STACK[index + 1]):
+            if metal not in (lower, upper):
+                sides[metal] = max(sides.get(metal, 0.0), _pad(metal, cut), width)
+    found += [Shape(net, metal, "pad", *_square(x, y, side)) for metal, side in sides.items()]
+    return found
+
+
+def _shapes(routed, widths):
+    """every box of a plan as draw() draws it, each once; pieces without a track are left out"""
     found = []
     for piece in routed.pieces:
         if piece.name not in routed.track_y:
             continue
         y, width = routed.track_y[piece.name], widths.get(piece.net, WIRE_UM)
+        half = width / 2
+        left, right = _trunk(piece, width)
+        trunk = (left, y - half, right, y + half)
+        found.append(Shape(piece.net, "Metal2", "wire", *trunk, f"trunk of {_named(piece)}", trunk))
         for pin in piece.pins:
-            found.append(Wire(piece.net, f"branch of {_named(piece)} at x = {pin.x:g} um", *_branch(pin, y, width)))
+            end = pin.y if pin.end is None else pin.end
+            run = (pin.x - half, min(y, end), pin.x + half, max(y, end))
+            found.append(Shape(piece.net, "Metal3", "wire", *_branch(pin, y, width), f"branch of {_named(piece)} at x = {pin.x:g} um", run))
+            found += _stack(piece.net, pin.x, y, "Metal2", "Metal3", width)
+            found += _stack(piece.net, pin.x, pin.y, pin.layer, "Metal3", width)
+        for x in piece.jogs:
+            found += _stack(piece.net, x, y, "Metal2", "Metal3", width)
+
+    # a jog between every two pieces of a net that share its column
     for first, second in itertools.combinations(routed.pieces, 2):
         if first.net != second.net or first.name not in routed.track_y or second.name not in routed.track_y:
             continue
         width = widths.get(first.net, WIRE_UM)
+        y0, y1 = routed.track_y[first.name], routed.track_y[second.name]
         for x in sorted(set(first.jogs) & set(second.jogs)):
-            box = _jog(x, routed.track_y[first.name], routed.track_y[second.name], width)
-            found.append(Wire(first.net, f"jog of {_named(first)} and {second.name} at x = {x:g} um", *box))
-    return found
+            run = (x - width / 2, min(y0, y1), x + width / 2, max(y0, y1))
+            found.append(Shape(first.net, "Metal3", "wire", *_jog(x, y0, y1, width), f"jog of {_named(first)} and {second.name} at x = {x:g} um", run))
+
+    # a cut that two pins in one column both place is drawn once
+    return list(dict.fromkeys(found))
 
 
 def prove(routed, pins, widths=None):
@@ -427,7 +563,8 @@ def prove(routed, pins, widths=None):
             problems.append((first.net, "track", f"trunk {spans(first)} shares a track with {spans(second)} of {second.net}, {gap:.3f} um of Metal2 apart against the least {space:.3f} um"))
 
     # branches and jogs of two nets one Metal3 space apart, in one column or in neighbouring ones
-    for first, second in itertools.combinations(_metal3(routed, widths), 2):
+    metal3 = [shape for shape in _shapes(routed, widths) if shape.layer == "Metal3" and shape.kind == "wire"]
+    for first, second in itertools.combinations(metal3, 2):
         if first.net == second.net:
             continue
         across = max(first.left - second.right, second.left - first.right)
@@ -471,10 +608,6 @@ def prove(routed, pins, widths=None):
         raise ProofError(problems)
 
 
-def _box(canvas, layer, x0, y0, x1, y1):
-    canvas.box(layer, min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1))
-
-
 def _cut_size(name):
     return {"Via1": tech.rule("V1_a"), "TopVia1": tech.rule("TV1_a")}.get(name, tech.rule("Vn_a"))
 
@@ -488,69 +621,45 @@ def _pad(metal, cut):
     return math.ceil(max(_cut_size(cut) + 2 * enclosure, area) / tech.GRID_UM - 1e-9) * tech.GRID_UM
 
 
-def _stack(canvas, x, y, lower, upper, width):
-    """cuts from one metal to another at one point, with pads on the metals in between; the two
-    end metals are wires or pins that run past the cut and enclose it themselves"""
-    low, high = STACK.index(lower), STACK.index(upper)
-    for index in range(low + 1, high, 2):
-        cut = STACK[index]
-        size = _cut_size(cut)
-        _box(canvas, cut, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
-        for metal in (STACK[index - 1], STACK[index + 1]):
-            if metal in (lower, upper):
-                continue
-            side = max(_pad(metal, cut), width)
-            _box(canvas, metal, x - side / 2, y - side / 2, x + side / 2, y + side / 2)
+def _drawn(routed, widths):
+    # a plan can be changed after plan() returns it, so it is proven again before any shape
+    widths = widths or {}
+    prove(routed, [pin for piece in routed.pieces for pin in piece.pins], widths)
+    return _shapes(routed, widths)
 
 
 def draw(canvas, routed, widths=None, keepouts=()):
-    """Metal2 trunks and Metal3 branches and jogs of a plan; a segment over a keepout box is refused"""
-    widths = widths or {}
-
-    # a plan can be changed after plan() returns it, so it is proven again before any shape
-    prove(routed, [pin for piece in routed.pieces for pin in piece.pins], widths)
-
-    def segment(layer, x0, y0, x1, y1, net):
-        box = db.DBox(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1))
-        for keepout in keepouts:
-            if box.overlaps(keepout):
-                raise RouterError(f"{net}: {layer} from {x0:g},{y0:g} to {x1:g},{y1:g} crosses a keepout at {keepout}")
-
-    shapes = []
-    for piece in routed.pieces:
-        width = widths.get(piece.net, WIRE_UM)
-        half = width / 2
-        y = routed.track_y[piece.name]
-        pad = _reach(width)
-        segment("Metal2", piece.left - pad, y - half, piece.right + pad, y + half, piece.net)
-        shapes.append(("Metal2", piece.left - pad, y - half, piece.right + pad, y + half))
-        for pin in piece.pins:
-            reach = pin.y if pin.end is None else pin.end
-            segment("Metal3", pin.x - half, y, pin.x + half, reach, piece.net)
-            shapes.append(("Metal3", *_branch(pin, y, width)))
-            shapes.append(("stack", pin.x, y, "Metal2", "Metal3", width))
-            lower, upper = sorted((pin.layer, "Metal3"), key=STACK.index)
-            if lower != upper:
-                shapes.append(("stack", pin.x, pin.y, lower, upper, width))
-        for x in piece.jogs:
-            shapes.append(("stack", x, y, "Metal2", "Metal3", width))
-
-    # a jog between every two pieces of a net that share its column
-    for first, second in itertools.combinations(routed.pieces, 2):
-        if first.net != second.net:
-            continue
-        width = widths.get(first.net, WIRE_UM)
-        half = width / 2
-        y0, y1 = routed.track_y[first.name], routed.track_y[second.name]
-        for x in sorted(set(first.jogs) & set(second.jogs)):
-            segment("Metal3", x - half, y0, x + half, y1, first.net)
-            shapes.append(("Metal3", *_jog(x, y0, y1, width)))
-
+    """Metal2 trunks, Metal3 branches and jogs, and the via stacks of a plan; a wire over a keepout
+    box is refused before any shape is drawn"""
+    shapes = _drawn(routed, widths)
     for shape in shapes:
-        if shape[0] == "stack":
-            _stack(canvas, *shape[1:])
+        if shape.run is None:
+            continue
+        x0, y0, x1, y1 = shape.run
+        for keepout in keepouts:
+            if db.DBox(x0, y0, x1, y1).overlaps(keepout):
+                raise RouterError(f"{shape.net}: {shape.layer} from {x0:g},{y0:g} to {x1:g},{y1:g} crosses a keepout at {keepout}")
+    for shape in shapes:
+        canvas.box(shape.layer, shape.left, shape.bottom, shape.right, shape.top)
+
+
+def report(routed, widths=None):
+    """{net: {"length_um": {metal: um}, "vias": {cut: count}, "pads": {metal: count}}} of a plan as
+    draw() draws it, nets sorted by name and layers up the stack, unused ones left out. A wire
+    counts its long side, so two wires of one net that overlap both count in full."""
+    found = {}
+    for shape in _drawn(routed, widths):
+        entry = found.setdefault(shape.net, {"length_um": {}, "vias": {}, "pads": {}})
+        if shape.kind == "wire":
+            entry["length_um"][shape.layer] = entry["length_um"].get(shape.layer, 0.0) + shape.length()
         else:
-            _box(canvas, *shape)
+            table = entry["vias" if shape.kind == "cut" else "pads"]
+            table[shape.layer] = table.get(shape.layer, 0) + 1
+    for entry in found.values():
+        for key, table in entry.items():
+            ordered = sorted(table.items(), key=lambda item: STACK.index(item[0]))
+            entry[key] = {layer: round(value, 6) if key == "length_um" else value for layer, value in ordered}
+    return dict(sorted(found.items()))
 
 
 def find_pin(layout, cell, name, trans=db.DCplxTrans(), box=False):

@@ -1,4 +1,5 @@
 import dataclasses
+import random
 
 import klayout.db as db
 import pytest
@@ -91,6 +92,43 @@ def test_track_demand_in_either_order_gives_one_height(flip):
     assert plan.height == pytest.approx(2.0)
 
 
+# density
+
+# a, b and c overlap from x = 2 to 4 and d starts well past a's end; no top pin faces a bottom one
+DENSE = [
+    pin("a", 0.0, "top"), pin("a", 4.0, "bottom"),
+    pin("b", 1.0, "bottom"), pin("b", 5.0, "top"),
+    pin("c", 2.0, "top"), pin("c", 6.0, "bottom"),
+    pin("d", 7.5, "bottom"), pin("d", 9.0, "top"),
+]
+
+
+@pytest.mark.parametrize("order", ["given", "reversed", "shuffled"])
+def test_density_decides_the_height_in_any_order(order):
+    pins = {"given": list(DENSE), "reversed": DENSE[::-1], "shuffled": list(DENSE)}[order]
+    if order == "shuffled":
+        random.Random(7).shuffle(pins)
+        assert pins != DENSE
+    plan = router.plan(pins)
+    assert router.density(pins) == plan.tracks == 3
+    assert plan.height == pytest.approx(2.0)
+    assert plan.track_y == router.plan(DENSE).track_y
+    assert plan.track_y["a"] == plan.track_y["d"]
+
+
+def test_vertical_constraints_take_more_tracks_than_density():
+    # a over b at x = 2 and b over c at x = 5: no column holds more than two spans, but the
+    # chain takes three tracks where a and c could otherwise share one
+    pins = [
+        pin("a", 0.0, "top"), pin("a", 2.0, "top"), pin("b", 2.0, "bottom"),
+        pin("b", 5.0, "top"), pin("c", 5.0, "bottom"), pin("c", 7.0, "bottom"),
+    ]
+    plan = router.plan(pins)
+    assert router.density(pins) == 2
+    assert plan.tracks == 3 and plan.height == pytest.approx(2.0)
+    assert plan.track_y["a"] > plan.track_y["b"] > plan.track_y["c"]
+
+
 # refused inputs
 
 @pytest.mark.parametrize("pins, message", [
@@ -98,11 +136,21 @@ def test_track_demand_in_either_order_gives_one_height(flip):
     ([pin("a", 1.13, "top"), pin("a", 3.0, "bottom")], "off the 0.5 um routing grid"),
     ([pin("a", 1.0, "left"), pin("a", 3.0, "bottom")], "side 'left'"),
     ([pin("a", 1.0, "top", layer="Poly"), pin("a", 3.0, "bottom")], "not a metal of the stack"),
-    ([pin("a", 1.0, "top"), pin("a", 1.0, "bottom")], "pins in one column only"),
+    ([pin("a", 1.0, "top"), pin("a", 1.0, "top", y=3.0)], "pins in one column and on one side only"),
 ])
 def test_bad_pins_fail(pins, message):
     with pytest.raises(router.RouterError, match=message):
         router.plan(pins)
+
+
+def test_net_crossing_in_one_column_is_joined(tmp_path):
+    sketch, plan = routed_sketch([pin("a", 1.0, "top"), pin("a", 1.0, "bottom"), pin("b", 0.0, "top"), pin("b", 2.0, "bottom")])
+    assert plan.tracks == 2
+    found = wiring.net_wiring(inspect_gds(sketch.save(tmp_path), CELL))
+    assert found["a"]["vias"] == {"Via2": 1}
+
+    # the 0.38 um pad under the via is grown to the least Metal2 area, 0.144 um2 at 0.2 um
+    assert found["a"]["length_um"]["Metal2"] == pytest.approx(0.72)
 
 
 @pytest.mark.parametrize("top, passed", [(1.0, True), (0.995, False)])
@@ -113,6 +161,42 @@ def test_channel_just_too_short(top, passed):
     else:
         with pytest.raises(router.RouterError, match="too short for 1 tracks"):
             router.plan(pins, top=top)
+
+
+@pytest.mark.parametrize("top, edge", [(None, 1.5), (3.0, 3.0)])
+@pytest.mark.parametrize("step, passed", [(-0.005, False), (0.0, True), (0.5, True)])
+def test_top_pin_below_the_upper_edge_fails(top, edge, step, passed):
+    # a over b at x = 1 takes two tracks, 1.5 um of channel above y = 0
+    y = edge + step
+    pins = [pin("a", 1.0, "top", y=4.0), pin("a", 4.0, "top", y=y), pin("b", 1.0, "bottom"), pin("b", 3.0, "bottom")]
+    if passed:
+        assert router.plan(pins, top=top).height == pytest.approx(edge)
+        return
+    with pytest.raises(router.RouterError) as caught:
+        router.plan(pins, top=top)
+    assert type(caught.value) is router.RouterError
+    assert str(caught.value) == f"pin of a at x = 4 um is a top pin at y = {y:g} um, below the channel's upper edge at {edge:g} um"
+
+
+@pytest.mark.parametrize("bottom", [0.0, -2.0])
+@pytest.mark.parametrize("step, passed", [(0.005, False), (0.0, True), (-0.5, True)])
+def test_bottom_pin_above_the_lower_edge_fails(bottom, step, passed):
+    y = bottom + step
+    pins = [pin("a", 1.0, "top", y=4.0), pin("a", 4.0, "top", y=4.0), pin("b", 1.0, "bottom", y=bottom - 1.0), pin("b", 3.0, "bottom", y=y)]
+    if passed:
+        assert router.plan(pins, bottom=bottom).track_y["b"] == pytest.approx(bottom + 0.5)
+        return
+    with pytest.raises(router.RouterError) as caught:
+        router.plan(pins, bottom=bottom)
+    assert type(caught.value) is router.RouterError
+    assert str(caught.value) == f"pin of b at x = 3 um is a bottom pin at y = {y:g} um, above the channel's lower edge at {bottom:g} um"
+
+
+def test_top_pin_under_the_channel_is_named_before_the_proof():
+    # a's branch down to y = -1 would overlap b's branch in the same column
+    pins = [pin("a", 1.0, "top", y=-1.0), pin("a", 4.0, "top"), pin("b", 1.0, "bottom"), pin("b", 3.0, "bottom")]
+    with pytest.raises(router.RouterError, match="^pin of a at x = 1 um is a top pin at y = -1 um, below the channel's upper edge at 1.5 um$"):
+        router.plan(pins)
 
 
 def test_missing_pin_fails():
@@ -171,6 +255,65 @@ def test_wiring_of_two_nets_by_hand(tmp_path):
     assert found["p"]["vias"] == {"Via2": 2}
     assert found["q"]["length_um"] == pytest.approx({"Metal2": 4.58, "Metal3": 2 * (1.5 + 0.19 + 0.145)}, abs=1e-3)
     assert found["q"]["vias"] == {"Via2": 3}
+
+    # the report has the same figures, less q's pin, which the sketch draws and draw() does not
+    drawn = router.report(plan)
+    assert drawn["p"]["length_um"] == pytest.approx(found["p"]["length_um"], abs=1e-6)
+    assert drawn["q"]["length_um"] == pytest.approx({**found["q"]["length_um"], "Metal2": found["q"]["length_um"]["Metal2"] - 0.2}, abs=1e-6)
+    for net in "pq":
+        assert drawn[net]["vias"] == found[net]["vias"] and drawn[net]["pads"] == {}
+
+
+def test_wiring_of_pins_up_the_stack_by_hand(tmp_path):
+    pins = [
+        pin("m", 0.0, "top", layer="Metal5"), pin("m", 3.0, "bottom"),
+        pin("t", 5.0, "top", layer="TopMetal1"), pin("t", 9.0, "bottom"),
+    ]
+    sketch, plan = routed_sketch(pins)
+    assert plan.tracks == 1
+    drawn = router.report(plan)
+    found = wiring.net_wiring(inspect_gds(sketch.save(tmp_path), CELL))
+
+    # trunks and branches as in the two nets above: m 3.38 and t 4.38 um of Metal2, each 3.67 um
+    # of Metal3. m's top pin adds Via3, a 0.38 um Metal4 pad and Via4; t's adds those, TopVia1
+    # and one Metal5 pad for both Via4 and TopVia1, 0.62 um for the 0.42 um cut with 0.1 um
+    # around it. Read back, each pad is a square as long as its side, and the sketch's pins are
+    # 0.2 um squares of Metal5 and TopMetal1.
+    assert drawn["m"]["length_um"] == pytest.approx({"Metal2": 3.38, "Metal3": 3.67}, abs=1e-6)
+    assert drawn["m"]["vias"] == {"Via2": 2, "Via3": 1, "Via4": 1}
+    assert drawn["m"]["pads"] == {"Metal4": 1}
+    assert drawn["t"]["length_um"] == pytest.approx({"Metal2": 4.38, "Metal3": 3.67}, abs=1e-6)
+    assert drawn["t"]["vias"] == {"Via2": 2, "Via3": 1, "Via4": 1, "TopVia1": 1}
+    assert drawn["t"]["pads"] == {"Metal4": 1, "Metal5": 1}
+
+    assert found["m"]["length_um"] == pytest.approx({"Metal2": 3.38, "Metal3": 3.67, "Metal4": 0.38, "Metal5": 0.2}, abs=1e-3)
+    assert found["t"]["length_um"] == pytest.approx({"Metal2": 4.38, "Metal3": 3.67, "Metal4": 0.38, "Metal5": 0.62, "TopMetal1": 0.2}, abs=1e-3)
+    for net in "mt":
+        assert found[net]["vias"] == drawn[net]["vias"]
+
+
+def test_wiring_of_a_dogleg_by_hand(tmp_path):
+    pins = [pin("a", 1.0, "top"), pin("a", 3.0, "bottom"), pin("b", 1.0, "bottom"), pin("b", 3.0, "top")]
+    sketch, plan = routed_sketch(pins)
+    assert plan.doglegs == [("a", 2.0)]
+    assert plan.track_y == {"a#0": 1.5, "b": 1.0, "a#1": 0.5}
+    drawn = router.report(plan)
+    found = wiring.net_wiring(inspect_gds(sketch.save(tmp_path), CELL))
+
+    # a's two trunks run from x = 1 to the jog at 2 and on to 3, 1 + 0.38 um each. Its branches
+    # run from 0.145 um inside the track to 0.19 um past the pin: 1.355 to 2.19 and -1.19 to
+    # 0.645 um. The jog at x = 2 runs between the tracks at 1.5 and 0.5 with 0.145 um past
+    # each: 1.29 um. One Via2 per branch and two for the jog.
+    # b's trunk is 2.38 um, its branches -1.19 to 1.145 and 0.855 to 2.19 um.
+    hand = {
+        "a": {"length_um": {"Metal2": 2.76, "Metal3": 0.835 + 1.835 + 1.29}, "vias": {"Via2": 4}},
+        "b": {"length_um": {"Metal2": 2.38, "Metal3": 2.335 + 1.335}, "vias": {"Via2": 2}},
+    }
+    for net, figures in hand.items():
+        assert drawn[net]["length_um"] == pytest.approx(figures["length_um"], abs=1e-6)
+        assert found[net]["length_um"] == pytest.approx(figures["length_um"], abs=1e-3)
+        assert drawn[net]["vias"] == found[net]["vias"] == figures["vias"]
+        assert drawn[net]["pads"] == {}
 
 
 # the plan's proof
@@ -294,13 +437,17 @@ def test_branches_in_one_column_just_apart(upper, lower, y, passed):
     # the tracks lie at 1.0 and 0.5 um. The upper branch starts 0.145 um below its track, at
     # 0.855 um, and the lower one ends 0.19 um above its pin or 0.145 um above its track,
     # whichever is higher, so its pin at 0.455 um leaves exactly the 0.21 um Metal3 space.
-    pins = [pin(upper, 1.0, "top"), pin(upper, 3.0, "top"), pin(lower, 1.0, "bottom", y=y), pin(lower, 3.0, "bottom")]
+    # plan() refuses a bottom pin inside the channel, so the pin is moved up after planning.
+    pins = [pin(upper, 1.0, "top"), pin(upper, 3.0, "top"), pin(lower, 1.0, "bottom", y=0.0), pin(lower, 3.0, "bottom")]
+    plan = router.plan(pins)
+    assert (plan.track_y[upper], plan.track_y[lower]) == (1.0, 0.5)
+    pins[2] = pin(lower, 1.0, "bottom", y=y)
+    plan = edited(plan, {lower: {"pins": tuple(pins[2:])}})
     if passed:
-        plan = router.plan(pins)
-        assert (plan.track_y[upper], plan.track_y[lower]) == (1.0, 0.5)
+        router.prove(plan, pins)
     else:
         with pytest.raises(router.ProofError, match="net a, rule column: .* is 0.205 um from .* least space of 0.210 um"):
-            router.plan(pins)
+            router.prove(plan, pins)
 
 
 @pytest.mark.parametrize("upper, lower", [("a", "b"), ("b", "a")])
@@ -402,9 +549,14 @@ def test_constrained_channel_drawn_one_space_apart():
 def test_short_branch_keeps_the_least_area(y, top):
     # from 0.145 um below the track at 0.5 to 0.19 um past the pin, a branch to a pin at
     # 0.885 um is 0.72 um long, the least length of a 0.2 um wire of 0.144 um2. A pin 5 nm lower
-    # leaves the branch 5 nm short, so it runs on past the pin.
-    sketch, plan = routed_sketch([pin("a", 0.0, "top", y=y), pin("a", 3.0, "bottom")])
+    # leaves the branch 5 nm short, so it runs on past the pin. plan() refuses a top pin inside
+    # the channel, so the pin is moved down after planning.
+    pins = [pin("a", 0.0, "top", y=1.0), pin("a", 3.0, "bottom")]
+    plan = router.plan(pins)
     assert plan.track_y == {"a": 0.5}
+    plan = edited(plan, {"a": {"pins": (pin("a", 0.0, "top", y=y), pins[1])}})
+    sketch = Sketch()
+    router.draw(Canvas(sketch.layout, sketch.top), plan)
     metal3 = db.Region(sketch.top.begin_shapes_rec(sketch.index("Metal3")))
     branch = next(polygon.bbox() for polygon in metal3.each() if polygon.bbox().center().x == 0)
     assert (branch.bottom * sketch.layout.dbu, branch.top * sketch.layout.dbu) == pytest.approx((0.355, top))
