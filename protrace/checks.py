@@ -9,7 +9,7 @@ from pathlib import Path
 import klayout.db as db
 
 from protrace import tech, wiring
-from protrace.inspect import InspectError, inspect_gds
+from protrace.inspect import InspectError, inspect_gds, read_gds
 
 CENTROID_LIMIT_NM = tech.GRID_UM * 1000
 CHECKS = ("centroid", "ring", "pin")
@@ -68,14 +68,56 @@ def _size_text(unit):
     return f"{unit.kind} [{fingers}]"
 
 
-def matched_set(inspection, declared):
+def placements(inspection):
+    """child cell name -> the boxes in um where the top cell places it, one per array member; a
+    box is the child's prBoundary as placed, or its bbox where it has none"""
+    # the inspection flattened its copy of the layout, so the instances are read again from the file
+    layout, top = read_gds(inspection.path, inspection.cell)
+    boundary = layout.find_layer(*tech.layer("prBoundary"))
+    boxes = {}
+    for instance in top.each_inst():
+        child = instance.cell
+        outline = db.Region(child.shapes(boundary)).bbox() if boundary is not None else db.Box()
+        if outline.empty():
+            outline = child.bbox()
+        for trans in instance.cell_inst.each_cplx_trans():
+            boxes.setdefault(child.name, []).append(outline.transformed(trans).to_dtype(layout.dbu))
+    return boxes
+
+
+def confinement(inspection, nets, placed=None):
+    """(box, problems): the placed box of the one instance that the set's groups name, None for
+    a plain set, and the problems that refuse the set"""
+    instances = [name.partition("@")[2] for name in nets]
+    named = list(dict.fromkeys(instance for instance in instances if instance))
+    if not named:
+        return None, []
+    if not all(instances):
+        return None, ["set mixes instance-qualified and plain groups"]
+    if len(named) > 1:
+        return None, [f"set spans instances {', '.join(named[:-1])} and {named[-1]}"]
+
+    (instance,) = named
+    boxes = (placements(inspection) if placed is None else placed).get(instance, [])
+    if not boxes:
+        return None, [f"instance {instance} has no placement in {inspection.cell}"]
+    if len(boxes) > 1:
+        return None, [f"instance {instance} is placed {len(boxes)} times in {inspection.cell}"]
+    return boxes[0], []
+
+
+def matched_set(inspection, declared, placed=None):
     """declared: group -> the unit count its parameter object gives, in the set's order; a group
-    is a net name, or NET/OTHER for the units between NET and OTHER"""
+    is a net name, or NET/OTHER for the units between NET and OTHER, either one followed by
+    @INSTANCE to count only the units inside that instance's placed box. placed: the top cell's
+    placements, read from the file when a set needs them and none are given"""
     nets = list(declared)
-    groups, problems = {}, []
-    seen = {}
-    for name in nets:
-        net_name, _, other = name.partition("/")
+    groups, seen = dict.fromkeys(nets), {}
+    box, problems = confinement(inspection, nets, placed)
+
+    # a refused set judges none of its groups
+    for name in [] if problems else nets:
+        net_name, _, other = name.partition("@")[0].partition("/")
         missing = False
         for label in (net_name, other) if other else (net_name,):
             found = inspection.nets_named(label)
@@ -96,6 +138,8 @@ def matched_set(inspection, declared):
             continue
         seen[net.index] = name
         units = group_units(inspection, net_name, other or None)
+        if box is not None:
+            units = [unit for unit in units if box.contains(db.DPoint(*unit.centre))]
         if not units:
             problems.append(f"no device unit on net {name}")
             groups[name] = None
@@ -148,7 +192,8 @@ def matched_set(inspection, declared):
 
 def centroid_check(inspection, matched, unmatched=False):
     """unmatched: the parameter object declares no matched set, so none is judged"""
-    sets = [matched_set(inspection, nets) for nets in matched]
+    placed = placements(inspection) if any("@" in name for nets in matched for name in nets) else {}
+    sets = [matched_set(inspection, nets, placed) for nets in matched]
     details = {"sets": sets}
     if inspection.errors:
         more = f" (and {len(inspection.errors) - 1} more)" if len(inspection.errors) > 1 else ""
@@ -441,15 +486,17 @@ def report(inspection, results):
 
 
 def parse_matched(parser, values):
-    """each value as NET:UNITS,NET:UNITS,... or NET/OTHER:UNITS,...; the unit counts are those
-    the parameter object declares"""
+    """each value as NET:UNITS,NET:UNITS,... or NET/OTHER:UNITS,..., any group followed by
+    @INSTANCE; the unit counts are those the parameter object declares"""
     sets = []
     for value in values:
         declared = {}
         for item in value.split(","):
             name, _, count = item.strip().partition(":")
-            net, slash, other = name.partition("/")
-            if not net or (slash and not other) or "/" in other:
+            nets, at, instance = name.partition("@")
+            net, slash, other = nets.partition("/")
+            garbled = not net or (slash and not other) or "/" in other
+            if garbled or (at and not instance) or "@" in instance or "/" in instance:
                 name = ""
             if not name or name in declared or not count.isdigit() or int(count) < 1:
                 parser.error(f"--matched {value!r}: give two or more distinct NET:UNITS items separated by commas")
@@ -475,7 +522,8 @@ def main(argv=None):
     parser.add_argument("--cell", required=True, help="top cell name")
     parser.add_argument(
         "--matched", action="append", default=[], metavar="NET:UNITS,NET:UNITS",
-        help="matched set of nets with the unit count declared for each; NET/OTHER counts the units between two nets; repeatable",
+        help="matched set of nets with the unit count declared for each; NET/OTHER counts the units between two nets, "
+        "and NET@INSTANCE only those inside the placement of that child cell; repeatable",
     )
     parser.add_argument("--no-matched", action="store_true", help="the cell declares no matched set")
     parser.add_argument("--report", help="JSON report to write")

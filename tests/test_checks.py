@@ -10,7 +10,7 @@ import pytest
 from cases import kit, layouts, review
 from cases.layouts import Sketch
 from protrace import checks
-from protrace.inspect import InspectError, inspect_gds
+from protrace.inspect import InspectError, inspect_gds, read_gds
 
 ROOT = Path(__file__).resolve().parents[1]
 CELL = layouts.CELL
@@ -228,6 +228,98 @@ def test_centroid_fails_without_device(tmp_path):
     result = centroid(sketch, tmp_path, {"A": 1, "B": 1})
     assert not result.passed
     assert "no device unit" in result.message
+
+
+# centroid in a block
+
+def block(shift_nm=0):
+    """ABBA pairs on nets A and B placed as instances left (x = 0) and right (x = 12), joined
+    net by net in the top cell; the right pair's last A unit moves by shift_nm"""
+    sketch = Sketch()
+    pins = []
+    for name, x, shift in (("left", 0, 0), ("right", 12, shift_nm)):
+        part = Sketch(name)
+        layouts.mos_array(part, [("A", 0, 0), ("B", 2, 0), ("B", 4, 0), ("A", 6 + nm(shift), 0)])
+        pins.append(layouts.place(sketch, part.top, x)[1])
+    for net in "AB":
+        sketch.wire("Metal2", pins[0][net], pins[1][net], 0.2)
+    return sketch
+
+
+def test_centroid_confined_to_an_instance(tmp_path):
+    inspection = inspect(block(), tmp_path)
+    result = checks.centroid_check(inspection, [{"A@left": 2, "B@left": 2}, {"A@right": 2, "B@right": 2}])
+    assert result.passed, result.message
+    xs = [group["centroid_um"][0] for item in result.details["sets"] for group in item["groups"].values()]
+    assert xs == pytest.approx([3.0, 3.0, 15.0, 15.0])
+
+    # without the instance the joined nets hold the units of both pairs
+    plain = checks.centroid_check(inspection, [{"A": 2, "B": 2}])
+    assert not plain.passed
+    assert plain.message == "A,B: A holds 4 units, 2 declared, B holds 4 units, 2 declared"
+
+
+def test_centroid_in_a_block_counts_as_in_the_primitive(tmp_path):
+    sketch = Sketch()
+    for name, x in (("pair_hvp", 0), ("pair_hvn", 40)):
+        layout, cell = read_gds(ROOT / "build" / "gds" / f"{name}.gds", name)
+        layouts.place(sketch, cell, x)
+    own = checks.centroid_check(inspect_gds(ROOT / "build" / "gds" / "pair_hvn.gds", "pair_hvn"), [
+        {"F1": 4, "F2": 4}, {"F1/STN": 4, "F2/STN": 4},
+    ])
+    placed = centroid(
+        sketch, tmp_path, {"F1@pair_hvn": 4, "F2@pair_hvn": 4}, {"F1/STN@pair_hvn": 4, "F2/STN@pair_hvn": 4},
+    )
+    assert own.passed and placed.passed, placed.message
+    assert placed.figure == pytest.approx(own.figure, abs=1e-6)
+    for mine, theirs in zip(placed.details["sets"], own.details["sets"]):
+        for group, other in zip(mine["groups"].values(), theirs["groups"].values()):
+            assert group["units"] == other["units"] == 4
+            assert group["centroid_um"] == pytest.approx((other["centroid_um"][0] + 40, other["centroid_um"][1]))
+
+
+@pytest.mark.parametrize("declared, problem", [
+    ({"A@left": 2, "B@right": 2}, "set spans instances left and right"),
+    ({"A@left": 2, "B": 2}, "set mixes instance-qualified and plain groups"),
+    ({"A@middle": 2, "B@middle": 2}, "instance middle has no placement in TOP"),
+])
+def test_centroid_refuses_set(tmp_path, declared, problem):
+    result = centroid(block(), tmp_path, declared)
+    assert not result.passed
+    assert result.message == f"{','.join(declared)}: {problem}"
+
+
+@pytest.mark.parametrize("columns, times", [(1, 2), (2, 3)])
+def test_centroid_refuses_instance_placed_twice(tmp_path, columns, times):
+    sketch = block()
+    left = sketch.layout.cell("left").cell_index()
+    sketch.top.insert(db.DCellInstArray(left, db.DTrans(0, 10), db.DVector(12, 0), db.DVector(0, 0), columns, 1))
+    result = centroid(sketch, tmp_path, {"A@left": 2, "B@left": 2})
+    assert not result.passed
+    assert result.message == f"A@left,B@left: instance left is placed {times} times in TOP"
+
+
+@pytest.mark.parametrize("shift_nm, offset_nm, passed", [(10, 5.0, True), (12, 6.0, False)])
+def test_centroid_abba_limit_inside_an_instance(tmp_path, shift_nm, offset_nm, passed):
+    result = centroid(block(shift_nm), tmp_path, {"A@left": 2, "B@left": 2}, {"A@right": 2, "B@right": 2})
+    assert result.passed is passed, result.message
+    assert result.figure == pytest.approx(offset_nm, abs=1e-3)
+
+
+def test_cli_takes_instance_groups(tmp_path):
+    run = cli("--gds", block().save(tmp_path), "--cell", CELL, "--matched", "A@left:2,B@left:2")
+    assert run.stdout.splitlines()[0] == (
+        "centroid check: pass, worst offset 0.0 nm over A@left,B@left, units as declared (A@left 2, B@left 2)"
+    )
+
+
+@pytest.mark.parametrize("value", [
+    "A@:2,B@:2", "@left:2,B@left:2", "A@left@right:2,B@left:2", "A@left/B:2,B@left:2", "A/@left:2,B@left:2",
+])
+def test_cli_refuses_garbled_instance_group(tmp_path, value):
+    run = cli("--gds", block().save(tmp_path), "--cell", CELL, "--matched", value)
+    assert run.returncode == 2
+    assert f"--matched {value!r}" in run.stderr
 
 
 # ring

@@ -239,3 +239,20 @@ def via_stack(sketch, x, y):
 def around(sketch, margin=1.0):
     box = sketch.top.dbbox()
     return box.left - margin, box.bottom - margin, box.right + margin, box.top + margin
+
+
+def place(sketch, cell, x, y=0.0):
+    """copy a cell of any layout into the sketch under its own name and place it at (x, y);
+    its labels are repeated in the top cell, where nets take their names. Returns the child
+    and the placed label positions by text"""
+    child = sketch.layout.create_cell(cell.name)
+    child.copy_tree(cell)
+    trans = db.DTrans(x, y)
+    sketch.top.insert(db.DCellInstArray(child.cell_index(), trans))
+    labels = {}
+    for index in sketch.layout.layer_indexes():
+        for shape in child.shapes(index).each(db.Shapes.STexts):
+            text = shape.dtext.transformed(trans)
+            sketch.top.shapes(index).insert(text)
+            labels[text.string] = (text.x, text.y)
+    return child, labels
