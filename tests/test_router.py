@@ -640,3 +640,29 @@ def test_garbled_width_fails(width):
 
 def test_least_width_passes():
     router.prove(router.plan(OVERLAPPING, widths={"a": 0.2}), OVERLAPPING, {"a": 0.2})
+
+
+# twin nets
+
+def far(net, x, side):
+    return pin(net, x, side, y=20.0 if side == "top" else -1.0)
+
+
+def test_twins_on_neighbouring_tracks_between_empty_ones():
+    pins = [
+        far("a", 0.0, "top"), far("a", 4.0, "bottom"), far("b", 0.5, "top"), far("b", 4.5, "bottom"),
+        far("c", 1.5, "top"), far("c", 3.0, "bottom"), far("d", 5.5, "top"), far("d", 6.0, "bottom"),
+    ]
+    plain = router.plan(pins)
+    paired = router.plan(pins, twins=[("a", "b")])
+    assert paired.track_of["b"][0] == paired.track_of["a"][0] + 1
+    taken = {paired.track_of[piece.name][0] for piece in paired.pieces if piece.net not in ("a", "b") and piece.right >= 0.0 and piece.left <= 4.5}
+    assert not taken & {paired.track_of["a"][0] - 1, paired.track_of["b"][0] + 1}
+    assert paired.tracks > plain.tracks
+
+
+def test_twins_that_must_cross_are_routed_apart():
+    # b must lie under a at x = 1 and over it at x = 2, so the pair is not bundled and a dogleg breaks the cycle
+    pins = [far("a", 1.0, "top"), far("a", 2.0, "bottom"), far("b", 1.0, "bottom"), far("b", 2.0, "top"), far("a", 0.0, "top")]
+    plan = router.plan(pins, twins=[("a", "b")])
+    assert plan.doglegs
