@@ -15,11 +15,11 @@ ifeq ($(CONFIGS),)
 $(error no sign-off configuration in signoff/)
 endif
 
-.PHONY: all test views clean amp $(CELLS) $(CELLS:%=draw-%)
+.PHONY: all test views clean sizing $(CELLS) $(CELLS:%=draw-%)
 .DELETE_ON_ERROR:
 .SECONDARY:
 
-all: $(CELLS) gmid amp
+all: $(CELLS) gmid sizing
 
 $(CELLS): %: build/report/%.json build/kitlvs/%.json
 
@@ -31,6 +31,9 @@ $(CELLS:%=draw-%): draw-%: build/gds/%.gds build/spice/%.spice build/lef/%.lef b
 build/gds/%.gds build/gds/%.matched build/spice/%.spice build/lef/%.lef build/cdl/%.cdl: cells/%.py $(SOURCES)
 	scratch=$$(mktemp -d) && TMPDIR=$$scratch $(KLAYOUT) -zz -rd cell_name=$* -rd out_dir=build -r protrace/build.py; \
 	status=$$?; rm -rf $$scratch; exit $$status
+
+# the block draws every part again in its own layout, from the same parameter objects
+build/gds/amp.gds build/gds/amp.matched build/spice/amp.spice build/lef/amp.lef build/cdl/amp.cdl: $(wildcard cells/*.py)
 
 build/report/%.json: build/gds/%.gds build/gds/%.matched
 	mkdir -p $(@D)
@@ -45,7 +48,7 @@ build/extracted/%.spice: build/gds/%.gds build/spice/%.spice
 
 views: all
 	mkdir -p views/spice views/lef views/cdl
-	cp $(CELLS:%=build/spice/%.spice) build/spice/amp.spice views/spice/
+	cp $(CELLS:%=build/spice/%.spice) views/spice/
 	cp $(CELLS:%=build/cdl/%.cdl) views/cdl/
 	cp build/sizing/amp.py cells/amp.py
 	cp $(CELLS:%=build/lef/%.lef) views/lef/
@@ -58,19 +61,15 @@ test: all $(CELLS:%=build/extracted/%.spice)
 	@cat signoff/pending
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
-# amplifier, schematic only: sized from the committed tables, netlisted from cells/amp.py
+# amplifier sizing from the committed tables, compared with cells/amp.py by sign-off
 
 SIZING := $(wildcard protrace/sizing/*.py) protrace/amplifier.py protrace/devices.py $(wildcard protrace/sizing/tables/*.csv) benches/op.sp
 
-amp: build/spice/amp.spice build/sizing/amp.py
+sizing: build/sizing/amp.py
 
 build/sizing/amp.py build/sizing/amp.json &: $(SIZING)
 	mkdir -p build/sizing
 	$(PYTHON) -m protrace.sizing.amp --params build/sizing/amp.py --report build/sizing/amp.json
-
-build/spice/amp.spice: cells/amp.py protrace/amplifier.py protrace/sizing/topology.py protrace/devices.py
-	mkdir -p $(@D)
-	$(PYTHON) -m protrace.amplifier --cell amp --out $@
 
 # loop bench at the temperature crossings, on the schematic, outside CI
 

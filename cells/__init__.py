@@ -16,13 +16,21 @@ CELLS = (
     "nulling_resistors",
     "miller_caps",
     "comp",
+    "amp",
 )
+
+# amp.py holds the sizing that every primitive reads, so the block's own module has another name
+MODULES = {"amp": "amp_block"}
 
 
 def params(name):
     if name not in CELLS:
         raise KeyError(f"no cell {name!r}; cells are {', '.join(CELLS)}")
-    return importlib.import_module(f"cells.{name}").PARAMS
+    return importlib.import_module(f"cells.{MODULES.get(name, name)}").PARAMS
+
+
+def source(name):
+    return f"cells/{MODULES.get(name, name)}.py"
 
 
 def matched_arguments(name):

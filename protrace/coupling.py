@@ -81,10 +81,10 @@ def parse(text, source="netlist"):
     ends = [number for number, line in cards if line.lower().startswith(".ends")]
     if len(headers) != 1 or len(ends) != 1 or ends[0] < headers[0][0]:
         raise CouplingError(f"{source}: a flat netlist holds one subcircuit and its .ends")
-    start, words = headers[0][0], headers[0][1].split()
-    if len(words) < 2:
+    start, header = headers[0][0], headers[0][1].split()
+    if len(header) < 2:
         raise CouplingError(f"{source} line {start}: the subcircuit has no name")
-    extraction = Extraction(words[1])
+    extraction = Extraction(header[1])
 
     def add(name, number):
         known = extraction.nets.setdefault(name.lower(), name)
@@ -92,8 +92,9 @@ def parse(text, source="netlist"):
             raise CouplingError(f"{source} line {number}: nets {known} and {name} differ only in case")
         return name
 
-    for name in words[2:]:
+    for name in header[2:]:
         add(name, start)
+    wires = []
     for number, line in cards:
         if number in (start, ends[0]):
             continue
@@ -113,13 +114,51 @@ def parse(text, source="netlist"):
             if first != second:
                 key = frozenset((first, second))
                 extraction.coupling[key] = extraction.coupling.get(key, 0.0) + value * 1e15
+        elif words[0][:2].lower() == "rw" and len(words) == 4:
+            wires.append((add(words[1], number), add(words[2], number)))
         elif len(words) >= 3 and not words[0].startswith("."):
             nets = tuple(add(name, number) for name in _terminals(words))
             size = [word for word in words[1 + len(nets):] if word.partition("=")[0].lower() not in PLACE_PARAMETERS]
             extraction.devices.append((nets, " ".join(size)))
         else:
             raise CouplingError(f"{source} line {number}: card not understood: {line}")
-    return extraction
+    return _joined(extraction, wires, set(header[2:]))
+
+
+def _joined(extraction, wires, ports):
+    """one net for the nodes that wire resistors (Rw cards) join: an extraction with wire
+    resistance splits each net into nodes named NET__label..., and the coupling sits on those"""
+    if not wires:
+        return extraction
+    group = {}
+
+    def root(name):
+        while group.setdefault(name, name) != name:
+            name = group[name]
+        return name
+
+    for first, second in wires:
+        group[root(first)] = root(second)
+    members = {}
+    for name in extraction.nets.values():
+        members.setdefault(root(name), []).append(name)
+    rename = {}
+    for names in members.values():
+        plain = sorted({name.split("__")[0] for name in names}, key=str.lower)
+        if len({name.lower() for name in plain}) > 1:
+            raise CouplingError(f"{extraction.cell}: wire resistors join nets {', '.join(plain)}")
+        port = [name for name in names if name in ports]
+        rename.update({name: (port or plain)[0] for name in names})
+    joined = Extraction(extraction.cell)
+    for name in rename.values():
+        joined.nets.setdefault(name.lower(), name)
+    joined.devices = [(tuple(rename[net] for net in nets), size) for nets, size in extraction.devices]
+    for key, value in extraction.coupling.items():
+        first, second = (rename[net] for net in key) if len(key) == 2 else (rename[next(iter(key))],) * 2
+        if first != second:
+            pair = frozenset((first, second))
+            joined.coupling[pair] = joined.coupling.get(pair, 0.0) + value
+    return joined
 
 
 def read(path):
@@ -166,6 +205,32 @@ def images(extraction, twins):
                             if one not in image:
                                 image[one], image[two] = two, one
                                 queue.append(one)
+    return image
+
+
+def compare_block(extraction, params):
+    """each twin pair of a block on its own, with the images that pair gives"""
+    found = []
+    for pair in params.twins:
+        found += compare(extraction, [pair], block_images(extraction, params, [pair]))
+    return found
+
+
+def block_images(extraction, params, twins):
+    """the images of a block: those its devices give, and those of every part that holds a twin
+    pair of the block, where that part mirrors its own tracks about the pair (the cascode drains
+    beside the fold nodes in mirror_bias_p)"""
+    image = images(extraction, twins)
+    for part in getattr(params, "parts", {}).values():
+        if not hasattr(part, "array"):
+            continue
+        ports = set(part.ports)
+        if not any(set(pair) <= ports for pair in twins):
+            continue
+        for net, other in array.images(part.array()).items():
+            first, second = (extraction.nets.get(name.lower()) for name in (net, other))
+            if first and second and first not in image and second not in image:
+                image[first], image[second] = second, first
     return image
 
 

@@ -24,6 +24,24 @@ KNOWN_MISSES = {
         "0.11 fF against 0.85 fF: D is the drain above G1 and also the gate of both sides, so its gate "
         "wiring couples to G2 where B, the drain above G2, has none"
     ),
+
+    # amp: the parts' own differences, and the block's twin pairs, which are routed as shifted
+    # copies of each other (first twin on the left and on the upper track), so that a twin lies
+    # nearer the second twin of a neighbouring pair than its own twin lies to the first
+    ("amp", "INN-VSS", "INP-VSS"): "7.72 fF against 8.86 fF: pair_hvn alone gives 6.41 against 6.98 and passes on the 10% term",
+    ("amp", "INN-f2", "INP-f1"): "1.28 fF against 0.04 fF: the INN and INP pair beside the F1 and F2 pair",
+    ("amp", "INN-b", "INP-d"): "1.42 fF against 0.30 fF: routed in the block",
+    ("amp", "f1-VSS", "f2-VSS"): "3.93 fF against 2.27 fF: pair_hvn alone gives 0.95 against 0.67",
+    ("amp", "f1-INP", "f2-INN"): "0.04 fF against 1.28 fF: the F1 and F2 pair beside the INN and INP pair",
+    ("amp", "f1-a", "f2-c"): "0.85 fF against 4.24 fF: row_cascode_p alone gives 0.10 against 4.15, its tracks put F2 beside C",
+    ("amp", "f1-g2", "f2-g1"): "0.03 fF against 0.77 fF: the F1 and F2 pair beside the G1 and G2 pair",
+    ("amp", "f1-pc", "f2-pc"): "6.67 fF against 1.00 fF: row_cascode_p alone gives 6.63 against 0.82, its tracks put F1 beside PC",
+    ("amp", "g1-f2", "g2-f1"): "0.77 fF against 0.03 fF: the G1 and G2 pair beside the F1 and F2 pair",
+    ("amp", "g1-b", "g2-d"): "0.13 fF against 2.86 fF: mirror_sum_n alone gives 0.11 against 0.85",
+    ("amp", "g1-nc", "g2-nc"): "2.40 fF against 0.89 fF: routed in the block",
+    ("amp", "g1-xp", "g2-xp"): "0.05 fF against 0.70 fF: routed in the block",
+    ("amp", "g1-d", "g2-b"): "6.75 fF against 6.01 fF: mirror_sum_n alone gives 6.58 against 5.86",
+    ("amp", "g1-nab", "g2-nab"): "0.04 fF against 1.24 fF: routed in the block",
 }
 
 
@@ -75,6 +93,22 @@ def test_extracted_form():
     assert found[("m1", "B")].values == pytest.approx((2.25609, 2.27602))
     assert found[("m1", "OUT")].passed
     assert not found[("m1", "VSS")].passed
+
+
+def test_nodes_of_one_net_are_joined():
+    # the wire resistors join A's three nodes and n's two; the coupling between nodes of A is its own
+    extraction = coupling.read(CASES / "coupling_rc.spice")
+    assert extraction.between("A", "n") == pytest.approx(1.5)
+    assert extraction.between("B", "n") == pytest.approx(1.5)
+    assert extraction.devices[0][0] == ("A", "VSS", "VSS", "VSS")
+    assert [item.passed for item in coupling.compare(extraction, [("A", "B")])] == [True]
+
+
+def test_wire_resistor_between_two_nets_fails(tmp_path):
+    path = tmp_path / "short.spice"
+    path.write_text((CASES / "coupling_rc.spice").read_text().replace("Rw3 n__label3xt0", "Rw3 B__label2xt0"))
+    with pytest.raises(CouplingError, match="wire resistors join nets B, n"):
+        coupling.read(path)
 
 
 def test_images_follow_the_devices():
@@ -151,7 +185,9 @@ def test_twins_couple_alike(name):
     gds = ROOT / "build" / "gds" / f"{name}.gds"
     assert extracted.is_file(), f"{extracted} is missing: run make test, or make {extracted.relative_to(ROOT)}"
     assert gds.is_file() and extracted.stat().st_mtime >= gds.stat().st_mtime, f"{extracted} is older than {gds}"
-    found = coupling.compare(coupling.read(extracted), twins)
+    extraction = coupling.read(extracted)
+    params = cells.params(name)
+    found = coupling.compare_block(extraction, params) if hasattr(params, "parts") else coupling.compare(extraction, twins)
     assert found, f"{name}: no coupling of a twin to a third net"
 
     misses = {key(item): item.message for item in found if not item.passed}

@@ -1,0 +1,28 @@
+from cells import amp, comp, mirror_bias_n, mirror_bias_p, mirror_sum_n, mirror_switch_n, mirror_switch_p
+from cells import pair_hvn, pair_hvp, row_cascode_n, row_cascode_p, row_classab_n, row_classab_p
+from cells import row_output_n, row_output_p
+from protrace import block
+
+# PMOS rows at the top with the input pair's own well at the end, NMOS rows below, comp at the
+# output end; each row lines up against its busier channel
+FLOORPLAN = block.Floorplan(
+    name="amp",
+    rows=(
+        block.Row(("mirror_bias_p", "pair_hvp", "comp"), faces="below"),
+        block.Row(("mirror_switch_p", "row_cascode_p", "row_classab_p", "row_output_p"), faces="below"),
+        block.Row(("mirror_sum_n", "row_classab_n", "row_output_n", "row_cascode_n", "mirror_switch_n"), faces="above"),
+        block.Row(("mirror_bias_n", "pair_hvn"), faces="above"),
+    ),
+    ports=("INN", "INP", "OUT", "IBIAS"),
+    twins=(("INN", "INP"), ("F1", "F2"), ("G1", "G2")),
+)
+
+PARTS = {
+    module.PARAMS.name: module.PARAMS
+    for module in (
+        mirror_bias_p, mirror_switch_p, pair_hvp, row_cascode_p, row_classab_p, row_output_p,
+        mirror_sum_n, row_classab_n, row_output_n, comp, mirror_bias_n, pair_hvn, mirror_switch_n, row_cascode_n,
+    )
+}
+
+PARAMS = block.BlockParams("amp", amp.PARAMS, PARTS, FLOORPLAN)

@@ -6,11 +6,11 @@ Devices are the kit's SG13_dev PCells, so the layout generators run inside `klay
 
 ## Cells
 
-The amplifier is a sized schematic so far. Every primitive instance of it is a cell of its own, built and signed off alone, that takes its device sizes, unit counts and nets from the amplifier's parameter object in `cells/amp.py`; a new sizing reaches every layout at the next `make`. Each cell has its own guard ring, and its ports are the amplifier's nets that leave it.
+Every primitive instance of the amplifier is a cell of its own, built and signed off alone, that takes its device sizes, unit counts and nets from the sized parameter object in `cells/amp.py`; a new sizing reaches every layout at the next `make`. Each cell has its own guard ring, and its ports are the amplifier's nets that leave it. The cell amp places the fourteen parts (thirteen transistor cells and comp) as instances in four rows and joins them with the channel router; its floorplan is in `cells/amp_block.py`.
 
 | Cell | Devices | Placement | Ring |
 | --- | --- | --- | --- |
-| amp | the 3.3 V rail-to-rail amplifier, schematic only: sized by `protrace.sizing.amp` | none yet | none yet |
+| amp | the 3.3 V rail-to-rail amplifier, sized by `protrace.sizing.amp`: every device in one of the parts below | PMOS rows above with pair_hvp's own well and comp at the end of the top row, NMOS rows below, three routing channels | the parts' own rings tied to VDD and VSS on Metal1, and an outer ptap ring on VSS |
 | pair_hvn | MN1, MN2: the NMOS input pair, four units each | ABBA, a dummy at each end | ptap on VSS |
 | pair_hvp | MP1, MP2: the PMOS input pair, four units each | two-row cross-coupled quad, own NWell | ntap on STP, its common source and bulk |
 | mirror_bias_n | MB0 (IBIAS reference), MB1 to MB3, MTN | one point-symmetric row | ptap on VSS |
@@ -28,7 +28,7 @@ The amplifier is a sized schematic so far. Every primitive instance of it is a c
 | nulling_resistors | RZ1, RZ2: two rppd units in series each | ABBA, a dummy at each end | ptap on VSS |
 | comp | both Miller branches: miller_caps and nulling_resistors placed as instances and joined by the channel router (M1, M2) | the cap array above, the resistor array below, the channel over their abutting ring sides | the two arrays' ptap rings on VSS, abutting |
 
-The amplifier's ports are VDD, VSS, INP, INN, OUT and IBIAS (5 uA sourced into the cell from VDD). Its sizing, budget and measured figures are in `doc/sizing.rst`, the primitives' generators, placements and routing in `doc/primitives.rst`, and the channel router in `doc/router.rst`.
+The amplifier's ports are VDD, VSS, INP, INN, OUT and IBIAS (5 uA sourced into the cell from VDD). Its sizing, budget and measured figures are in `doc/sizing.rst`, the primitives' generators, placements and routing in `doc/primitives.rst`, the channel router in `doc/router.rst`, and the amplifier's layout in `doc/amp_layout.rst`.
 
 ## Commands
 
@@ -38,8 +38,9 @@ The amplifier's ports are VDD, VSS, INP, INN, OUT and IBIAS (5 uA sourced into t
 | `make draw-CELL` | builds one cell's views without the own checks or the kit's deck, as the layout faults need |
 | `make test` | runs `make`, writes sign-off's extracted netlist of every cell with `signoff extract` (for the coupling test), runs the test suite (`python3 -m pytest`), prints `signoff/pending` and runs `signoff run` on every configuration in `signoff/` |
 | `make views` | copies the built SPICE, CDL and LEF views into `views/`, the gm/ID tables into `protrace/sizing/tables/` and the sized parameter object into `cells/amp.py`, for committing |
+| `make amp` | builds the amplifier's layout and views, runs its own checks and the kit's LVS deck, like any cell |
 | `make gmid` | sweeps the gm/ID tables, one single-threaded ngspice run per device and corner |
-| `make amp` | sizes the amplifier from the committed tables and writes its subcircuit |
+| `make sizing` | sizes the amplifier from the committed tables into `build/sizing/amp.py`, which sign-off compares with `cells/amp.py` |
 | `make loop-crossings` | runs the loop bench on the schematic at ss -40 C and ff 85 C, each at 3.0, 3.3 and 3.6 V, outside CI, and writes `doc/sizing_crossings.rst` |
 
 `.ci/run` installs what CI needs and calls `make test`.
@@ -53,6 +54,7 @@ The amplifier's ports are VDD, VSS, INP, INN, OUT and IBIAS (5 uA sourced into t
 | LEF abstract | build/lef/CELL.lef, committed in views/lef/ |
 | CDL netlist | build/cdl/CELL.cdl, committed in views/cdl/ |
 | kit LVS report | build/kitlvs/CELL.json: the verdict, the first error, the schematic's device count and the deck's time; the deck's own files in build/kitlvs/CELL/ |
+| routing report | build/route/amp.json: the parts' places, each channel's tracks against its density, the feedthroughs and port leads, per net the length on each metal and the count of each via type that the router and the feedthroughs drew, and every shape drawn outside the router (port leads, ring ties, the VDD strap, the outer ring) |
 | report | build/report/CELL.json: area, bounding box, centroid and found and declared unit counts of every matched group, rings, pin centres, pin labels without a shape, and per net the drawn length on each metal and the count of each via type |
 | gm/ID tables | build/gmid/DEVICE_CORNER.csv, committed in protrace/sizing/tables/ |
 | sizing report | build/sizing/amp.json: the branch currents after the hand-over, the phase-margin estimates and the simulated headroom of every device that must stay saturated, at every corner and common mode |
@@ -89,11 +91,11 @@ Sign-off runs only the benches that a specification row uses. The project adds i
 | every pin centre exactly on the 0.5 um routing grid; every pin shape on drawn metal and labelled on the pin and the text purpose (datatype 25), as the kit's LVS deck reads ports; every pin label on a pin shape; no label name on two nets | `protrace.checks`, run by `make` |
 | a readable GDS: records intact up to the end of the library, only zero padding after it, every referenced cell defined | `protrace.checks`, run by `make` |
 | twin nets of every cell couple alike to every third net (or its mirror image) in sign-off's extracted netlist, within 10% or 0.5 fF; two differences in mirror_sum_n are listed misses | `protrace.coupling`, run on every cell by `tests/test_coupling.py` in `make test` |
-| every amplifier device that must stay saturated keeps at least 50 mV of vds above vdss in the loaded follower at every corner and at 0.6, 1.65 and 2.7 V | `protrace.sizing.headroom`, run by `make amp` with ngspice |
+| every amplifier device that must stay saturated keeps at least 50 mV of vds above vdss in the loaded follower at every corner and at 0.6, 1.65 and 2.7 V | `protrace.sizing.headroom`, run by `make sizing` with ngspice |
 
 Sign-off's lvs is done by Magic and netgen, so it cannot judge the match on the kit's KLayout LVS deck that the specification asks for, and that row stays in `signoff/pending` as a 'tool:' row. `make` stands in: it runs the kit's deck on every cell against the cell's CDL view and fails on any mismatch. The CDL view is written from the same parameter object as the SPICE view, with M, C and R cards in the forms that the deck's netlist reader takes and without the dummies that the deck's extraction drops. The SPICE view keeps the X calls and dummies that ngspice and sign-off read. The step and the view are described in `doc/checks.rst`.
 
-The checks find each unit from the drawn geometry and trace its nets through the drawn metal with klayout.db's netlist extraction. A MOS unit is the gate fingers (GatPoly over Activ) that share one poly polygon, one diffusion polygon and one pair of source and drain nets; a cmim unit is one MIM body and a resistor unit one GatPoly or PolyRes body under SalBlock. A unit belongs to a matched net when its drain or a terminal lies on it. Every unit of a matched set must have the same gate fingers (W and L of each) or the same body, because a set's centroid is the plain mean of its unit centres; the check does not weight by area. Each matched net must hold the unit count that the cell's parameter object declares, given to the check as `--matched DP:4,DN:4`, and the report gives the found and declared counts.
+The checks find each unit from the drawn geometry and trace its nets through the drawn metal with klayout.db's netlist extraction. A MOS unit is the gate fingers (GatPoly over Activ) that share one poly polygon, one diffusion polygon and one pair of source and drain nets; a cmim unit is one MIM body and a resistor unit one GatPoly or PolyRes body under SalBlock. A unit belongs to a matched net when its drain or a terminal lies on it. Every unit of a matched set must have the same gate fingers (W and L of each) or the same body, because a set's centroid is the plain mean of its unit centres; the check does not weight by area. Each matched net must hold the unit count that the cell's parameter object declares, given to the check as `--matched DP:4,DN:4`, and the report gives the found and declared counts. In a block, whose drain nets are shared by units of different parts, each set is a part's own and is confined to that part's instance (`--matched F1@pair_hvn:4,F2@pair_hvn:4`), so that only the units inside the instance's boundary count; a set that spans two instances is refused.
 
 The cases behind these rules are in `doc/checks.rst`.
 
@@ -103,7 +105,7 @@ A ptap is Activ under pSD outside NWell, and an ntap is Activ inside NWell not u
 
 Sign-off is the `signoff` command installed on the machine, which the project needs but does not contain. The project configures it in `signoff/amp.toml`, which includes the locked `signoff/amp.limits.toml`. Only a last line of `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, the list of rows, cells and faults not met or not built yet.
 
-The planted faults are patches in `tests/faults/`, listed in `signoff/amp.toml`. Sign-off counts a fault whose build fails as no catch, and `make` fails on the own checks and on the kit's deck. So a fault that sign-off judges on a layout (open_router_segment, caught by lvs) builds with `make draw-CELL`, and the kit deck's catch of the same patch in `make` is a test of its own. The faults that the own checks catch (swapped_pair_units, dropped_ring_side) run `make` itself and name the check's failure line.
+The planted faults are patches in `tests/faults/`, listed in `signoff/amp.toml`. Sign-off counts a fault whose build fails as no catch, and `make` fails on the own checks and on the kit's deck. So a fault that sign-off judges on a layout (open_router_segment, caught by lvs, and halved_miller_cap, caught by the phase_margin row on the extracted amplifier) builds with `make draw-CELL`, and the kit deck's catch of the same patch in `make` is a test of its own. The faults that the own checks catch (swapped_pair_units, dropped_ring_side) run `make` itself and name the check's failure line.
 
 ## Requirements
 
