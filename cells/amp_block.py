@@ -15,6 +15,8 @@ FLOORPLAN = block.Floorplan(
     ),
     ports=("INN", "INP", "OUT", "IBIAS"),
     twins=(("INN", "INP"), ("F1", "F2"), ("G1", "G2")),
+    # the load current of the output runs from the output devices to the port
+    widths={"OUT": 0.6},
 )
 
 PARTS = {

@@ -119,19 +119,18 @@ def _cut(name):
     return router._cut_size(name)
 
 
-def columns(part, net, edge, end=None):
+def columns(part, net, edge, end=None, width=WIRE_UM):
     """(x, y) on the routing grid where a branch from the part's top or bottom edge lands on the
     net: the branch, its pad and the vias down to the net's metal keep the rules' spaces to
     everything the part has drawn on those layers; end is how far past the landing the branch
     runs, to match a twin's branch"""
     landing = part.landings[net]
     x0, y0, x1, y1 = landing.box()
-    reach = router._reach(WIRE_UM)
+    reach = router._reach(width)
     if y1 - y0 < 4 * reach:
         y = _fine((y0 + y1) / 2)
     else:
         y = _fine(y1 - reach) if edge == "top" else _fine(y0 + reach)
-    space = tech.rule("Mn_b")
     found = []
     column = math.ceil((x0 + reach) / PITCH - 1e-9)
     while column * PITCH <= x1 - reach + 1e-9:
@@ -143,15 +142,16 @@ def columns(part, net, edge, end=None):
         low, high = (min(y, far) - reach, part.height) if edge == "top" else (0.0, max(y, far) + reach)
         if (edge == "top" and low < PITCH) or (edge == "bottom" and high > part.height - PITCH):
             continue
-        if not _clear(part.blockers["Metal3"], x - WIRE_UM / 2, low, x + WIRE_UM / 2, high, space):
+        space = router._space(width, WIRE_UM, high - low)
+        if not _clear(part.blockers["Metal3"], x - width / 2, low, x + width / 2, high, space):
             continue
-        if not _stack_clear(part, landing.layer, x, y):
+        if not _stack_clear(part, landing.layer, x, y, width):
             continue
         found.append((x, y))
     return found
 
 
-def _stack_clear(part, layer, x, y):
+def _stack_clear(part, layer, x, y, width):
     """the cuts and pads between Metal3 and the landing's metal keep their spaces to the part's own"""
     stack = router.STACK
     low, high = sorted((stack.index(layer), stack.index("Metal3")))
@@ -164,7 +164,7 @@ def _stack_clear(part, layer, x, y):
         for metal in (stack[index - 1], stack[index + 1]):
             if metal in (layer, "Metal3") or metal not in part.blockers:
                 continue
-            side = max(router._pad(metal, cut), WIRE_UM) / 2
+            side = max(router._pad(metal, cut), width) / 2
             rule = tech.rule("M1_b") if metal == "Metal1" else space
             if not _clear(part.blockers[metal], x - side, y - side, x + side, y + side, rule):
                 return False
@@ -226,6 +226,8 @@ class Feedthrough:
     bottom: float = 0.0
     top: float = 0.0
     port: bool = False
+    # a feedthrough that also carries its net's port pin at the row's lower edge
+    lead: bool = False
 
 
 @dataclass
@@ -307,8 +309,10 @@ def assign(floorplan, parts):
                 raise BlockError(f"{floorplan.name}: net {net} of {name} has pins in no channel")
         for row in range(low + 1, high):
             feedthroughs.append(Feedthrough(net, row))
+        # a port comes up beside the channel that holds most of its net's pins, nearest its devices
         if net in floorplan.ports:
-            port_channel[net] = span[0]
+            held = [channel for _, other, channel, _ in pins if other == net]
+            port_channel[net] = max(span, key=lambda channel: (held.count(channel), -channel))
     return pins, feedthroughs, port_channel
 
 
@@ -350,6 +354,12 @@ def _target(net, channel, where, pins, feedthroughs):
     return sum(xs) / len(xs) if xs else 0.0
 
 
+def _neighbours(width):
+    """columns at each side of a branch of this width that no plain branch may take"""
+    clearance = width / 2 + WIRE_UM / 2 + router._space(width, WIRE_UM)
+    return math.ceil(clearance / PITCH - 1e-9) - 1
+
+
 def _request_order(requests, partner):
     """a part's pin requests: twin pairs first, each second right after its first, then the
     others, each group by target"""
@@ -384,11 +394,12 @@ def _choose_columns(floorplan, parts, pins, placed, feedthroughs):
             if net in done:
                 continue
             edge = "bottom" if side == "top" else "top"
-            options = {_grid(x + item.x): y for x, y in columns(item.part, net, edge)}
+            width = floorplan.widths.get(net, WIRE_UM)
+            options = {_grid(x + item.x): y for x, y in columns(item.part, net, edge, width=width)}
             second = partner.get(net)
             pair = next((request for request in requests if request[0] == second and request[1:3] == (channel, side)), None)
             if pair:
-                others = {_grid(x + item.x): y for x, y in columns(item.part, second, edge)}
+                others = {_grid(x + item.x): y for x, y in columns(item.part, second, edge, width=floorplan.widths.get(second, WIRE_UM))}
                 fits = [x for x in options if x + PITCH in others and x not in used and x + PITCH not in used]
                 if not fits:
                     raise BlockError(f"{floorplan.name}: twins {net} and {second} of {name} have no two neighbouring free columns from its {edge} edge")
@@ -399,12 +410,13 @@ def _choose_columns(floorplan, parts, pins, placed, feedthroughs):
                 used |= {x - PITCH, x, x + PITCH, x + 2 * PITCH}
                 done |= {net, second}
                 continue
-            fits = [x for x in options if x not in used]
+            reach = _neighbours(width)
+            fits = [x for x in options if all(x + step * PITCH not in used for step in range(-reach, reach + 1))]
             if not fits:
                 raise BlockError(f"{floorplan.name}: net {net} of {name} has no free column from its {edge} edge")
             x = min(fits, key=lambda value: (abs(value - target), value))
             chosen[(name, net)] = (x, options[x], item.part.landings[net].layer)
-            used.add(x)
+            used |= {x + step * PITCH for step in range(-reach, reach + 1)}
             done.add(net)
     return chosen
 
@@ -439,7 +451,12 @@ def place(floorplan, parts):
     left = inner + CLEARANCE_UM
     strap = (left, left + TIE_UM)
     start = strap[1] + CLEARANCE_UM
-    feedthroughs += [Feedthrough(net, channel, port=True) for net, channel in port_channel.items()]
+    for net, channel in port_channel.items():
+        through = next((item for item in feedthroughs if item.net == net and item.row == channel), None)
+        if through is not None:
+            through.lead = True
+        else:
+            feedthroughs.append(Feedthrough(net, channel, port=True))
 
     # feedthroughs go to the slot of their row nearest their pins, estimated without any
     centres = {}
@@ -466,7 +483,7 @@ def place(floorplan, parts):
             slots[item.row][slot].append(partner[item.net])
     for row in slots.values():
         for slot, nets in row.items():
-            row[slot] = _spaced(nets, partner)
+            row[slot] = _spaced(nets, partner, floorplan.widths)
 
     # final x
     placed, ends = {}, []
@@ -516,10 +533,10 @@ def place(floorplan, parts):
     leads, ports = [], {}
     for item in feedthroughs:
         item.bottom, item.top = row_y[item.row]
-        if item.port:
+        if item.port or item.lead:
             leads.append((item.net, item.x, item.bottom))
             ports[item.net] = (item.row, item.x)
-        else:
+        if not item.port:
             channels[item.row - 1].pins.append(router.Pin(item.net, item.x, "bottom", item.top, "Metal3"))
         channels[item.row].pins.append(router.Pin(item.net, item.x, "top", item.bottom, "Metal3"))
     for channel in channels:
@@ -571,7 +588,8 @@ def _equalize(floorplan, placed, channels, feedthroughs):
             local = pin.y - item.y
             end = local + amount if pin.side == "top" else local - amount
             edge = "bottom" if pin.side == "top" else "top"
-            if any(abs(x + item.x - pin.x) < 1e-6 for x, _ in columns(item.part, net, edge, end=end)):
+            found = columns(item.part, net, edge, end=end, width=widths.get(net, WIRE_UM))
+            if any(abs(x + item.x - pin.x) < 1e-6 for x, _ in found):
                 channel.pins[index] = router.Pin(pin.net, pin.x, pin.side, pin.y, pin.layer, _fine(item.y + end))
                 channel.plan = _route(floorplan.name, channel.index, channel.pins, widths, floorplan.twins, top=channel.top, bottom=channel.bottom)
                 break
@@ -579,10 +597,15 @@ def _equalize(floorplan, placed, channels, feedthroughs):
             raise BlockError(f"{floorplan.name}: twins {first} and {second} differ by {amount:g} um of Metal3 and no branch of {net} can run on")
 
 
-def _spaced(nets, partner):
-    """nets in columns, with an empty column at each side of a twin pair and two between pairs"""
+def _spaced(nets, partner, widths=None):
+    """nets in columns, with an empty column at each side of a twin pair and two between pairs,
+    and at each side of a wide net as many as its width needs"""
     found = []
     for net in nets:
+        reach = _neighbours((widths or {}).get(net, WIRE_UM))
+        if reach:
+            found += [None] * reach + [net] + [None] * reach
+            continue
         if net in partner.values() and found and found[-1] == _first(partner, net):
             found += [net, None]
         elif net in partner:
@@ -730,7 +753,8 @@ def prove(plan, floorplan):
             problems.append(f"two feedthroughs on one column x = {item.x:g} um in row {item.row}")
         seen.add((item.row, round(item.x / PITCH)))
         for part, box in sorted(boxes.items()):
-            if plan.placed[part].row == item.row and box[0] - WIRE_UM / 2 < item.x < box[2] + WIRE_UM / 2:
+            half = plan.widths.get(item.net, WIRE_UM) / 2
+            if plan.placed[part].row == item.row and box[0] - half < item.x < box[2] + half:
                 problems.append(f"the feedthrough of {item.net} at x = {item.x:g} um crosses {part}")
         ends = [(item.row, "top", item.bottom)] if item.port else [(item.row - 1, "bottom", item.top), (item.row, "top", item.bottom)]
         for channel, side, y in ends:
@@ -842,7 +866,10 @@ def report(plan, floorplan):
     for item in plan.feedthroughs:
         if not item.port:
             add(item.net, "length_um", "Metal3", item.top - item.bottom)
-    outside = [{"what": f"port lead of {net}", "net": net, "layer": "Metal3", "box_um": [x - WIRE_UM / 2, y - LEAD_UM, x + WIRE_UM / 2, y + LEAD_UM]} for net, x, y in plan.leads]
+    outside = [
+        {"what": f"port lead of {net}", "net": net, "layer": "Metal3", "box_um": [x - plan.widths.get(net, WIRE_UM) / 2, y - LEAD_UM, x + plan.widths.get(net, WIRE_UM) / 2, y + LEAD_UM]}
+        for net, x, y in plan.leads
+    ]
     outside += [{"what": what, "net": net, "layer": "Metal1", "box_um": [round(value, 6) for value in box]} for what, net, box in plan.ties]
     outside.append({"what": "outer ptap ring", "net": "VSS", "layer": "Activ, Metal1", "box_um": list(plan.ring)})
     return {

@@ -179,10 +179,17 @@ def twin_pairs(params):
 
 @pytest.mark.parametrize("name", cells.CELLS)
 def test_matched_nets_are_wired_alike(name):
-    report_path = ROOT / "build" / "report" / f"{name}.json"
-    assert report_path.is_file(), f"run make first: {report_path} is missing"
-    wiring = json.loads(report_path.read_text())["wiring"]
-    pairs = twin_pairs(cells.params(name))
+    params = cells.params(name)
+    if hasattr(params, "parts"):
+        # a block's twins run through parts that hold only one of them, so what must match is
+        # the wiring that the router and the feedthroughs drew between the parts
+        report_path = ROOT / "build" / "route" / f"{name}.json"
+        assert report_path.is_file(), f"run make first: {report_path} is missing"
+        wiring, pairs = json.loads(report_path.read_text())["nets"], params.twins
+    else:
+        report_path = ROOT / "build" / "report" / f"{name}.json"
+        assert report_path.is_file(), f"run make first: {report_path} is missing"
+        wiring, pairs = json.loads(report_path.read_text())["wiring"], twin_pairs(params)
     differences = wiring_module.compare_matched(wiring, pairs)
     assert differences == [], differences
 
