@@ -97,3 +97,29 @@ def test_missing_environment_fails(monkeypatch, capsys):
         monkeypatch.delenv(name, raising=False)
     assert probes.main(["--bench", "benches/cmsweep.sp", "--schematic", "build/spice/amp.spice"]) == 2
     assert "SIGNOFF_HEADER is not set" in capsys.readouterr().err
+
+
+def test_fingers_sum_to_the_schematic_device(tmp_path, monkeypatch, capsys):
+    # MC1 is one device of four fingers in the schematic and four devices after extraction; away
+    # from the rails the left cascode branch carries the same current in both, so a lost finger
+    # or a finger counted twice shows as a quarter
+    from pathlib import Path
+
+    from protrace.sizing import runs
+
+    root = Path(__file__).resolve().parents[1]
+    netlists = {"schematic": root / "build/spice/amp.spice", "extracted": root / "build/extracted/amp.spice"}
+    for path in netlists.values():
+        assert path.is_file(), f"{path} is missing: run make test"
+    header = tmp_path / "header.spice"
+    header.write_text(runs.header(runs.SIGNOFF[0], {}))
+    found = {}
+    for kind, netlist in netlists.items():
+        folder = tmp_path / kind
+        monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+        monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+        monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+        assert probes.main(["--bench", str(root / "tests/cases/cascode_left.sp"), "--schematic", str(netlists["schematic"])]) == 0
+        found[kind] = float(capsys.readouterr().out.split("left_ua = ")[1].split()[0])
+    assert found["extracted"] == pytest.approx(found["schematic"], rel=0.01)
+    assert 10 < found["schematic"] < 20
