@@ -12,6 +12,8 @@ A matched set passes when every net is found on exactly one drawn net, no two of
 
 A group may also be given as NET/OTHER, the units with one end on NET and the other on OTHER, so that a cascoded mirror can declare its mirror devices (G1/VSS) apart from the cascodes on the same net (D/G1). A cell whose parameter object declares no matched set, such as a device row, is checked with ``--no-matched``, and its centroid check then judges extraction only.
 
+In a block, units of different parts share drain nets (the NMOS pair's drains F1 and F2 are also drains of the PMOS summing sources), so a group is written NET@INSTANCE or NET/OTHER@INSTANCE, and only the units whose centre lies inside that instance's boundary count. amp declares its parts' own sets this way, each confined to its part. A set whose groups name two instances, mix confined and plain groups, or name an instance that the top cell places not exactly once, is refused (design review R11).
+
 Rings
 -----
 

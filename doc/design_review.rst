@@ -16,7 +16,7 @@ A design review of the architecture came before any design work. It worked by re
      - Follower at 2.7 V common mode. The cut-off PMOS pair hands its tail to the NMOS pair, whose devices then draw more than the 20 uA top sources supply, so the cascode branches starve and the output branch can rest at zero current.
      - serious
      - Each fixed summing source carries the largest input-device current after the hand-over plus its branch current: 12 uA tails and 34 uA sources, 190 uA in total.
-     - The gbw and phase_margin rows at 0.6 V and 2.7 V on the schematic, the sizing code's refusal of a top source that leaves 10 uA or less at any corner, and the cmsweep bench at every corner, run by sign-off through the project's own stretch row and held above 10 uA by a goal (12.2 uA at slow_hot on the schematic), and again in the test suite. The tails are 12.5 uA and the sources 40 uA. Simulation found a second way into the starved state, through both current switches at once, which the start-up device MSU closes and the latch bench covers.
+     - The gbw and phase_margin rows at 0.6 V and 2.7 V on the schematic, the sizing code's refusal of a top source that leaves 10 uA or less at any corner, and the cmsweep bench at every corner, run by sign-off on the extracted amplifier through the project's own stretch row and held above 10 uA by a goal (10.96 uA at fast_cold in ``make test`` at commit cdcfa18, 12.2 uA at slow_hot on the schematic at a3ca4fd), and again on the schematic in the test suite. The tails are 12.5 uA and the sources 40 uA. Simulation found a second way into the starved state, through both current switches at once, which the start-up device MSU closes and the latch bench covers.
    * - R2
      - Fast_cold at 2.7 V. Input gm counted for one pair, nulling resistors at half the value, and the folding-node pole left out of the budget give 51 to 53 degrees of phase margin.
      - serious
@@ -31,12 +31,12 @@ A design review of the architecture came before any design work. It worked by re
      - Output devices, the floating class-AB pair, the floating source and the current switches are neither a pair nor a mirror, yet no device could stand outside a primitive.
      - serious
      - The matched transistor array is the engine, with the differential pair, the ratioed mirror and the device row as its forms, and each amplifier device maps to one primitive instance.
-     - The ring check on amp and a test of the mapping. The mapping test, the netlister's refusal of an unmapped device, and a test that the fifteen primitive cells together hold exactly the amplifier's devices with their sizes and nets are in place. Every primitive cell passes the ring check and sign-off's drc and lvs alone; the amplifier's layout is not built yet.
+     - The ring check on amp (every device body of the block in a closed ring of its kind), the mapping test, the netlister's refusal of an unmapped device, and a test that the fifteen primitive cells together hold exactly the amplifier's devices with their sizes and nets. amp places the fourteen parts as instances and draws no device of its own.
    * - R5
      - The PMOS pair's own well was drawn inside the VDD well. One well is one net, so the common source is shorted to VDD.
      - serious
-     - The PMOS pair has its own NWell on its common source, at least 1.8 um (NW.b1) from the VDD well.
-     - pair_hvp carries its own well on TAIL and is clean in sign-off's drc and lvs. The same checks on amp are not run yet.
+     - The PMOS pair has its own NWell on its common source STP, at least 1.8 um (NW.b1) from the VDD well.
+     - pair_hvp carries its own well on STP, and amp places it 1.5 um from its VDD neighbours, which with the parts' margins keeps 2.26 um between the wells. Sign-off's drc and lvs on amp and the quiescent_current row after extraction (all met in ``make test`` at commit cdcfa18, quiescent current 220.0 uA at slow_hot). The outer ptap ring ties the substrate under pair_hvp, which pair_hvp's own extraction shows untied. Closed.
    * - R6
      - TIA with a 1 MHz RC corner at tt. At slow_hot rppd and cmim rise by about 22% together, so the bandwidth is 0.82 MHz.
      - minor
@@ -51,7 +51,7 @@ A design review of the architecture came before any design work. It worked by re
      - With the first budget, halving the Miller capacitance left 60 to 67 degrees of phase margin, so the planted fault would not be caught.
      - minor
      - The sizing code reports phase margin with the nominal and the halved capacitance at every corner and common mode.
-     - That report (40.9 degrees estimated with the halved capacitance at fast_cold and 2.7 V) and the halved_miller_cap fault, which sign-off's phase_margin row catches on the schematic at 32.9 degrees.
+     - That report (40.9 degrees estimated with the halved capacitance at fast_cold and 2.7 V) and the halved_miller_cap fault, which sign-off's phase_margin row catches on the extracted amplifier at 20.1 degrees (``make test`` at commit cdcfa18; 32.9 degrees on the schematic at a3ca4fd).
    * - R9
      - An rppd array of two resistors placed ABAB. The centroids lie a unit pitch apart, but a centroid check that finds units only as GatPoly over Activ sees no device and passes, and a ring check with no gate to test passes a resistor outside its ring. A cap_cmim array escapes in the same way.
      - serious
@@ -62,6 +62,16 @@ A design review of the architecture came before any design work. It worked by re
      - serious
      - Every cell has a ``draw-CELL`` target that writes its views without the own checks or the kit's deck, and the faults that sign-off judges on a layout build with it. The own check's catch of the same patch is a test of its own.
      - Sign-off's faults check, where open_router_segment builds with ``make draw-comp`` and is caught by lvs, and a test that applies the patch to a copy of the project, builds ``draw-comp`` cleanly and sees ``make comp`` fail on the kit deck's mismatch.
+   * - R11
+     - amp's flattened layout, where the NMOS pair's drains F1 and F2 are also the drains of the PMOS summing sources. A centroid check that groups units by drain net over the whole block puts NMOS pair units and PMOS source units of another width in one set.
+     - serious
+     - amp's matched sets are the parts' own, each confined to its instance (NET@INSTANCE), so a set holds only units of one instance and device kind.
+     - amp's own checks in ``make`` with the declared sets (every set passes with the counts of its part alone), and the check tests: a set confined to one instance of two passes with that primitive's counts, the same nets unconfined hold the units of both, and a set that spans two instances, mixes confined and plain groups, names an instance not placed or placed twice, is refused.
+   * - R12
+     - The floorplan with PMOS rows above, NMOS rows below and comp at a row end. The fold nodes, the inputs and the bias nets reach rows that no one channel touches, and no wire between parts may be drawn outside the router.
+     - serious
+     - A global step gives each net the channels between its highest and lowest row, a feedthrough column in a gap of every row between, and a port lead in a gap of the row above its first channel. Each channel is routed alone, and the block's proof joins every net across channels and feedthroughs.
+     - Sign-off's lvs on amp (a match in ``make test`` at commit cdcfa18, nineteen feedthroughs and four port leads across three channels), and the block tests: a net whose pin is left out of its channel, a top pin below its channel, overlapping instances, a part missing from the placement, a pin with no free column and a channel with an unbreakable cycle are each refused before any file is written.
    * - R13
      - The cap_cmim array, the rppd array and comp under the kit's LVS deck with a view of M cards alone. The deck's netlist reader takes cmim and rppd as capacitor and resistor devices with their models and sizes, so X calls for them match nothing in the layout.
      - serious

@@ -8,7 +8,7 @@ Inputs and plan
 
 A pin is given by its net, its column (x on the grid), the side of the channel its cell lies on, the y where its branch ends, and its metal. The router joins the pins of each net by one trunk over the net's columns. It orders the trunks by the vertical constraints, where a top pin and a bottom pin of two nets share a column and the top net's trunk must lie above. A top pin and a bottom pin in neighbouring columns are ordered the same way where their branches, at the widths of their nets, would stand closer than the Metal3 space, which happens only beside a net wider than a plain wire. A cycle of constraints is broken by a dogleg: one net of the cycle is split at a free column between its pins that keeps the Metal3 space to the pins and jogs of other nets, and the two parts are joined there by a Metal3 jog. A part can be split again by a later cycle. Each of its two new parts then keeps the jogs on its own side, and every trunk runs over its pins and its jogs, so that the net stays joined however often it is split. The trunks are then placed by the left-edge rule, each track filled from the left with the pieces whose upper neighbours are already placed, as far apart as the track rule of the proof requires. A net wider than a plain 0.2 um wire takes as many tracks as keep the Metal2 space to plain wires beside it, which the block gives for nets above 100 uA.
 
-The channel is one pitch taller than its tracks at each edge. Given a fixed channel, the router refuses one that is too short. It also refuses a pin off the grid, two nets on one pin column, a pin on a side or a metal it does not know, a net width that is not a number of at least 0.2 um, a net whose pins all share one column, a cycle with no free column for a dogleg, a plan that fails its proof, and a segment over a keepout box (the resistor bodies of comp). Two pins on one side whose branches would stand closer than the Metal3 space cannot be separated by the order of the tracks, and such a plan fails the column rule of the proof. A cell's pin is found by its label on the text purpose over a pin shape, and a missing pin is refused. Every refusal comes before a shape is drawn, and the build writes no view of a cell that fails.
+The channel is one pitch taller than its tracks at each edge. Given a fixed channel, the router refuses one that is too short. It also refuses a pin off the grid, two nets on one pin column, a pin on a side or a metal it does not know, a net width that is not a number of at least 0.2 um, a net whose pins all share one column on one side, a cycle with no free column for a dogleg, a plan that fails its proof, and a segment over a keepout box (the resistor bodies of comp). Two pins on one side whose branches would stand closer than the Metal3 space cannot be separated by the order of the tracks, and such a plan fails the column rule of the proof. A cell's pin is found by its label on the text purpose over a pin shape, and a missing pin is refused. Every refusal comes before a shape is drawn, and the build writes no view of a cell that fails.
 
 At each pin the branch goes up or down through the cuts to the pin's metal, with landing pads on the metals in between. Where a branch or a jog meets its trunk, the Via2 is enclosed by the two wires themselves. The Metal3 ends 0.145 um past the centre of that cut, half the 0.19 um cut and the 0.05 um endcap enclosure of Via2 by Metal3 (M3.c1), so that two branches leaving adjacent tracks in opposite directions in one column stand exactly the Metal3 space apart (0.5 - 2 x 0.145 um). At the pin the branch runs 0.19 um past, half the 0.38 um landing pad, or half its width where that is larger. A Metal3 wire below the least Metal3 area of 0.144 um2 (0.72 um of a plain wire) is lengthened, a branch on the side of its pin and a jog about its middle.
 
@@ -43,7 +43,12 @@ The test ``test_twice_split_net_stays_joined`` routes three nets whose pins alte
 Report
 ------
 
-The router writes no figures of its own. Each cell's report reads the drawn length per metal and the cuts per via type of every net back from the GDS, as for every other cell (see the wiring section of the layout checks). A test routes two nets and compares that section with a hand count of the same geometry (3.38 um of Metal2, 3.67 um of Metal3 and two Via2 for one net, 4.58 um, 3.67 um and three Via2 for the other, from ``test_wiring_of_two_nets_by_hand``).
+``report`` gives, for every net of a plan, the length of each metal and the count of each cut and pad as ``draw`` draws them: both read one list of shapes, which the proof also judges, so the three cannot drift apart. A wire counts its long side. Each cell's report also reads the drawn length per metal and the cuts per via type of every net back from the GDS (see the wiring section of the layout checks). A test routes two nets and compares both with a hand count of the same geometry (3.38 um of Metal2, 3.67 um of Metal3 and two Via2 for one net, 4.58 um, 3.67 um and three Via2 for the other, from ``test_wiring_of_two_nets_by_hand``), and two more do the same for pins up the stack and for a dogleg. ``density`` is the most nets whose pins span one column, the least number of tracks without vertical constraints, and a channel's tracks against it are the router's figure of merit; two orders of the same pins give the same tracks and height.
+
+Blocks
+------
+
+A block routes one channel between each two rows of parts, so a few cases arise that comp never met. A pin whose y lies inside the channel (a top pin below the upper edge, or a bottom pin above the lower edge) is refused by name before any plan, since its branch would cross the trunks. A net that crosses the channel in one column, a feedthrough or a branch into a part straight above another, keeps a trunk of one pad, grown to the least Metal2 area of 0.144 um2 (0.72 um of a plain wire). Each twin pair given to ``plan`` (INN and INP, and the fold nodes) is placed as one bundle of four tracks: its two trunks on the middle tracks, the first twin above, and the outer tracks left empty over the pair's span, so that the two see the same trunks beside them. A pair whose pins would need the lower twin above the upper one somewhere, or a dogleg inside the pair, is routed apart instead.
 
 comp
 ----
