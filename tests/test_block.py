@@ -164,3 +164,25 @@ def test_amp_places_every_primitive_once():
     assert params.spice() == amplifier.spice(params.circuit)
     for declared in params.matched:
         assert len({group.partition("@")[2] for group, _ in declared}) == 1
+
+
+def test_refused_block_writes_no_views(tmp_path):
+    from cases import kit
+
+    out = tmp_path / "out"
+    run = kit.run(f"""
+import dataclasses
+from pathlib import Path
+import cells
+from protrace import block, build
+params = cells.params("amp")
+rows = tuple(block.Row(tuple(name for name in row.parts if name != "comp"), row.faces) for row in params.floorplan.rows)
+floorplan = dataclasses.replace(params.floorplan, rows=rows)
+try:
+    build.write(dataclasses.replace(params, floorplan=floorplan, made={{}}), Path({str(out)!r}))
+except block.BlockError as error:
+    print("refused:", error)
+""", tmp_path / "scratch")
+    assert run.returncode == 0, run.stderr
+    assert "refused: amp: parts missing from the placement: comp" in run.stdout
+    assert not out.exists() or not any(out.rglob("*.*"))
