@@ -33,10 +33,6 @@ def _fine(value):
     return round(round(value / tech.GRID_UM) * tech.GRID_UM, 6)
 
 
-def _on_grid(value):
-    return abs(value / PITCH - round(value / PITCH)) < 1e-6
-
-
 # parts: a placed cell as the block sees it
 
 @dataclass(frozen=True)
@@ -115,10 +111,6 @@ def _clear(boxes, x0, y0, x1, y1, space):
     )
 
 
-def _cut(name):
-    return router._cut_size(name)
-
-
 def columns(part, net, edge, end=None, width=WIRE_UM):
     """(x, y) on the routing grid where a branch from the part's top or bottom edge lands on the
     net: the branch, its pad and the vias down to the net's metal keep the rules' spaces to
@@ -157,7 +149,7 @@ def _stack_clear(part, layer, x, y, width):
     low, high = sorted((stack.index(layer), stack.index("Metal3")))
     for index in range(low + 1, high, 2):
         cut = stack[index]
-        size = _cut(cut)
+        size = router._cut_size(cut)
         space = tech.rule("V1_b") if cut == "Via1" else tech.rule("Vn_b")
         if cut in part.blockers and not _clear(part.blockers[cut], x - size / 2, y - size / 2, x + size / 2, y + size / 2, space):
             return False
@@ -439,14 +431,14 @@ def place(floorplan, parts):
     ties and the outer ring; refuses a floorplan that cannot be built, naming the block"""
     name = floorplan.name
     for part in parts.values():
-        if not (_on_grid(part.width) and _on_grid(part.height)):
+        if not (tech.on_grid(part.width, PITCH) and tech.on_grid(part.height, PITCH)):
             raise BlockError(f"{name}: {part.name} is {part.width:g} x {part.height:g} um, off the {PITCH} um grid")
     pins, feedthroughs, port_channel = assign(floorplan, parts)
     rows = floorplan.rows
     partner = dict(floorplan.twins)
 
     # left margin: the outer ring, then the VDD strap; a port comes up in a gap of the row above
-    # its first channel, like the lower end of a feedthrough
+    # its channel, like the lower end of a feedthrough, or on a feedthrough of its net there
     inner = BOUNDARY_MARGIN_UM + RING_UM
     left = inner + CLEARANCE_UM
     strap = (left, left + TIE_UM)
@@ -501,14 +493,7 @@ def place(floorplan, parts):
     # columns on the parts, and each channel's pins without their heights
     chosen = _choose_columns(floorplan, parts, pins, placed, feedthroughs)
     channels = [Channel(index) for index in range(len(rows) - 1)]
-    requests = {index: [] for index in range(len(channels))}
-    for part, net, channel, side in pins:
-        x, _, layer = chosen[(part, net)]
-        requests[channel].append(router.Pin(net, x, side, 0.0, layer))
-    for item in feedthroughs:
-        if not item.port:
-            requests[item.row - 1].append(router.Pin(item.net, item.x, "bottom", 0.0, "Metal3"))
-        requests[item.row].append(router.Pin(item.net, item.x, "top", 0.0, "Metal3"))
+    requests = _channel_pins(len(channels), pins, chosen, feedthroughs, placed)
     heights = [_trial_height(name, index, requests[index], floorplan.widths, floorplan.twins) for index in range(len(channels))]
 
     # rows and channels stacked from the bottom
@@ -527,18 +512,14 @@ def place(floorplan, parts):
     height = math.ceil((y + CLEARANCE_UM + RING_UM + BOUNDARY_MARGIN_UM) / PITCH - 1e-9) * PITCH
 
     # the pins with their heights, and every channel routed
-    for part, net, channel, side in pins:
-        x, local, layer = chosen[(part, net)]
-        channels[channel].pins.append(router.Pin(net, x, side, _fine(placed[part].y + local), layer))
     leads, ports = [], {}
     for item in feedthroughs:
         item.bottom, item.top = row_y[item.row]
         if item.port or item.lead:
             leads.append((item.net, item.x, item.bottom))
             ports[item.net] = (item.row, item.x)
-        if not item.port:
-            channels[item.row - 1].pins.append(router.Pin(item.net, item.x, "bottom", item.top, "Metal3"))
-        channels[item.row].pins.append(router.Pin(item.net, item.x, "top", item.bottom, "Metal3"))
+    for channel, found in zip(channels, _channel_pins(len(channels), pins, chosen, feedthroughs, placed)):
+        channel.pins = found
     for channel in channels:
         channel.plan = _route(name, channel.index, channel.pins, floorplan.widths, floorplan.twins, top=channel.top, bottom=channel.bottom)
         channel.density = router.density(channel.pins)
@@ -552,15 +533,38 @@ def place(floorplan, parts):
     return result
 
 
-def _metal3(channels, feedthroughs, widths):
-    totals = {}
-    for channel in channels:
-        for net, wiring in router.report(channel.plan, widths).items():
-            totals[net] = totals.get(net, 0.0) + wiring["length_um"].get("Metal3", 0.0)
+def _channel_pins(count, pins, chosen, feedthroughs, placed):
+    """each channel's pins: the parts' at their landings, and each feedthrough's at the edges of
+    its row, or at the lower edge alone for a port's lead"""
+    found = [[] for _ in range(count)]
+    for part, net, channel, side in pins:
+        x, local, layer = chosen[(part, net)]
+        found[channel].append(router.Pin(net, x, side, _fine(placed[part].y + local), layer))
     for item in feedthroughs:
         if not item.port:
-            totals[item.net] = totals.get(item.net, 0.0) + item.top - item.bottom
-    return totals
+            found[item.row - 1].append(router.Pin(item.net, item.x, "bottom", item.top, "Metal3"))
+        found[item.row].append(router.Pin(item.net, item.x, "top", item.bottom, "Metal3"))
+    return found
+
+
+def _wiring(channels, feedthroughs, widths):
+    """per net the length on each metal and the count of each cut that the channels' router and
+    the feedthroughs drew"""
+    nets = {}
+
+    def add(net, kind, key, value):
+        entry = nets.setdefault(net, {"length_um": {}, "vias": {}})
+        entry[kind][key] = round(entry[kind].get(key, 0) + value, 6)
+
+    for channel in channels:
+        for net, wiring in router.report(channel.plan, widths).items():
+            for kind in ("length_um", "vias"):
+                for key, value in wiring.get(kind, {}).items():
+                    add(net, kind, key, value)
+    for item in feedthroughs:
+        if not item.port:
+            add(item.net, "length_um", "Metal3", item.top - item.bottom)
+    return dict(sorted(nets.items()))
 
 
 def _equalize(floorplan, placed, channels, feedthroughs):
@@ -568,7 +572,7 @@ def _equalize(floorplan, placed, channels, feedthroughs):
     landing by the difference, where the part leaves that column free"""
     widths = floorplan.widths
     for first, second in floorplan.twins:
-        totals = _metal3(channels, feedthroughs, widths)
+        totals = {net: entry["length_um"].get("Metal3", 0.0) for net, entry in _wiring(channels, feedthroughs, widths).items()}
         if first not in totals or second not in totals:
             continue
         difference = round(totals[second] - totals[first], 6)
@@ -661,7 +665,7 @@ def ties(plan, floorplan):
     name = floorplan.name
     inner_left = plan.ring[0] + RING_UM
     inner_right = plan.ring[2] - RING_UM
-    found, reached, strap_y = [], set(), []
+    found, strap_y = [], []
     for index, row in enumerate(floorplan.rows):
         items = [plan.placed[part] for part in row.parts]
         runs, run = [], [items[0]]
@@ -703,7 +707,6 @@ def ties(plan, floorplan):
                 else:
                     found.append((f"ring tie {item.part.name} to the VDD strap", net, (plan.strap[0], band[0], edge + RING_UM / 2, band[1])))
                     strap_y.append(band)
-            reached |= {item.part.name for item in run}
     if strap_y:
         box = (plan.strap[0], min(low for low, _ in strap_y), plan.strap[1], max(high for _, high in strap_y))
         for what, net, tie in found:
@@ -746,7 +749,7 @@ def prove(plan, floorplan):
     # feedthroughs in the gaps of their row, each joining a pin of its net in both channels
     seen = set()
     for item in plan.feedthroughs:
-        if item.x is None or not _on_grid(item.x):
+        if item.x is None or not tech.on_grid(item.x, PITCH):
             problems.append(f"the feedthrough of {item.net} in row {item.row} is off the {PITCH} um grid")
             continue
         if (item.row, round(item.x / PITCH)) in seen:
@@ -852,20 +855,6 @@ def draw(plan, floorplan, layout, children):
 def report(plan, floorplan):
     """per channel its tracks against its density, per net the wiring the router and the
     feedthroughs drew, and every shape drawn outside the router"""
-    nets = {}
-
-    def add(net, kind, key, value):
-        entry = nets.setdefault(net, {"length_um": {}, "vias": {}})
-        entry[kind][key] = round(entry[kind].get(key, 0) + value, 6)
-
-    for channel in plan.channels:
-        for net, wiring in router.report(channel.plan, plan.widths).items():
-            for kind in ("length_um", "vias"):
-                for key, value in wiring.get(kind, {}).items():
-                    add(net, kind, key, value)
-    for item in plan.feedthroughs:
-        if not item.port:
-            add(item.net, "length_um", "Metal3", item.top - item.bottom)
     outside = [
         {"what": f"port lead of {net}", "net": net, "layer": "Metal3", "box_um": [x - plan.widths.get(net, WIRE_UM) / 2, y - LEAD_UM, x + plan.widths.get(net, WIRE_UM) / 2, y + LEAD_UM]}
         for net, x, y in plan.leads
@@ -883,7 +872,7 @@ def report(plan, floorplan):
         ],
         "feedthroughs": [{"net": item.net, "row": item.row, "x_um": item.x} for item in plan.feedthroughs if not item.port],
         "ports": {net: {"row": row, "x_um": x} for net, (row, x) in sorted(plan.ports.items())},
-        "nets": dict(sorted(nets.items())),
+        "nets": _wiring(plan.channels, plan.feedthroughs, plan.widths),
         "outside_router": outside,
     }
 
@@ -924,8 +913,8 @@ class BlockParams:
         children, parts = {}, {}
         for part, params in self.parts.items():
             children[part] = params.draw(layout)
-            nets = [net for net in params.ports if net not in SUPPLIES or net != self.ring_net(part)]
-            parts[part] = part_of(layout, children[part], [net for net in nets if net not in SUPPLIES], self.ring_net(part))
+            nets = [net for net in params.ports if net not in SUPPLIES]
+            parts[part] = part_of(layout, children[part], nets, self.ring_net(part))
         plan = place(self.floorplan, parts)
         self.made["plan"] = plan
         return draw(plan, self.floorplan, layout, children)

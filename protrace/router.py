@@ -288,11 +288,9 @@ def _bundles(nets, twins, widths):
             continue
         one, two = (Piece(net, net, 0.0, 0.0, tuple(nets[net])) for net in (first, second))
         above = _constraints([one, two], widths)
-        if second not in above[first] and first not in above[second]:
+        if first not in above[second]:
             found[f"{first}+{second}"] = (first, second)
-        elif second in above[first] and first not in above[second]:
-            found[f"{first}+{second}"] = (first, second)
-        elif first in above[second] and second not in above[first]:
+        elif second not in above[first]:
             found[f"{first}+{second}"] = (second, first)
     return found
 
