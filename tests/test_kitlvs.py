@@ -280,3 +280,24 @@ def test_the_open_router_segment_fails_the_kit_deck_in_make(tmp_path):
     checked = subprocess.run(["make", "comp"], cwd=copy, capture_output=True, text=True)
     assert checked.returncode != 0
     assert re.search(r"kit LVS FAILED: comp does not match its CDL view: comp: (net|device|pin) ", checked.stdout), checked.stdout
+
+
+# the class-AB short, which sign-off judges by the quiescent current, also fails the own checks and the deck
+
+def test_the_shorted_classab_pair_fails_the_kit_deck_in_make(tmp_path):
+    copy = tmp_path / "project"
+    shutil.copytree(ROOT, copy, ignore=shutil.ignore_patterns("build", ".git", "__pycache__", ".pytest_cache"))
+    patched = subprocess.run(["patch", "-p1", "-i", "tests/faults/shorted_classab_pair.patch"], cwd=copy, capture_output=True, text=True)
+    assert patched.returncode == 0, patched.stdout
+
+    drawn = subprocess.run(["make", "draw-amp"], cwd=copy, capture_output=True, text=True)
+    assert drawn.returncode == 0, drawn.stdout + drawn.stderr
+
+    # the centroid check sees the two output gates as one net before the deck runs
+    checked = subprocess.run(["make", "amp"], cwd=copy, capture_output=True, text=True)
+    assert checked.returncode != 0
+    assert "A@comp and B@comp are one net" in checked.stdout, checked.stdout
+
+    deck = subprocess.run(["make", "build/kitlvs/amp.json"], cwd=copy, capture_output=True, text=True)
+    assert deck.returncode != 0
+    assert re.search(r"kit LVS FAILED: amp does not match its CDL view: amp: (net|device|pin) ", deck.stdout), deck.stdout

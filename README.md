@@ -105,7 +105,7 @@ A ptap is Activ under pSD outside NWell, and an ntap is Activ inside NWell not u
 
 Sign-off is the `signoff` command installed on the machine, which the project needs but does not contain. The project configures it in `signoff/amp.toml`, which includes the locked `signoff/amp.limits.toml`. Only a last line of `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, the list of rows, cells and faults not met or not built yet.
 
-The planted faults are patches in `tests/faults/`, listed in `signoff/amp.toml`. Sign-off counts a fault whose build fails as no catch, and `make` fails on the own checks and on the kit's deck. So a fault that sign-off judges on a layout (open_router_segment, caught by lvs, and halved_miller_cap, caught by the phase_margin row on the extracted amplifier) builds with `make draw-CELL`, and the kit deck's catch of the same patch in `make` is a test of its own. The faults that the own checks catch (swapped_pair_units, dropped_ring_side) run `make` itself and name the check's failure line.
+The planted faults are patches in `tests/faults/`, listed in `signoff/amp.toml`. Sign-off counts a fault whose build fails as no catch, and `make` fails on the own checks and on the kit's deck. So a fault that sign-off judges on a layout builds with `make draw-CELL`: open_router_segment, caught by lvs, halved_miller_cap, caught by the phase_margin row on the extracted amplifier, and shorted_classab_pair, a Metal1 bar in amp's own cell that joins the output gates A and B and is caught by the quiescent_current row. That `make` fails on open_router_segment (kit deck) and on shorted_classab_pair (centroid check and kit deck) is tested on its own. The faults that the own checks catch (swapped_pair_units, dropped_ring_side) run `make` itself and name the check's failure line.
 
 ## Requirements
 
