@@ -46,7 +46,7 @@ A design review of the architecture came before any design work. It worked by re
      - Five faults, each rebuilding the whole project, against a sign-off budget of under 20 minutes.
      - minor
      - Each fault rebuilds only what it touches, and the first full run is timed and recorded.
-     - The time record of the first full run on the amplifier. Not made yet.
+     - The time record of the first full run with the amplifier laid out, in ``doc/ci.rst``: 6 min 24 s on a fresh clone of commit 49a6e45, of which sign-off took 133 s with its six faults in 85 s. Each layout fault builds only ``make draw-CELL`` in its copy.
    * - R8
      - With the first budget, halving the Miller capacitance left 60 to 67 degrees of phase margin, so the planted fault would not be caught.
      - minor

@@ -1,0 +1,34 @@
+CI run time
+===========
+
+``.ci/run`` installs pytest and the klayout module, then calls ``make test`` with the serial make. That builds every cell with its own checks and the kit's LVS deck, the gm/ID tables and the sizing, writes sign-off's extracted netlist of every cell, runs the test suite and runs ``signoff run signoff/amp.toml``. The limit is 60 minutes.
+
+The first full run with the amplifier laid out was timed on a fresh clone of commit 49a6e45 with an empty HOME. Each line of the output was stamped with the seconds since the start. Up to four single-threaded ngspice runs of other work shared the eight cores during the run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 16 16
+
+   * - Step
+     - Ends at
+     - Takes
+   * - pytest and klayout from PyPI
+     - 2 s
+     - under 2 s
+   * - 17 cells drawn, own checks and the kit's LVS deck on each (amp's deck 3.6 s)
+     - 122 s
+     - 120 s
+   * - gm/ID tables and sizing
+     - 126 s
+     - 4 s
+   * - extraction of 17 cells by ``signoff extract``
+     - 143 s
+     - 17 s
+   * - test suite, 714 tests
+     - 251 s
+     - 108 s
+   * - sign-off
+     - 384 s
+     - 133 s
+
+Sign-off runs its groups side by side, so their times add up to more than its wall time. The groups took lef 1 s, rebuilt 1 s, lvs 3 s, pex 5 s, drc 13 s, spec 48 s (the binding and stretch rows at three corners, the offset over 40 samples, the cmsweep command and comp_ac), goals 0 s and faults 85 s (six faults, each built and judged in its own copy). The lock group is not applicable in a clone without the locked files. The whole run took 6 min 24 s and ended with SIGNOFF PASS.

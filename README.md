@@ -28,7 +28,7 @@ Every primitive instance of the amplifier is a cell of its own, built and signed
 | nulling_resistors | RZ1, RZ2: two rppd units in series each | ABBA, a dummy at each end | ptap on VSS |
 | comp | both Miller branches: miller_caps and nulling_resistors placed as instances and joined by the channel router (M1, M2) | the cap array above, the resistor array below, the channel over their abutting ring sides | the two arrays' ptap rings on VSS, abutting |
 
-The amplifier's ports are VDD, VSS, INP, INN, OUT and IBIAS (5 uA sourced into the cell from VDD). Its sizing, budget and measured figures are in `doc/sizing.rst`, the primitives' generators, placements and routing in `doc/primitives.rst`, the channel router in `doc/router.rst`, and the amplifier's layout in `doc/amp_layout.rst`.
+The amplifier's ports are VDD, VSS, INP, INN, OUT and IBIAS (5 uA sourced into the cell from VDD). Its sizing, budget and measured figures are in `doc/sizing.rst`, the primitives' generators, placements and routing in `doc/primitives.rst`, the channel router in `doc/router.rst`, the amplifier's layout in `doc/amp_layout.rst`, and the time that CI takes in `doc/ci.rst`.
 
 ## Commands
 
