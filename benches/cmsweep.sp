@@ -30,6 +30,8 @@ if bottom_right < least
   let least = bottom_right
 end
 let min_branch_ua = least * 1e6
-print min_branch_ua
+let top_left_ua = top_left * 1e6
+let top_right_ua = top_right * 1e6
+print min_branch_ua top_left_ua top_right_ua
 .endc
 .end

@@ -146,14 +146,21 @@ def test_passive_formulas_match_a_simulation(tmp_path):
 TEMPERATURES = {"tt": 27, "slow_hot": 85, "fast_cold": -40}
 
 
-def bench_figure(deck, folder, name):
+def bench_figures(deck, folder, *names):
     output = sweep.simulate(deck, folder)
     # ngspice writes its errors to standard error, which the log holds beside the output
     log = (Path(folder) / "ngspice.log").read_text()
     assert "Error" not in log and "aborted" not in log, log[-2000:]
-    values = re.findall(rf"^{name} = (\S+)", output, re.M)
-    assert len(values) == 1
-    return float(values[0])
+    figures = {}
+    for name in names:
+        values = re.findall(rf"^{name} = (\S+)", output, re.M)
+        assert len(values) == 1
+        figures[name] = float(values[0])
+    return figures
+
+
+def bench_figure(deck, folder, name):
+    return bench_figures(deck, folder, name)[name]
 
 
 def bench_deck(name, corner, vcm=None, params=PARAMS, cell=None):
@@ -193,11 +200,16 @@ def test_top_sources_just_short_starve_a_cascode_branch(tmp_path):
     assert least < amp.BRANCH_MIN * 1e6
 
 
-@pytest.mark.parametrize("side", ["MT1", "MT2"])
-def test_either_starved_side_is_the_least(side, tmp_path):
-    params = with_units(PARAMS, side, 12)
-    least = bench_figure(bench_deck("cmsweep", "tt", params=params), tmp_path / "cmsweep", "min_branch_ua")
-    assert least < amp.BRANCH_MIN * 1e6
+# the follower's loop shares a short MT1 between both top branches (11.56 uA each with 12 units),
+# so the left branch is made the least by probing the two cascodes the other way round
+@pytest.mark.parametrize("swap", [False, True])
+def test_either_starved_side_is_the_least(swap, tmp_path):
+    deck = bench_deck("cmsweep", "tt", params=with_units(PARAMS, "MT2", 12))
+    if swap:
+        deck = deck.replace("xmc1.", "xmc0.").replace("xmc2.", "xmc1.").replace("xmc0.", "xmc2.")
+    starved, other = ("top_left_ua", "top_right_ua") if swap else ("top_right_ua", "top_left_ua")
+    figures = bench_figures(deck, tmp_path / "cmsweep", "min_branch_ua", starved, other)
+    assert figures["min_branch_ua"] == figures[starved] < amp.BRANCH_MIN * 1e6 < figures[other]
 
 
 def ideal_follower(error):
