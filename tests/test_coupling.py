@@ -25,26 +25,18 @@ KNOWN_MISSES = {
         "wiring couples to G2 where B, the drain above G2, has none"
     ),
 
-    # amp: the parts' own differences, and the block's twin pairs, which are routed as shifted
-    # copies of each other (first twin on the left and on the upper track), so that a twin lies
-    # nearer the second twin of a neighbouring pair than its own twin lies to the first
-    ("amp", "INN-VSS", "INP-VSS"): "7.75 fF against 9.17 fF: pair_hvn alone gives 6.41 against 6.98 and passes on the 10% term",
-    ("amp", "INN-f2", "INP-f1"): "1.33 fF against 0.04 fF: the INN and INP pair beside the F1 and F2 pair",
-    ("amp", "INN-b", "INP-d"): "1.65 fF against 0.14 fF: routed in the block",
-    ("amp", "f1-VSS", "f2-VSS"): "4.00 fF against 2.20 fF: pair_hvn alone gives 0.95 against 0.67",
-    ("amp", "f1-INP", "f2-INN"): "0.04 fF against 1.33 fF: the F1 and F2 pair beside the INN and INP pair",
-    ("amp", "f1-a", "f2-c"): "0.79 fF against 4.23 fF: row_cascode_p alone gives 0.10 against 4.15, its tracks put F2 beside C",
-    ("amp", "f1-b", "f2-d"): "0.05 fF against 0.75 fF: routed in the block",
-    ("amp", "f1-d", "f2-b"): "0.40 fF against 1.94 fF: routed in the block",
-    ("amp", "f1-g2", "f2-g1"): "0.03 fF against 0.83 fF: the F1 and F2 pair beside the G1 and G2 pair",
-    ("amp", "f1-pc", "f2-pc"): "6.80 fF against 1.07 fF: row_cascode_p alone gives 6.76 against 0.88, its tracks put F1 beside PC",
-    ("amp", "f1-xp", "f2-xp"): "2.57 fF against 0.46 fF: routed in the block",
-    ("amp", "g1-f2", "g2-f1"): "0.83 fF against 0.03 fF: the G1 and G2 pair beside the F1 and F2 pair",
-    ("amp", "g1-b", "g2-d"): "0.13 fF against 2.96 fF: mirror_sum_n alone gives 0.11 against 0.88",
-    ("amp", "g1-nc", "g2-nc"): "2.48 fF against 0.94 fF: routed in the block",
-    ("amp", "g1-xp", "g2-xp"): "0.05 fF against 0.71 fF: routed in the block",
-    ("amp", "g1-d", "g2-b"): "6.86 fF against 6.05 fF: mirror_sum_n alone gives 6.69 against 5.94",
-    ("amp", "g1-nab", "g2-nab"): "0.03 fF against 1.34 fF: routed in the block",
+    # amp: the parts' own differences, and couplings that arise in the block's routing, which are
+    # not traced to a wire
+    ("amp", "INN-VSS", "INP-VSS"): "8.04 fF against 8.94 fF: pair_hvn alone gives 6.41 against 6.98 and passes on the 10% term",
+    ("amp", "INN-g2", "INP-g1"): "0.92 fF against 0.24 fF: routed in the block",
+    ("amp", "INN-nab", "INP-nab"): "0.16 fF against 1.17 fF: routed in the block",
+    ("amp", "f1-VSS", "f2-VSS"): "2.33 fF against 1.73 fF: pair_hvn alone gives 0.95 against 0.67",
+    ("amp", "f1-a", "f2-c"): "0.11 fF against 4.16 fF: row_cascode_p alone gives 0.10 against 4.15, its tracks put F2 beside C",
+    ("amp", "f1-pc", "f2-pc"): "6.81 fF against 0.90 fF: row_cascode_p alone gives 6.76 against 0.88, its tracks put F1 beside PC",
+    ("amp", "f1-nab", "f2-nc"): "0.37 fF against 1.68 fF: routed in the block",
+    ("amp", "g1-INP", "g2-INN"): "0.24 fF against 0.92 fF: routed in the block",
+    ("amp", "g1-d", "g2-b"): "6.75 fF against 6.02 fF: mirror_sum_n alone gives 6.69 against 5.94",
+    ("amp", "g1-b", "g2-d"): "0.16 fF against 0.94 fF: mirror_sum_n alone gives 0.11 against 0.88",
 }
 
 
