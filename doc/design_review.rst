@@ -16,12 +16,12 @@ A design review of the architecture came before any design work. It worked by re
      - Follower at 2.7 V common mode. The cut-off PMOS pair hands its tail to the NMOS pair, whose devices then draw more than the 20 uA top sources supply, so the cascode branches starve and the output branch can rest at zero current.
      - serious
      - Each fixed summing source carries the largest input-device current after the hand-over plus its branch current: 12 uA tails and 34 uA sources, 190 uA in total.
-     - The gbw and phase_margin rows at 0.6 V and 2.7 V on the schematic, the sizing code's refusal of a top source that leaves 10 uA or less at any corner, and the cmsweep bench at every corner, run by sign-off on the extracted amplifier through the project's own stretch row and held above 10 uA by a goal (10.96 uA at fast_cold in ``make test`` at commit cdcfa18, 12.2 uA at slow_hot on the schematic at a3ca4fd), and again on the schematic in the test suite. The tails are 12.5 uA and the sources 40 uA. Simulation found a second way into the starved state, through both current switches at once, which the start-up device MSU closes and the latch bench covers.
+     - The gbw and phase_margin rows at 0.6 V and 2.7 V on the schematic, the sizing code's refusal of a top source that leaves 10 uA or less at any corner, and the cmsweep bench at every corner, run by sign-off on the extracted amplifier through the project's own stretch row and held above 10 uA by a goal (16.4 uA at fast_cold in ``make test`` at commit d709c27, 17.4 uA at slow_hot on the schematic), and again on the schematic in the test suite. The tails are 12.5 uA and the sources 45 uA. Simulation found a second way into the starved state, through both current switches at once, which the start-up device MSU closes and the latch bench covers.
    * - R2
      - Fast_cold at 2.7 V. Input gm counted for one pair, nulling resistors at half the value, and the folding-node pole left out of the budget give 51 to 53 degrees of phase margin.
      - serious
      - Gm is budgeted for both pairs and after the hand-over, the Miller capacitance is 1.2 pF, each nulling resistor is at least 1/gm of the output device it wraps (2.5/gm in the present sizing), and the folding poles sit above 350 MHz.
-     - The phase_margin row at fast_cold and 2.7 V (68.8 degrees on the schematic), and the sizing estimate (71.4 degrees) compared with the loop bench there in the test suite.
+     - The phase_margin row at every corner and common mode, and the sizing estimate at fast_cold and 2.7 V (73.0 degrees) compared with the loop bench there in the test suite. After the layout the folding nodes carried about 90 fF of wiring each and their poles fell near 245 MHz, which left 57.05 degrees at fast_cold and 2.7 V and 15 of 40 mismatch samples below 55 degrees. The cascodes are now sized for an 18 uA branch, the top sources carry 45 uA and pair_hvn sits one row nearer the cascodes, and the project's row phase_margin_mismatch judges 40 samples at 2.7 V at every corner on the extracted amplifier (67.2 degrees nominal and 61.2 degrees the least of the samples, at fast_cold, in ``make test`` at commit d709c27; the tracing is in the Amplifier layout document).
    * - R3
      - A PMOS cell in an ntap ring drawn like the kit's ntap1 (no nSD). A ring check that looks for nSD fails every PMOS cell, and nSD may not be drawn outside rhigh.
      - serious
@@ -36,7 +36,7 @@ A design review of the architecture came before any design work. It worked by re
      - The PMOS pair's own well was drawn inside the VDD well. One well is one net, so the common source is shorted to VDD.
      - serious
      - The PMOS pair has its own NWell on its common source STP, at least 1.8 um (NW.b1) from the VDD well.
-     - pair_hvp carries its own well on STP, and amp places it 1.5 um from its VDD neighbours, which with the parts' margins keeps 2.26 um between the wells. Sign-off's drc and lvs on amp and the quiescent_current row after extraction (all met in ``make test`` at commit cdcfa18, quiescent current 220.0 uA at slow_hot). The outer ptap ring ties the substrate under pair_hvp, which pair_hvp's own extraction shows untied. Closed.
+     - pair_hvp carries its own well on STP, and amp places it 1.5 um from its VDD neighbours, which with the parts' margins keeps 2.26 um between the wells. Sign-off's drc and lvs on amp and the quiescent_current row after extraction (all met in ``make test`` at commit d709c27, quiescent current 228.2 uA at slow_hot). The outer ptap ring ties the substrate under pair_hvp, which pair_hvp's own extraction shows untied. Closed.
    * - R6
      - TIA with a 1 MHz RC corner at tt. At slow_hot rppd and cmim rise by about 22% together, so the bandwidth is 0.82 MHz.
      - minor
@@ -51,7 +51,7 @@ A design review of the architecture came before any design work. It worked by re
      - With the first budget, halving the Miller capacitance left 60 to 67 degrees of phase margin, so the planted fault would not be caught.
      - minor
      - The sizing code reports phase margin with the nominal and the halved capacitance at every corner and common mode.
-     - That report (40.9 degrees estimated with the halved capacitance at fast_cold and 2.7 V) and the halved_miller_cap fault, which sign-off's phase_margin row catches on the extracted amplifier at 20.1 degrees (``make test`` at commit cdcfa18; 32.9 degrees on the schematic at a3ca4fd).
+     - That report (43.5 degrees estimated with the halved capacitance at fast_cold and 2.7 V) and the halved_miller_cap fault, which sign-off's phase_margin row catches on the extracted amplifier at 30.8 degrees at fast_cold and 2.7 V (``make test`` at commit d709c27).
    * - R9
      - An rppd array of two resistors placed ABAB. The centroids lie a unit pitch apart, but a centroid check that finds units only as GatPoly over Activ sees no device and passes, and a ring check with no gate to test passes a resistor outside its ring. A cap_cmim array escapes in the same way.
      - serious
@@ -71,7 +71,7 @@ A design review of the architecture came before any design work. It worked by re
      - The floorplan with PMOS rows above, NMOS rows below and comp at a row end. The fold nodes, the inputs and the bias nets reach rows that no one channel touches, and no wire between parts may be drawn outside the router.
      - serious
      - A global step gives each net the channels between its highest and lowest row, a feedthrough column in a gap of every row between, and a port lead in a gap of the row above its first channel. Each channel is routed alone, and the block's proof joins every net across channels and feedthroughs.
-     - Sign-off's lvs on amp (a match in ``make test`` at commit cdcfa18, nineteen feedthroughs and four port leads across three channels), and the block tests: a net whose pin is left out of its channel, a top pin below its channel, overlapping instances, a part missing from the placement, a pin with no free column and a channel with an unbreakable cycle are each refused before any file is written.
+     - Sign-off's lvs on amp (a match in ``make test`` at commit d709c27, sixteen feedthroughs and four port leads across three channels), and the block tests: a net whose pin is left out of its channel, a top pin below its channel, overlapping instances, a part missing from the placement, a pin with no free column and a channel with an unbreakable cycle are each refused before any file is written.
    * - R13
      - The cap_cmim array, the rppd array and comp under the kit's LVS deck with a view of M cards alone. The deck's netlist reader takes cmim and rppd as capacitor and resistor devices with their models and sizes, so X calls for them match nothing in the layout.
      - serious

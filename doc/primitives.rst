@@ -28,7 +28,7 @@ Parameter objects that cannot be drawn are refused before any file is written, w
 Cells
 -----
 
-Areas are from ``signoff run signoff/amp.toml`` (sign-off 1.6c) at commit a3ca4fd, in which every cell passed drc, lvs, pex, lef and rebuilt. The worst centroid offset is the own check's, 0.0 nm in every cell with a matched set.
+Areas are from ``signoff run signoff/amp.toml`` (sign-off 1.6c) on the tree of commit 76064db, in which every cell passed drc, lvs, pex, lef and rebuilt. The worst centroid offset is the own check's, 0.0 nm in every cell with a matched set.
 
 .. list-table::
    :header-rows: 1
@@ -46,8 +46,8 @@ Areas are from ``signoff run signoff/amp.toml`` (sign-off 1.6c) at commit a3ca4f
      - 648.0
      - IBIAS, PB, PC, PAB, STN (2, 2, 2, 2, 5 units)
    * - mirror_bias_p
-     - 1650.75
-     - PB, STP, NC, NAB, F1, F2 (2, 5, 2, 2, 16, 16 units)
+     - 1810.5
+     - PB, STP, NC, NAB, F1, F2 (2, 5, 2, 2, 18, 18 units)
    * - mirror_switch_n
      - 285.0
      - XN, STN (2, 6 units)
@@ -55,19 +55,19 @@ Areas are from ``signoff run signoff/amp.toml`` (sign-off 1.6c) at commit a3ca4f
      - 486.75
      - XP, STP (2, 6 units)
    * - mirror_sum_n
-     - 899.75
+     - 930.25
      - G1, G2 (mirror), D, B (cascodes)
    * - row_cascode_p
-     - 633.75
+     - 650.0
      - none
    * - row_cascode_n
      - 228.0
      - none
    * - row_classab_p
-     - 410.0
+     - 392.0
      - none
    * - row_classab_n
-     - 273.0
+     - 282.75
      - none
    * - row_output_p
      - 348.75
@@ -85,7 +85,7 @@ Areas are from ``signoff run signoff/amp.toml`` (sign-off 1.6c) at commit a3ca4f
      - 1650.0
      - A, B (the resistor array's ends)
 
-The fifteen primitive cells (all but comp) add up to 8,402.75 um2, and the thirteen transistor cells with comp, which the amplifier places, to 8,721.25 um2 before its channels and outer ring. That is 87% of the plan's area target of 10,000 um2 and 44% of the specification's limit of 0.02 mm2 (20,000 um2). The Miller capacitors' plates take 76% of miller_caps. In comp the only area beyond its two arrays is a band of 337.5 um2 beside the resistor array, where the cap array is wider.
+The fifteen primitive cells (all but comp) add up to 8,601 um2, and the thirteen transistor cells with comp, which the amplifier places, to 8,919.5 um2 before its channels and outer ring. That is 89% of the plan's area target of 10,000 um2 and 45% of the specification's limit of 0.02 mm2 (20,000 um2). The Miller capacitors' plates take 76% of miller_caps. In comp the only area beyond its two arrays is a band of 337.5 um2 beside the resistor array, where the cap array is wider.
 
 Coupling of matched nets
 ------------------------

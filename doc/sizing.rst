@@ -28,8 +28,8 @@ All currents are drawn from the 3.3 V supply and scale with the 5 uA of IBIAS. T
      - 12.5 uA
      - 5
    * - summing-circuit top sources
-     - 2 x 40 uA
-     - 16 each
+     - 2 x 45 uA
+     - 18 each
    * - class-AB bias stacks
      - 2 x 5 uA
      - 2 each
@@ -37,12 +37,12 @@ All currents are drawn from the 3.3 V supply and scale with the 5 uA of IBIAS. T
      - 80 uA
      -
    * - total
-     - 192.5 uA
+     - 202.5 uA
      -
 
-After the hand-over one pair carries four times its tail, 50 uA, so each input device carries 25 uA. Each top source must carry more than that plus the branch current, because a starved cascode branch gives the output branch a stable state with no current. The sizing code therefore sets the top sources to 40 uA, leaving 15 uA in each cascode branch at tt, and at every corner it refuses a design whose top source leaves 10 uA or less. That check uses the tables' output conductance to estimate the error of the 1:3 mirror and of the top sources at their drain voltages. Unit counts are even wherever a mirror is placed in common centroid: the 1:3 switch mirrors are 2 and 6 units and each summing cascode is 2 units. The cmsweep bench measures the least cascode-branch current over an input sweep from 0 to 3.3 V. It gave 12.4, 12.2 and 12.3 uA at tt, slow_hot and fast_cold (the project's stretch row cmsweep_branch in ``signoff run signoff/amp.toml`` at commit a3ca4fd, on the schematic), against the sizing code's estimate of 13.0, 13.3 and 12.6 uA. The same test with 14 units per top source gives 7.3 uA and is refused.
+After the hand-over one pair carries four times its tail, 50 uA, so each input device carries 25 uA. Each top source must carry more than that plus the branch current, because a starved cascode branch gives the output branch a stable state with no current. The sizing code therefore sizes the cascodes for a branch of 18 uA and sets the top sources to 45 uA, the 43 uA of input device and branch rounded up to whole units, and at every corner it refuses a design whose top source leaves 10 uA or less. The branch was 15 uA until the amplifier was laid out. Its folding nodes then carry about 90 fF of wiring each, and with 15 uA the phase margin at fast_cold and 2.7 V fell below 55 deg in 15 of 40 mismatch samples of the extracted amplifier (``doc/amp_layout.rst``). That check uses the tables' output conductance to estimate the error of the 1:3 mirror and of the top sources at their drain voltages. Unit counts are even wherever a mirror is placed in common centroid: the 1:3 switch mirrors are 2 and 6 units and each summing cascode is 2 units. The cmsweep bench measures the least cascode-branch current over an input sweep from 0 to 3.3 V. It gave 17.7, 17.4 and 17.7 uA at tt, slow_hot and fast_cold (the project's stretch row cmsweep_branch in ``signoff sim signoff/amp.toml cmsweep --schematic`` at commit 76064db), against the sizing code's estimate of 18.0, 18.2 and 17.6 uA. The same bench with 14 units per top source gives 7.2 uA at tt, and the sizing code refuses that design.
 
-Sign-off's op bench measured 219.9, 221.7 and 213.2 uA of quiescent current at tt, slow_hot and fast_cold, against the limit of 250 uA. In the operating point of that tt run the output devices carry 90.5 uA and each top source 42.2 uA, above the 80 uA and 40 uA of the budget. The bias mirror units carry 2.64 uA against 2.5 uA at their larger drain voltages.
+Sign-off's op bench measured 228.1, 229.9 and 221.4 uA of quiescent current at tt, slow_hot and fast_cold, against the limit of 250 uA (``signoff sim signoff/amp.toml op --schematic`` at commit 76064db). In an operating point of the same deck at tt, the output devices carry 87.9 uA and each top source 47.5 uA, above the 80 uA and 45 uA of the budget. The bias mirror units carry 2.68 uA against 2.5 uA at their larger drain voltages.
 
 Start-up
 --------
@@ -56,16 +56,16 @@ Compensation
 
 The Miller capacitance is 1.2 pF in total, one cmim unit of 20 um by 20 um in each branch (603 fF at tt). One unit per branch is the least area for the capacitance, since no row depends on the ratio of the two branches. Each nulling resistor is two rppd units in series, so that the two resistors can be placed ABBA. It is sized to 2.5 times 1/gm of the output device it wraps, at the corner where that is largest and scaled by the rppd corner spread, which puts the zero of each branch in the left half plane at 0.9 to 2.0 times the estimated second pole at every corner and common mode. With the resistor at 1/gm, as in the first sizing, the zero sat near infinity and fast_cold at 2.7 V kept 64 deg. The kit's corner files give the rppd sheet resistance and the cmim area capacitance that the sizing code uses, and ``tests/test_amp.py`` compares both formulas with an ngspice run of one unit within 2%.
 
-The phase margin is estimated at every corner and common mode (0.6, 1.65 and 2.7 V) from the input gm of the pairs that conduct there, the second pole of the output stage with the Miller capacitance and the 2 pF load, the nulling zero of each branch, the folding-node poles weighted by the share of each pair, and the doublet of the summing mirror. The output currents under the 105 uA load of the 0.6 V and 2.7 V points follow the square-root law of the translinear loop. The estimate is repeated with half the Miller capacitance, and at fast_cold and 2.7 V it falls to 40.9 deg, clearly below the 55 deg limit, so the halved_miller_cap fault is caught by the phase_margin row on the schematic.
+The phase margin is estimated at every corner and common mode (0.6, 1.65 and 2.7 V) from the input gm of the pairs that conduct there, the second pole of the output stage with the Miller capacitance and the 2 pF load, the nulling zero of each branch, the folding-node poles weighted by the share of each pair, and the doublet of the summing mirror. The output currents under the 105 uA load of the 0.6 V and 2.7 V points follow the square-root law of the translinear loop. The estimate is repeated with half the Miller capacitance, and at fast_cold and 2.7 V it falls to 43.5 deg, clearly below the 55 deg limit, so the halved_miller_cap fault is caught by the phase_margin row.
 
 The estimate at fast_cold and 2.7 V is compared with the loop bench in ``tests/test_amp.py`` within 8 deg and 25% of GBW. The folding-node junction capacitance is taken as 0.3 fF per um of device width, the PSP drain junction of a 10 um device at 1 V of reverse bias.
 
 DC gain and headroom
 --------------------
 
-The loop gain is highest at 2.7 V, where the NMOS pair takes the whole tail, and lowest at 0.6 V, where the PMOS pair does. At 0.6 V each summing-mirror device MM1 and MM2 carries its 40 uA branch and 25 uA of PMOS input current, against 15 uA at 2.7 V. In the first sizing (L = 1.5 um at gm/ID 5.6, cascode bias 0.4 V above the cascode's own gate voltage) the mirror needed 0.36 V of vds at that current and had 0.34 V, so it left saturation and the gain at slow_hot and 0.6 V fell to 70.3 dB. The window for the mirror's drain lies between the mirror's own vdss at 65 uA and the gate of the NMOS output device less the cascode's vdss at 15 uA, and both ends move with the common mode. The sizing widens it from both sides: the mirror runs at gm/ID 7.5 (L = 1.5 um), the NMOS cascodes at gm/ID 10.5 and the PMOS cascodes at 8.5, and the cascode bias diodes sit 0.42 V (NMOS) and 0.38 V (PMOS) above the cascodes' gate voltage.
+The loop gain is highest at 2.7 V, where the NMOS pair takes the whole tail, and lowest at 0.6 V, where the PMOS pair does. At 0.6 V each summing-mirror device MM1 and MM2 carries the 45 uA of its top source and 25 uA of PMOS input current, against about 18 uA at 2.7 V. In the first sizing (L = 1.5 um at gm/ID 5.6, cascode bias 0.4 V above the cascode's own gate voltage) the mirror needed 0.36 V of vds at that current and had 0.34 V, so it left saturation and the gain at slow_hot and 0.6 V fell to 70.3 dB. The window for the mirror's drain lies between the mirror's own vdss at 70 uA and the gate of the NMOS output device less the cascode's vdss at 18 uA, and both ends move with the common mode. The sizing widens it from both sides: the mirror runs at gm/ID 7.5 (L = 1.5 um), the NMOS cascodes at gm/ID 10.5 and the PMOS cascodes at 8.5, and the cascode bias diodes sit 0.42 V (NMOS) and 0.38 V (PMOS) above the cascodes' gate voltage.
 
-The sizing code simulates the loaded follower at each corner and common mode and reads vds and vdss of every conducting unit that must stay saturated: the bias legs, both tails, the 1:3 mirrors' outputs, the input devices, the top sources, the four cascodes, the summing mirror and the output devices. It refuses a sizing in which any of them keeps less than 50 mV above saturation, naming the device and the unit. The current switches and the start-up device are switches and are not judged. Neither are the floating current source and the floating class-AB pair, whose two devices share one branch current, so one of each pair leaves saturation wherever the common mode or the load pushes the branch to one side. A unit under 0.1 uA is cut off at that point and is not judged. The least headroom is 67 mV, kept by the summing mirror at fast_cold and 0.6 V, and the PMOS tail MTP, which the hand-over squeezes by design, keeps 76 mV at fast_cold and 2.7 V. ``tests/test_headroom.py`` refuses the first sizing's mirror with the present bias at tt and 0.6 V.
+The sizing code simulates the loaded follower at each corner and common mode and reads vds and vdss of every conducting unit that must stay saturated: the bias legs, both tails, the 1:3 mirrors' outputs, the input devices, the top sources, the four cascodes, the summing mirror and the output devices. It refuses a sizing in which any of them keeps less than 50 mV above saturation, naming the device and the unit. The current switches and the start-up device are switches and are not judged. Neither are the floating current source and the floating class-AB pair, whose two devices share one branch current, so one of each pair leaves saturation wherever the common mode or the load pushes the branch to one side. A unit under 0.1 uA is cut off at that point and is not judged. The least headroom is 61 mV, kept by the summing mirror at fast_cold and 0.6 V, and the PMOS tail MTP, which the hand-over squeezes by design, keeps 76 mV at fast_cold and 2.7 V. ``tests/test_headroom.py`` refuses the first sizing's mirror with the present bias at tt and 0.6 V.
 
 At 2.7 V the PMOS half of the floating current source MFP is cut off at tt, slow_hot and ss -40 C, since the summing mirror's gate voltage falls with its current while the NMOS half's gate bias does not. The mirror branch node then sees only the NMOS half's drain and the loop gain shows a doublet near 5 MHz. At ss -40 C and 2.7 V this lowers GBW from 30 MHz to 24 MHz, still clear of the 15 MHz limit.
 
@@ -79,7 +79,7 @@ The loop bench runs outside CI at the temperature crossings, ss at -40 C with th
 Measured on the schematic
 -------------------------
 
-The figures below were measured by ``signoff run signoff/amp.toml`` (sign-off 1.6c) on the schematic at commit a3ca4fd, with the benches in ``benches/``. Every binding row is met at every corner, and the loop gain is at least 79.6 dB at every corner and common mode.
+The figures below were measured by ``signoff sim signoff/amp.toml BENCH --schematic`` (sign-off 1.6c) at commit 76064db (phase_margin_mismatch at every corner on the configuration of commit d709c27), with the benches in ``benches/``. Every binding row is met at every corner, and the loop gain is at least 78.5 dB at every corner and common mode.
 
 .. list-table::
    :header-rows: 1
@@ -89,20 +89,24 @@ The figures below were measured by ``signoff run signoff/amp.toml`` (sign-off 1.
      - Corner
      - Limit
    * - quiescent_current
-     - 221.7 uA
+     - 229.9 uA
      - slow_hot
      - at most 250 uA
    * - dc_gain
-     - 79.6 dB
+     - 78.5 dB
      - slow_hot, 0.6 V
      - at least 70 dB
    * - gbw
-     - 18.0 MHz
+     - 17.9 MHz
      - slow_hot, 1.65 V
      - at least 15 MHz
    * - phase_margin
-     - 68.8 deg
-     - fast_cold, 2.7 V
+     - 72.3 deg
+     - tt, 2.7 V
+     - at least 55 deg
+   * - phase_margin_mismatch (project row)
+     - 69.8 deg
+     - tt, 2.7 V, 40 samples at each corner
      - at least 55 deg
    * - swing_high
      - 0.020 V
@@ -113,23 +117,27 @@ The figures below were measured by ``signoff run signoff/amp.toml`` (sign-off 1.
      - slow_hot
      - at most 0.3 V
    * - noise_1mhz (stretch)
-     - 33.4 nV/rtHz
+     - 34.9 nV/rtHz
      - slow_hot
      - at most 20 nV/rtHz, missed
    * - flicker_corner (stretch)
-     - 125.5 kHz
+     - 126.9 kHz
      - fast_cold
      - at most 30 kHz, missed
    * - offset_sigma (stretch)
-     - 3.52 mV
+     - 3.95 mV
      - tt, 40 samples
      - at most 2 mV, missed
    * - psrr (stretch)
-     - 91.1 dB
+     - 90.8 dB
      - slow_hot
      - none
+   * - cmsweep_branch (project row)
+     - 17.4 uA
+     - slow_hot
+     - at least 10 uA
 
-The three stretch misses come from the summing circuit. Its top sources and bottom mirror carry more current than the input devices, at lower gm/ID, so their noise and mismatch reach the input with a gain above one. The sizing code does not aim at noise or offset yet. A summing mirror of L = 2 um at the same gm/ID gave 2.63 mV of offset and a 95 kHz flicker corner in a trial run that was not kept, at 64.6 deg of phase margin against the 68.8 deg of the present sizing.
+The three stretch misses come from the summing circuit. Its top sources and bottom mirror carry more current than the input devices, at lower gm/ID, so their noise and mismatch reach the input with a gain above one. The sizing code does not aim at noise or offset yet. A summing mirror of L = 2 um at the same gm/ID gave 2.63 mV of offset and a 95 kHz flicker corner in a trial run that was not kept, at 64.6 deg of phase margin against 68.8 deg for the sizing of that time (15 uA branches).
 
 
 .. include:: sizing_figures.rst

@@ -77,7 +77,7 @@ The benches in `benches/` are plain ngspice decks that sign-off runs on the ampl
 | step | follower, input steps between 0.1 V and 3.2 V | step_error_mv |
 | comp_ac | comp, each branch driven from its resistor end with OUT at ground | r_a_ohm, c_a_ff, r_b_ohm, c_b_ff: the series resistance from the impedance at 100 MHz and the capacitance from 1 MHz |
 
-Sign-off runs only the benches that a specification row uses. The project adds its own stretch rows in `signoff/amp.toml`: one on cmsweep, with a goal that holds the least branch current above 10 uA (the deck probes the summing cascodes by name, which the extraction renumbers, so sign-off runs it through `protrace.probes`, which finds their fingers in the extracted netlist by nets and widths and sums their currents), and four on comp_ac, run on comp's extracted netlist, with goals around the sizing values that the kit's rppd and cmim corners allow. The test suite runs cmsweep, startup, latch and step at the three corners and holds their figures to the bounds given in `doc/sizing.rst`.
+Sign-off runs only the benches that a specification row uses. The project adds its own stretch rows in `signoff/amp.toml`: one on cmsweep, with a goal that holds the least branch current above 10 uA (the deck probes the summing cascodes by name, which the extraction renumbers, so sign-off runs it through `protrace.probes`, which finds their fingers in the extracted netlist by nets and widths and sums their currents), four on comp_ac, run on comp's extracted netlist, with goals around the sizing values that the kit's rppd and cmim corners allow, one on the phase margin over 40 mismatch samples at 2.7 V at every corner, with a goal of at least 55 deg (the specification's row judges the nominal amplifier only), and one that prints the area against the plan's target of 10,000 um2. The test suite runs cmsweep, startup, latch and step at the three corners and holds their figures to the bounds given in `doc/sizing.rst`.
 
 ## Checks
 
