@@ -32,3 +32,5 @@ The first full run with the amplifier laid out was timed on a fresh clone of com
      - 133 s
 
 Sign-off runs its groups side by side, so their times add up to more than its wall time. The groups took lef 1 s, rebuilt 1 s, lvs 3 s, pex 5 s, drc 13 s, spec 48 s (the binding and stretch rows at three corners, the offset over 40 samples, the cmsweep command and comp_ac), goals 0 s and faults 85 s (six faults, each built and judged in its own copy). The lock group is not applicable in a clone without the locked files. The whole run took 6 min 24 s and ended with SIGNOFF PASS.
+
+A second run, on a fresh clone of commit 9e52d74 with nothing else on the machine, took 9 min 32 s and ended with SIGNOFF PASS. The cells took 141 s, the tables and sizing 6 s, the extraction 22 s, the 714 tests 108 s and sign-off 295 s. Sign-off grew by the project's phase_margin_mismatch row, whose 120 loop runs (40 samples at each corner) bring its spec group to 196 s. The faults took 98 s.
