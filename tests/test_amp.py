@@ -200,6 +200,15 @@ def test_top_sources_just_short_starve_a_cascode_branch(tmp_path):
     assert least < amp.BRANCH_MIN * 1e6
 
 
+# listed miss: this case starved the left branch below 10 uA with 40 uA top sources; with 45 uA
+# the follower's loop shares the short MT1 between both top branches, 11.56 uA each
+@pytest.mark.xfail(strict=True, reason="listed miss: a short MT1 no longer starves one branch alone")
+def test_a_short_left_top_source_starves_its_branch(tmp_path):
+    params = with_units(PARAMS, "MT1", 12)
+    least = bench_figure(bench_deck("cmsweep", "tt", params=params), tmp_path / "cmsweep", "min_branch_ua")
+    assert least < amp.BRANCH_MIN * 1e6
+
+
 # the follower's loop shares a short MT1 between both top branches (11.56 uA each with 12 units),
 # so the left branch is made the least by probing the two cascodes the other way round
 @pytest.mark.parametrize("swap", [False, True])
