@@ -209,8 +209,7 @@ def test_a_short_left_top_source_starves_its_branch(tmp_path):
     assert least < amp.BRANCH_MIN * 1e6
 
 
-# the follower's loop shares a short MT1 between both top branches (11.56 uA each with 12 units),
-# so the left branch is made the least by probing the two cascodes the other way round
+# the left branch is made the least by probing the two cascodes the other way round
 @pytest.mark.parametrize("swap", [False, True])
 def test_either_starved_side_is_the_least(swap, tmp_path):
     deck = bench_deck("cmsweep", "tt", params=with_units(PARAMS, "MT2", 12))

@@ -265,33 +265,30 @@ def test_an_unreadable_cross_reference_fails(tmp_path):
         kitlvs.verdict(kitlvs.MATCH, garbled)
 
 
-# the open router segment, caught by the deck in the build
+# planted layout faults, which build their views and then fail make
 
-def test_the_open_router_segment_fails_the_kit_deck_in_make(tmp_path):
+def patched_copy(tmp_path, patch, cell):
+    """a copy of the project with the patch applied and the cell's views drawn"""
     copy = tmp_path / "project"
     shutil.copytree(ROOT, copy, ignore=shutil.ignore_patterns("build", ".git", "__pycache__", ".pytest_cache"))
-    patched = subprocess.run(["patch", "-p1", "-i", "tests/faults/open_router_segment.patch"], cwd=copy, capture_output=True, text=True)
+    patched = subprocess.run(["patch", "-p1", "-i", patch], cwd=copy, capture_output=True, text=True)
     assert patched.returncode == 0, patched.stdout
 
-    # the views alone build, so that sign-off's lvs judges the fault
-    drawn = subprocess.run(["make", "draw-comp"], cwd=copy, capture_output=True, text=True)
+    # the views alone build, so that sign-off judges the fault
+    drawn = subprocess.run(["make", f"draw-{cell}"], cwd=copy, capture_output=True, text=True)
     assert drawn.returncode == 0, drawn.stdout + drawn.stderr
+    return copy
 
+
+def test_the_open_router_segment_fails_the_kit_deck_in_make(tmp_path):
+    copy = patched_copy(tmp_path, "tests/faults/open_router_segment.patch", "comp")
     checked = subprocess.run(["make", "comp"], cwd=copy, capture_output=True, text=True)
     assert checked.returncode != 0
     assert re.search(r"kit LVS FAILED: comp does not match its CDL view: comp: (net|device|pin) ", checked.stdout), checked.stdout
 
 
-# the class-AB short, which sign-off judges by the quiescent current, also fails the own checks and the deck
-
-def test_the_shorted_classab_pair_fails_the_kit_deck_in_make(tmp_path):
-    copy = tmp_path / "project"
-    shutil.copytree(ROOT, copy, ignore=shutil.ignore_patterns("build", ".git", "__pycache__", ".pytest_cache"))
-    patched = subprocess.run(["patch", "-p1", "-i", "tests/faults/shorted_classab_pair.patch"], cwd=copy, capture_output=True, text=True)
-    assert patched.returncode == 0, patched.stdout
-
-    drawn = subprocess.run(["make", "draw-amp"], cwd=copy, capture_output=True, text=True)
-    assert drawn.returncode == 0, drawn.stdout + drawn.stderr
+def test_the_shorted_classab_pair_fails_the_own_checks_and_the_kit_deck_in_make(tmp_path):
+    copy = patched_copy(tmp_path, "tests/faults/shorted_classab_pair.patch", "amp")
 
     # the centroid check sees the two output gates as one net before the deck runs
     checked = subprocess.run(["make", "amp"], cwd=copy, capture_output=True, text=True)

@@ -28,7 +28,7 @@ TAIL_UNITS = 5
 HANDOVER = 3
 BRANCH_MIN = 10e-6
 # the folding nodes carry about 90 fF of wiring each in the laid-out amplifier, so the cascodes
-# need this current at 2.7 V to keep the phase margin over mismatch at fast_cold
+# need this current at 2.7 V to keep the phase margin over mismatch
 BRANCH_DESIGN = 18e-6
 STACK = 5e-6
 IQ_OUT = 80e-6
