@@ -78,6 +78,22 @@ loop-crossings: build/spice/amp.spice
 	$(PYTHON) -m protrace.sizing.crossings --netlist build/spice/amp.spice --bench benches/loop.sp \
 		--folder build/crossings/loop --report build/crossings/loop.json --out doc/sizing_crossings.rst
 
+# the amplifier's Verilog-A model: fitted to the last sign-off run by veriloga-model, compiled by
+# OpenVAF, and compared with the extracted amplifier at tt by veriloga-compare
+
+.PHONY: veriloga veriloga-model veriloga-compare
+veriloga: build/veriloga/amp.osdi
+
+build/veriloga/amp.osdi: views/veriloga/amp.va
+	mkdir -p $(@D)
+	openvaf $< -o $@
+
+veriloga-model:
+	$(PYTHON) -m protrace.veriloga generate --run build/signoff/amp
+
+veriloga-compare: build/extracted/amp.spice
+	$(PYTHON) -m protrace.veriloga compare --doc doc/amp_model_figures.rst
+
 # gm/ID tables
 
 GMID_DEVICES := sg13_hv_nmos sg13_hv_pmos

@@ -13,6 +13,7 @@ set num_threads=1
 op
 let iq_ua = -i(vdd) * 1e6
 let vout_v = v(out)
-print iq_ua vout_v
+let ibias_v = v(ibias)
+print iq_ua vout_v ibias_v
 .endc
 .end

@@ -82,13 +82,14 @@ def figures(stdout, names, source):
     return found
 
 
-def simulate(text, folder, names):
-    stdout = sweep.simulate(text, folder, name="run.sp")
+def simulate(text, folder, names, osdi=()):
+    stdout = sweep.simulate(text, folder, name="run.sp", osdi=osdi)
     return figures(stdout, [name.lower() for name in names], Path(folder) / "ngspice.log")
 
 
 def run_all(jobs, workers, progress=None):
-    """jobs: key to (deck text, folder, names); one ngspice process per job, each in its own folder"""
+    """jobs: key to (deck text, folder, names) or (deck text, folder, names, osdi); one ngspice
+    process per job, each in its own folder"""
     results = {}
     with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
         futures = {pool.submit(simulate, *job): key for key, job in jobs.items()}

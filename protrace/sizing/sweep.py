@@ -42,8 +42,9 @@ def deck(device, corner):
     return text.replace("sg13_hv_nmos", device)
 
 
-def simulate(text, folder, name="gmid.sp"):
-    """run one ngspice batch job in its own folder, returning its standard output"""
+def simulate(text, folder, name="gmid.sp", osdi=()):
+    """run one ngspice batch job in its own folder, returning its standard output; osdi names
+    compiled modules to load beside the kit's"""
     # the kit's .spiceinit loads the osdi models from $PDK_ROOT/$PDK, and PDK is
     # often left at another kit in the shell, so it is set here for the run
     kit = pdk_root() / "ihp-sg13g2" / "libs.tech" / "ngspice"
@@ -52,6 +53,9 @@ def simulate(text, folder, name="gmid.sp"):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     shutil.copy(kit / ".spiceinit", folder / ".spiceinit")
+    if osdi:
+        with open(folder / ".spiceinit", "a") as spiceinit:
+            spiceinit.writelines(f"osdi '{Path(module).resolve()}'\n" for module in osdi)
     (folder / name).write_text(text)
 
     result = subprocess.run(

@@ -28,7 +28,7 @@ Every primitive instance of the amplifier is a cell of its own, built and signed
 | nulling_resistors | RZ1, RZ2: two rppd units in series each | ABBA, a dummy at each end | ptap on VSS |
 | comp | both Miller branches: miller_caps and nulling_resistors placed as instances and joined by the channel router (M1, M2) | the cap array above, the resistor array below, the channel over their abutting ring sides | the two arrays' ptap rings on VSS, abutting |
 
-The amplifier's ports are VDD, VSS, INP, INN, OUT and IBIAS (5 uA sourced into the cell from VDD). Its sizing, budget and measured figures are in `doc/sizing.rst`, the primitives' generators, placements and routing in `doc/primitives.rst`, the channel router in `doc/router.rst`, the amplifier's layout in `doc/amp_layout.rst`, and the time that CI takes in `doc/ci.rst`.
+The amplifier's ports are VDD, VSS, INP, INN, OUT and IBIAS (5 uA sourced into the cell from VDD). Its sizing, budget and measured figures are in `doc/sizing.rst`, its symbol and Verilog-A model in `doc/amp_model.rst`, the primitives' generators, placements and routing in `doc/primitives.rst`, the channel router in `doc/router.rst`, the amplifier's layout in `doc/amp_layout.rst`, and the time that CI takes in `doc/ci.rst`.
 
 ## Commands
 
@@ -41,6 +41,9 @@ The amplifier's ports are VDD, VSS, INP, INN, OUT and IBIAS (5 uA sourced into t
 | `make amp` | builds the amplifier's layout and views, runs its own checks and the kit's LVS deck, like any cell |
 | `make gmid` | sweeps the gm/ID tables, one single-threaded ngspice run per device and corner |
 | `make sizing` | sizes the amplifier from the committed tables into `build/sizing/amp.py`, which sign-off compares with `cells/amp.py` |
+| `make veriloga` | compiles the amplifier's Verilog-A model with OpenVAF into `build/veriloga/amp.osdi` |
+| `make veriloga-model` | fits the model to the last sign-off run in `build/signoff/amp` and writes `views/veriloga/amp.va` and `views/veriloga/amp_figures.json`, for committing |
+| `make veriloga-compare` | runs the op, swing and loop benches at tt on the model and on the extracted amplifier and writes `doc/amp_model_figures.rst` |
 | `make loop-crossings` | runs the loop bench on the schematic at ss -40 C and ff 85 C, each at 3.0, 3.3 and 3.6 V, outside CI, and writes `doc/sizing_crossings.rst` |
 
 `.ci/run` installs what CI needs and calls `make test`.
@@ -53,6 +56,8 @@ The amplifier's ports are VDD, VSS, INP, INN, OUT and IBIAS (5 uA sourced into t
 | SPICE subcircuit | build/spice/CELL.spice, committed in views/spice/ |
 | LEF abstract | build/lef/CELL.lef, committed in views/lef/ |
 | CDL netlist | build/cdl/CELL.cdl, committed in views/cdl/ |
+| xschem symbol of amp | views/symbols/amp.sym |
+| Verilog-A model of amp | views/veriloga/amp.va with its subcircuit wrapper views/veriloga/amp_model.spice and the figures it was fitted to, views/veriloga/amp_figures.json |
 | kit LVS report | build/kitlvs/CELL.json: the verdict, the first error, the schematic's device count and the deck's time; the deck's own files in build/kitlvs/CELL/ |
 | routing report | build/route/amp.json: the parts' places, each channel's tracks against its density, the feedthroughs and port leads, per net the length on each metal and the count of each via type that the router and the feedthroughs drew, and every shape drawn outside the router (port leads, ring ties, the VDD strap, the outer ring) |
 | report | build/report/CELL.json: area, bounding box, centroid and found and declared unit counts of every matched group, rings, pin centres, pin labels without a shape, and per net the drawn length on each metal and the count of each via type |
@@ -65,7 +70,7 @@ The benches in `benches/` are plain ngspice decks that sign-off runs on the ampl
 
 | Bench | Circuit | Figures |
 | --- | --- | --- |
-| op | follower at 1.65 V, 10 kOhm and 2 pF to 1.65 V | iq_ua |
+| op | follower at 1.65 V, 10 kOhm and 2 pF to 1.65 V | iq_ua, and vout_v and ibias_v for the Verilog-A model |
 | loop | the same follower with a loop-gain probe at the output (double injection), at 0.6, 1.65 and 2.7 V | dc_gain_db, gbw_mhz, pm_deg |
 | swing | open loop, 100 mV of overdrive each way | high_headroom_v, low_headroom_v |
 | noise | follower, `.noise` | en_1mhz_nv, flicker_corner_khz |
@@ -92,6 +97,8 @@ Sign-off runs only the benches that a specification row uses. The project adds i
 | a readable GDS: records intact up to the end of the library, only zero padding after it, every referenced cell defined | `protrace.checks`, run by `make` |
 | twin nets of every cell couple alike to every third net (or its mirror image) in sign-off's extracted netlist, within 10% or 0.5 fF; two differences in mirror_sum_n are listed misses | `protrace.coupling`, run on every cell by `tests/test_coupling.py` in `make test` |
 | every amplifier device that must stay saturated keeps at least 50 mV of vds above vdss in the loaded follower at every corner and at 0.6, 1.65 and 2.7 V | `protrace.sizing.headroom`, run by `make sizing` with ngspice |
+| the symbol netlists to amp's port names and order, with each port's direction | `tests/test_symbol.py`, with xschem in batch mode |
+| the Verilog-A model's DC gain, GBW and phase margin at 0.6, 1.65 and 2.7 V, its swing and its quiescent current lie within 1 dB, 10%, 5 deg, 50 mV and 5% of the extracted amplifier's at tt | `protrace.veriloga`, run by `tests/test_veriloga.py` with OpenVAF and ngspice |
 
 Sign-off's lvs is done by Magic and netgen, so it cannot judge the match on the kit's KLayout LVS deck that the specification asks for, and that row stays in `signoff/pending` as a 'tool:' row. `make` stands in: it runs the kit's deck on every cell against the cell's CDL view and fails on any mismatch. The CDL view is written from the same parameter object as the SPICE view, with M, C and R cards in the forms that the deck's netlist reader takes and without the dummies that the deck's extraction drops. The SPICE view keeps the X calls and dummies that ngspice and sign-off read. The step and the view are described in `doc/checks.rst`.
 
@@ -105,8 +112,8 @@ A ptap is Activ under pSD outside NWell, and an ntap is Activ inside NWell not u
 
 Sign-off is the `signoff` command installed on the machine, which the project needs but does not contain. The project configures it in `signoff/amp.toml`, which includes the locked `signoff/amp.limits.toml`. Only a last line of `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, the list of rows, cells and faults not met or not built yet.
 
-The planted faults are patches in `tests/faults/`, listed in `signoff/amp.toml`. Sign-off counts a fault whose build fails as no catch, and `make` fails on the own checks and on the kit's deck. So a fault that sign-off judges on a layout builds with `make draw-CELL`: open_router_segment, caught by lvs, halved_miller_cap, caught by the phase_margin row on the extracted amplifier, and shorted_classab_pair, a Metal1 bar in amp's own cell that joins the output gates A and B and is caught by the quiescent_current row. That `make` fails on open_router_segment (kit deck) and on shorted_classab_pair (centroid check and kit deck) is tested on its own. The faults that the own checks catch (swapped_pair_units, dropped_ring_side) run `make` itself and name the check's failure line.
+The planted faults are patches in `tests/faults/`, listed in `signoff/amp.toml`. Sign-off counts a fault whose build fails as no catch, and `make` fails on the own checks and on the kit's deck. So a fault that sign-off judges on a layout builds with `make draw-CELL`: open_router_segment, caught by lvs, halved_miller_cap, caught by the phase_margin row on the extracted amplifier, and shorted_classab_pair, a Metal1 bar in amp's own cell that joins the output gates A and B and is caught by the quiescent_current row. That `make` fails on open_router_segment (kit deck) and on shorted_classab_pair (centroid check and kit deck) is tested on its own. The faults that the own checks catch (swapped_pair_units, dropped_ring_side) run `make` itself and name the check's failure line. One more patch, `doubled_gbw_model.patch`, is not a sign-off fault: the test suite applies it to a copy of the Verilog-A model and requires the comparison with the extracted amplifier to fail on GBW.
 
 ## Requirements
 
-KLayout 0.30 with the IHP SG13G2 kit under `PDK_ROOT` (default /opt/pdk), Magic, netgen, ngspice, GNU make and Python 3.11 with the klayout module. pytest is installed from PyPI by `.ci/run`.
+KLayout 0.30 with the IHP SG13G2 kit under `PDK_ROOT` (default /opt/pdk), Magic, netgen, ngspice, xschem, OpenVAF, GNU make and Python 3.11 with the klayout module. pytest is installed from PyPI by `.ci/run`, and xschem from Debian where it is missing; OpenVAF has no Debian package, so `.ci/run` fails with its name where it is not on PATH.
