@@ -107,28 +107,28 @@ def design_structure(params):
     )
 
 
-def loop_gain(stage, structure, frequency, load_r=LOAD_R, load_c=LOAD_C):
-    """vout over vd of the model's small-signal circuit, with INN's capacitance on the output as in
-    the follower; the bench's double injection measures exactly this"""
+def loop_gain(stage, structure, frequency):
+    """vout over vd of the model's small-signal circuit with the bench's load, and INN's capacitance
+    on the output as in the follower, which is what the bench's double injection measures"""
     s = 2j * math.pi * frequency
     y1 = 1 / stage.r1 + s * stage.c1
     ycc = 1 / (structure.nulling_r + 1 / (s * structure.miller_c))
-    yo = 1 / structure.output_r + 1 / load_r + s * (load_c + structure.input_c)
+    yo = 1 / structure.output_r + 1 / LOAD_R + s * (LOAD_C + structure.input_c)
     gm2 = structure.output_gm
     return stage.gm1 * (gm2 - ycc) / ((yo + ycc) * (y1 + ycc) + ycc * (gm2 - ycc))
 
 
-def figures(stage, structure, **load):
+def figures(stage, structure):
     """dc gain at 10 Hz, unity-gain frequency and phase margin, as benches/loop.sp measures them"""
-    gain = lambda frequency: loop_gain(stage, structure, frequency, **load)
-    gain_db = 20 * math.log10(abs(gain(GAIN_HZ)))
-    if abs(gain(GAIN_HZ)) <= 1:
+    gain = lambda frequency: loop_gain(stage, structure, frequency)
+    start = gain(GAIN_HZ)
+    if abs(start) <= 1:
         raise ModelError("the loop gain is below one at 10 Hz")
 
     # first falling crossing on a log grid, then bisection
     low = GAIN_HZ
-    phase = 0.0
-    previous = gain(low)
+    phase = math.degrees(cmath.phase(start))
+    previous = start
     step = 10 ** (1 / 50)
     while True:
         high = low * step
@@ -148,8 +148,7 @@ def figures(stage, structure, **load):
             high = middle
     unity = math.sqrt(low * high)
     phase += math.degrees(cmath.phase(gain(unity) / previous))
-    phase += math.degrees(cmath.phase(gain(GAIN_HZ)))
-    return gain_db, unity, 180 + phase
+    return 20 * math.log10(abs(start)), unity, 180 + phase
 
 
 def fit_stage(target, structure):

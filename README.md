@@ -116,4 +116,4 @@ The planted faults are patches in `tests/faults/`, listed in `signoff/amp.toml`.
 
 ## Requirements
 
-KLayout 0.30 with the IHP SG13G2 kit under `PDK_ROOT` (default /opt/pdk), Magic, netgen, ngspice, xschem, OpenVAF, GNU make and Python 3.11 with the klayout module. pytest is installed from PyPI by `.ci/run`, and xschem from Debian where it is missing; OpenVAF has no Debian package, so `.ci/run` fails with its name where it is not on PATH.
+KLayout 0.30 with the IHP SG13G2 kit under `PDK_ROOT` (default /opt/pdk), Magic, netgen, ngspice, xschem, OpenVAF, GNU make and Python 3.11 with the klayout module. pytest is installed from PyPI by `.ci/run`, and xschem from Debian where it is missing. OpenVAF has no Debian package, so `.ci/run` stops with its name where it is not on PATH.
