@@ -12,15 +12,8 @@ from protrace.sizing import amp as sizing
 from protrace.sizing import runs
 
 MODULE = "protrace_amp"
-COMMON_MODES = (0.6, 1.65, 2.7)
+COMMON_MODES = sizing.COMMON_MODES
 CORNER = "tt"
-
-# bench load and bias, as in benches/loop.sp and benches/op.sp
-LOAD_R = 10e3
-LOAD_C = 2e-12
-LOAD_V = 1.65
-IBIAS = 5e-6
-VDD = 3.3
 
 # frequency of the bench's dc gain figure
 GAIN_HZ = 10.0
@@ -113,7 +106,7 @@ def loop_gain(stage, structure, frequency):
     s = 2j * math.pi * frequency
     y1 = 1 / stage.r1 + s * stage.c1
     ycc = 1 / (structure.nulling_r + 1 / (s * structure.miller_c))
-    yo = 1 / structure.output_r + 1 / LOAD_R + s * (LOAD_C + structure.input_c)
+    yo = 1 / structure.output_r + 1 / sizing.LOAD_R + s * (sizing.LOAD_C + structure.input_c)
     gm2 = structure.output_gm
     return stage.gm1 * (gm2 - ycc) / ((yo + ycc) * (y1 + ycc) + ycc * (gm2 - ycc))
 
@@ -490,9 +483,8 @@ def stale_inputs(targets, root=Path(".")):
 
 def swing_resistance(headroom, structure, rail):
     """triode resistance that leaves this headroom with the bench's load and the output resistance"""
-    mid = VDD / 2
-    output = VDD - headroom if rail == "high" else headroom
-    current = abs(output - LOAD_V) / LOAD_R + abs(output - mid) / structure.output_r
+    output = sizing.VDD - headroom if rail == "high" else headroom
+    current = abs(output - sizing.MID) / sizing.LOAD_R + abs(output - sizing.VDD / 2) / structure.output_r
     return headroom / current
 
 
@@ -504,9 +496,9 @@ def parameters(targets, structure):
         "ro2": structure.output_r, "iq_out": structure.output_iq, "cin": structure.input_c,
         "ron_high": swing_resistance(targets.high_headroom_v, structure, "high"),
         "ron_low": swing_resistance(targets.low_headroom_v, structure, "low"),
-        "iq_core": targets.iq_ua * 1e-6 - IBIAS - structure.output_iq,
-        "ibias_nominal": IBIAS, "vbias": targets.ibias_v,
-        "vos": targets.vout_v - LOAD_V,
+        "iq_core": targets.iq_ua * 1e-6 - sizing.IBIAS - structure.output_iq,
+        "ibias_nominal": sizing.IBIAS, "vbias": targets.ibias_v,
+        "vos": targets.vout_v - sizing.MID,
         "i1_max": structure.slew_current,
     }
     for label, vcm in zip(("low", "mid", "high"), COMMON_MODES):

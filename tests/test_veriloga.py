@@ -9,7 +9,8 @@ import pytest
 
 from cells.amp import PARAMS
 from protrace import veriloga
-from protrace.sizing import runs, sweep
+from protrace.sizing import amp as sizing
+from protrace.sizing import runs
 
 ROOT = Path(__file__).resolve().parents[1]
 MODEL = ROOT / "views" / "veriloga" / "amp.va"
@@ -45,7 +46,7 @@ def test_the_loop_gain_against_a_hand_calculation(structure):
     stage = veriloga.Stage(gm1=200e-6, r1=8e6, c1=0.5e-12)
 
     # dc: both stages into their own resistances, the second one loaded by the bench
-    output_r = 1 / (1 / structure.output_r + 1 / veriloga.LOAD_R)
+    output_r = 1 / (1 / structure.output_r + 1 / sizing.LOAD_R)
     dc = stage.gm1 * stage.r1 * structure.output_gm * output_r
     assert abs(veriloga.loop_gain(stage, structure, 1e-3)) == pytest.approx(dc, rel=1e-4)
 
@@ -68,8 +69,8 @@ def test_a_phase_margin_above_the_structure_is_refused(structure):
 
 def test_the_swing_resistance_against_a_hand_calculation(structure):
     headroom = 0.03
-    current = (veriloga.VDD - headroom - veriloga.LOAD_V) / veriloga.LOAD_R
-    current += (veriloga.VDD / 2 - headroom) / structure.output_r
+    current = (3.3 - headroom - 1.65) / 10e3
+    current += (1.65 - headroom) / structure.output_r
     assert veriloga.swing_resistance(headroom, structure, "high") == pytest.approx(headroom / current)
     assert veriloga.swing_resistance(headroom, structure, "low") == pytest.approx(headroom / current)
 
