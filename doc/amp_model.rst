@@ -109,6 +109,6 @@ Comparison with the extracted amplifier
    * - quiescent current
      - 5%
 
-A model with its GBW doubled (``tests/faults/doubled_gbw_model.patch``, applied to a copy: gm1 doubled and r1 halved, so the DC gain stays) must fail the comparison on GBW at all three common modes. The test suite also regenerates the model from ``views/veriloga/amp_figures.json`` and requires it to equal the committed file, and fails once the subcircuit or one of the three benches no longer has the hash that the model names, so a design change calls for a new sign-off run and ``make veriloga-model``. The fit is checked against the simulated model, the model's DC and mid-band loop gain against a hand calculation, and the offset parameter by a 1 mV shift of the follower's output.
+A model with its GBW doubled (``tests/faults/doubled_gbw_model.patch``, applied to a copy: gm1 doubled and r1 halved, so the DC gain stays) must fail the comparison on GBW at all three common modes. The test suite also regenerates the model from ``views/veriloga/amp_figures.json`` and requires it to equal the committed file, and fails once the subcircuit or one of the three benches no longer has the hash that the model names, so a design change calls for a new sign-off run and ``make veriloga-model``. The fit's own figures are held to the run's at each common mode, the model's DC and mid-band loop gain to a hand calculation, and the offset parameter to a 1 mV shift of the follower's output.
 
 .. include:: amp_model_figures.rst
