@@ -636,14 +636,18 @@ def worst(rows):
     return {name: row for name, (_, row) in found.items()}
 
 
-def describe(row):
-    where = "" if row["vcm"] is None else f" at {row['vcm']:g} V"
+def _deviation_text(row):
+    """the deviation and its tolerance, in percent where the tolerance is relative"""
     limit, relative = TOLERANCES[row["figure"]]
     if relative:
-        off = f"{100 * row['deviation']:+.2f}% (tolerance {100 * limit:g}%)"
-    else:
-        off = f"{row['deviation']:+.4g} (tolerance {limit:g})"
-    return f"{row['figure']}{where}: model {row['model']:.5g}, amplifier {row['amplifier']:.5g}, {off}"
+        return f"{100 * row['deviation']:+.2f}%", f"{100 * limit:g}%"
+    return f"{row['deviation']:+.4f}", f"{limit:g}"
+
+
+def describe(row):
+    where = "" if row["vcm"] is None else f" at {row['vcm']:g} V"
+    off, allowed = _deviation_text(row)
+    return f"{row['figure']}{where}: model {row['model']:.5g}, amplifier {row['amplifier']:.5g}, {off} (tolerance {allowed})"
 
 
 LABELS = {
@@ -670,11 +674,7 @@ def render_doc(rows, model_run, commit):
         "     - Tolerance",
     ]
     for row in rows:
-        limit, relative = TOLERANCES[row["figure"]]
-        if relative:
-            off, allowed = f"{100 * row['deviation']:+.2f}%", f"{100 * limit:g}%"
-        else:
-            off, allowed = f"{row['deviation']:+.4f}", f"{limit:g}"
+        off, allowed = _deviation_text(row)
         out += [
             f"   * - {LABELS[row['figure']]}",
             f"     - {'1.65' if row['vcm'] is None else format(row['vcm'], 'g')}",
@@ -734,6 +734,8 @@ def main(argv=None):
             print(f"model: {error}", file=sys.stderr)
             return 1
         Path(args.doc).write_text(render_doc(rows, model_run, commit))
+    for name, row in worst(rows).items():
+        print(f"worst {describe(row)}")
     print(f"model against the extracted amplifier at {CORNER}: {len(misses)} of {len(rows)} points outside tolerance")
     return 1 if misses else 0
 
