@@ -36,5 +36,10 @@ let dc_gain_db = gain_10hz
 let gbw_mhz = gbw / 1e6
 let pm_deg = 180 + phase_at_gbw
 print dc_gain_db gbw_mhz pm_deg
+
+* the loop gain for the datasheet's plot, in the run's own folder
+set wr_singlescale
+set wr_vecnames
+wrdata loop_gain.txt loop_db loop_deg
 .endc
 .end

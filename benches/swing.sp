@@ -18,5 +18,10 @@ meas dc supply find v(vdd) at = 1.75
 let high_headroom_v = supply - out_high
 let low_headroom_v = out_low
 print high_headroom_v low_headroom_v
+
+* the transfer curve for the datasheet's plot
+set wr_singlescale
+set wr_vecnames
+wrdata swing_curve.txt v(out)
 .endc
 .end
