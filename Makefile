@@ -94,6 +94,16 @@ veriloga-model:
 veriloga-compare: build/extracted/amp.spice
 	$(PYTHON) -m protrace.veriloga compare --doc doc/amp_model_figures.rst
 
+# the amplifier's datasheet and extraction report from the last sign-off run in build/signoff/amp,
+# and the small copy of that run on which the datasheet's test builds it
+
+.PHONY: datasheet datasheet-case
+datasheet: build/gds/amp.gds
+	$(PYTHON) -m protrace.datasheet build --run build/signoff/amp --out doc/amp.rst --extraction doc/extraction.rst --figures doc/figures
+
+datasheet-case: build/gds/amp.gds
+	$(PYTHON) -m protrace.datasheet case --run build/signoff/amp --route build/route/amp.json --out tests/cases/datasheet
+
 # gm/ID tables
 
 GMID_DEVICES := sg13_hv_nmos sg13_hv_pmos
