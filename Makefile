@@ -8,8 +8,10 @@ CELLS := $(shell $(PYTHON) -c 'import cells; print(*cells.CELLS)')
 ifeq ($(CELLS),)
 $(error the cell registry could not be read)
 endif
-# the primitive cells take their sizes and nets from the amplifier's parameter object
-SOURCES := $(wildcard protrace/*.py) protrace/sizing/topology.py cells/__init__.py cells/amp.py
+# the primitive cells take their sizes and nets from the amplifier's parameter object, and the
+# datasheet, the crossings and the Verilog-A model draw nothing
+SOURCES := $(filter-out protrace/datasheet.py protrace/crossings.py protrace/veriloga.py,$(wildcard protrace/*.py)) \
+	protrace/sizing/topology.py cells/__init__.py cells/amp.py
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 ifeq ($(CONFIGS),)
 $(error no sign-off configuration in signoff/)
@@ -77,6 +79,12 @@ build/sizing/amp.py build/sizing/amp.json &: $(SIZING)
 loop-crossings: build/spice/amp.spice
 	$(PYTHON) -m protrace.sizing.crossings --netlist build/spice/amp.spice --bench benches/loop.sp \
 		--folder build/crossings/loop --report build/crossings/loop.json --out doc/sizing_crossings.rst
+
+# the binding rows' benches at the crossings, on the extracted amplifier, outside CI
+
+.PHONY: crossings
+crossings: build/extracted/amp.spice
+	$(PYTHON) -m protrace.crossings --netlist build/extracted/amp.spice --folder build/crossings/amp --report build/crossings/amp.json --out doc/crossings.rst
 
 # the amplifier's Verilog-A model: fitted to the last sign-off run by veriloga-model, compiled by
 # OpenVAF, and compared with the extracted amplifier at tt by veriloga-compare

@@ -36,6 +36,8 @@ def write(params, out):
         path.parent.mkdir(parents=True, exist_ok=True)
     options = db.SaveLayoutOptions()
     options.write_context_info = False
+    # no timestamps, so that a rebuild of the same layout gives the same file
+    options.gds2_write_timestamps = False
     layout.write(str(paths["gds"]), options)
     paths["spice"].write_text(netlist)
     paths["lef"].write_text(abstract)

@@ -600,7 +600,8 @@ def render(data):
         "which drives a class-AB output stage, and the loop is closed by Miller compensation with nulling resistors.")
     out += ["", f"Every figure on this sheet is from {run}, on the extracted amplifier "
             f"({'wire resistance and capacitance' if extraction['resistance'] else 'wire capacitance only'}, "
-            "see Extraction). Its benches are in ``benches/``.", ""]
+            "see Extraction). Its benches are in ``benches/``. The same benches at the supply, temperature and "
+            "passive crossings outside these corners are in ``doc/crossings.rst``.", ""]
 
     out += ["Ports", "-----", ""]
     out += _table(["Port", "Direction", "Pin layer", "Pin centre (um)", "Function"],

@@ -60,7 +60,7 @@ def simulate(text, folder, name="gmid.sp", osdi=()):
 
     result = subprocess.run(
         ["ngspice", "-b", name], cwd=folder, env=environment,
-        capture_output=True, text=True, timeout=600,
+        capture_output=True, text=True,
     )
     (folder / "ngspice.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0:

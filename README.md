@@ -28,7 +28,7 @@ Every primitive instance of the amplifier is a cell of its own, built and signed
 | nulling_resistors | RZ1, RZ2: two rppd units in series each | ABBA, a dummy at each end | ptap on VSS |
 | comp | both Miller branches: miller_caps and nulling_resistors placed as instances and joined by the channel router (M1, M2) | the cap array above, the resistor array below, the channel over their abutting ring sides | the two arrays' ptap rings on VSS, abutting |
 
-The amplifier's ports are VDD, VSS, INP, INN, OUT and IBIAS (5 uA sourced into the cell from VDD). Its sizing, budget and measured figures are in `doc/sizing.rst`, its symbol and Verilog-A model in `doc/amp_model.rst`, the primitives' generators, placements and routing in `doc/primitives.rst`, the channel router in `doc/router.rst`, the amplifier's layout in `doc/amp_layout.rst`, and the time that CI takes in `doc/ci.rst`.
+The amplifier's ports are VDD, VSS, INP, INN, OUT and IBIAS (5 uA sourced into the cell from VDD). Its datasheet is `doc/amp.rst`, with the extraction report in `doc/extraction.rst` and the figures over the supply and temperature crossings in `doc/crossings.rst`. Its sizing, budget and measured figures are in `doc/sizing.rst`, its symbol and Verilog-A model in `doc/amp_model.rst`, the primitives' generators, placements and routing in `doc/primitives.rst`, the channel router in `doc/router.rst`, the amplifier's layout in `doc/amp_layout.rst`, and the time that CI takes in `doc/ci.rst`.
 
 ## Commands
 
@@ -44,6 +44,9 @@ The amplifier's ports are VDD, VSS, INP, INN, OUT and IBIAS (5 uA sourced into t
 | `make veriloga` | compiles the amplifier's Verilog-A model with OpenVAF into `build/veriloga/amp.osdi` |
 | `make veriloga-model` | fits the model to the last sign-off run in `build/signoff/amp` and writes `views/veriloga/amp.va` and `views/veriloga/amp_figures.json`, for committing |
 | `make veriloga-compare` | runs the op, swing and loop benches at tt on the model and on the extracted amplifier and writes `doc/amp_model_figures.rst` |
+| `make datasheet` | writes the amplifier's datasheet `doc/amp.rst`, its plots in `doc/figures/` and the extraction report `doc/extraction.rst` from the last sign-off run in `build/signoff/amp`, and refuses a run whose inputs have changed since |
+| `make datasheet-case` | cuts the last sign-off run down to the small copy in `tests/cases/datasheet/` on which the datasheet's test builds it |
+| `make crossings` | runs the op, loop and swing benches on the extracted amplifier at the supply, temperature and passive crossings outside sign-off's corners, outside CI, and writes `doc/crossings.rst` |
 | `make loop-crossings` | runs the loop bench on the schematic at ss -40 C and ff 85 C, each at 3.0, 3.3 and 3.6 V, outside CI, and writes `doc/sizing_crossings.rst` |
 
 `.ci/run` installs what CI needs and calls `make test`.
@@ -98,6 +101,7 @@ Sign-off runs only the benches that a specification row uses. The project adds i
 | twin nets of every cell couple alike to every third net (or its mirror image) in sign-off's extracted netlist, within 10% or 0.5 fF; two differences in mirror_sum_n are listed misses | `protrace.coupling`, run on every cell by `tests/test_coupling.py` in `make test` |
 | every amplifier device that must stay saturated keeps at least 50 mV of vds above vdss in the loaded follower at every corner and at 0.6, 1.65 and 2.7 V | `protrace.sizing.headroom`, run by `make sizing` with ngspice |
 | the symbol netlists to amp's port names and order, with each port's direction | `tests/test_symbol.py`, with xschem in batch mode |
+| the datasheet's plots belong to the run they are drawn from: each loop-gain curve crosses 0 dB within 2% of its run's GBW with its phase margin within 1 deg and its gain at 10 Hz within 0.1 dB, each swing curve gives its run's headroom within 1 mV, and the offset samples give the reported sigma | `protrace.datasheet`, run by `make datasheet` and by `tests/test_datasheet.py` on `tests/cases/datasheet/` |
 | the Verilog-A model's DC gain, GBW and phase margin at 0.6, 1.65 and 2.7 V, its swing and its quiescent current lie within 1 dB, 10%, 5 deg, 50 mV and 5% of the extracted amplifier's at tt | `protrace.veriloga`, run by `tests/test_veriloga.py` with OpenVAF and ngspice |
 
 Sign-off's lvs is done by Magic and netgen, so it cannot judge the match on the kit's KLayout LVS deck that the specification asks for, and that row stays in `signoff/pending` as a 'tool:' row. `make` stands in: it runs the kit's deck on every cell against the cell's CDL view and fails on any mismatch. The CDL view is written from the same parameter object as the SPICE view, with M, C and R cards in the forms that the deck's netlist reader takes and without the dummies that the deck's extraction drops. The SPICE view keeps the X calls and dummies that ngspice and sign-off read. The step and the view are described in `doc/checks.rst`.
@@ -116,4 +120,4 @@ The planted faults are patches in `tests/faults/`, listed in `signoff/amp.toml`.
 
 ## Requirements
 
-KLayout 0.30 with the IHP SG13G2 kit under `PDK_ROOT` (default /opt/pdk), Magic, netgen, ngspice, xschem, OpenVAF, GNU make and Python 3.11 with the klayout module. pytest is installed from PyPI by `.ci/run`, and xschem from Debian where it is missing. OpenVAF has no Debian package, so `.ci/run` stops with its name where it is not on PATH.
+KLayout 0.30 with the IHP SG13G2 kit under `PDK_ROOT` (default /opt/pdk), Magic, netgen, ngspice, xschem, OpenVAF, GNU make and Python 3.11 with the klayout module. pytest and matplotlib, which draws the datasheet's plots, are installed from PyPI by `.ci/run`, and xschem from Debian where it is missing. OpenVAF has no Debian package, so `.ci/run` stops with its name where it is not on PATH.
