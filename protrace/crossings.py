@@ -444,9 +444,11 @@ def render(rows, corners, found, run):
     if not outside:
         out.append("Every point was judged and meets its limit.")
     else:
-        out += ["The points below miss their limit or could not be judged. A point that could not be judged counts as a miss.", ""]
+        out += ["The points below miss their limit or could not be judged. A point that could not be judged counts"
+                " as a miss, and each crossing that holds one stands in the pending list as"
+                " release1:crossings:CROSSING.", ""]
         for point in outside:
-            out.append(f"* ``crossing:{point.crossing}:{point.row.name}`` {_finding(point)}")
+            out.append(f"* {point.crossing}, {point.row.name} {_finding(point)}")
     return "\n".join(out) + "\n"
 
 

@@ -25,7 +25,8 @@ LOOP_PM_DEG = 1.0
 LOOP_GAIN_DB = 0.1
 GAIN_HZ = 10.0
 
-# every second point of the bench's 40 a decade is enough for the plot
+# every second point of the bench's 40 a decade, to 0.1 dB and 0.1 deg, is enough for the plot and keeps
+# the drawing the same over runs that differ in the last digits
 LOOP_THINNING = 2
 SWING_V = 1e-3
 
@@ -488,8 +489,10 @@ def plot_loop(curves, corners, common_modes, path):
             columns = curves[corner, vcm]
             label = f"{corner}, {vcm} V"
             frequency = columns["frequency"][::LOOP_THINNING]
-            magnitude.semilogx(frequency, columns["loop_db"][::LOOP_THINNING], style, color=colour, label=label, linewidth=1)
-            phase.semilogx(frequency, columns["loop_deg"][::LOOP_THINNING], style, color=colour, linewidth=1)
+            gain = [round(value, 1) for value in columns["loop_db"][::LOOP_THINNING]]
+            angle = [round(value, 1) for value in columns["loop_deg"][::LOOP_THINNING]]
+            magnitude.semilogx(frequency, gain, style, color=colour, label=label, linewidth=1)
+            phase.semilogx(frequency, angle, style, color=colour, linewidth=1)
     magnitude.axhline(0, color="black", linewidth=0.6)
     phase.axhline(-180 + 55, color="black", linewidth=0.6)
     magnitude.set_ylabel("loop gain (dB)")

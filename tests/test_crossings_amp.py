@@ -154,7 +154,7 @@ def test_the_doc_lists_the_unjudged_point_and_never_calls_it_met():
     text = crossings.render([GAIN, CURRENT], corners, found, "``make crossings`` at commit 0000000")
     assert text.startswith(crossings.GENERATOR + "\n")
     assert "     - 80.0, unjudged, 95.0\n" in text
-    assert "* ``crossing:ff_m40_wcs_3.0:dc_gain`` at 1.65 V could not be judged." in text
+    assert "* ff_m40_wcs_3.0, dc_gain at 1.65 V could not be judged." in text
     assert "Every point was judged" not in text
     worst_table = text[text.index("Worst point"):]
     assert "   * - dc_gain\n     - min 70 dB\n     - 80.0 dB\n" in worst_table
@@ -166,7 +166,7 @@ def test_the_doc_lists_a_miss_with_its_figure():
     found = [crossings.Point(GAIN, corner.name, vcm, value) for vcm, value in zip(GAIN.common_modes, (69.9, 75.0, 90.0))]
     text = crossings.render([GAIN], [corner], found, "``make crossings`` at commit 0000000")
     assert "     - 69.9 (miss), 75.0, 90.0\n" in text
-    assert "* ``crossing:ss_85_wcs_3.0:dc_gain`` at 0.6 V gives 69.9 dB against min 70 dB." in text
+    assert "* ss_85_wcs_3.0, dc_gain at 0.6 V gives 69.9 dB against min 70 dB." in text
 
 
 # printed figures
@@ -257,4 +257,30 @@ def test_a_failed_run_fails_the_command_but_the_report_and_doc_are_written(monke
     assert status == 1
     recorded = crossings.json.loads(report.read_text())
     assert (recorded["misses"], recorded["unjudged"], recorded["ngspice"]) == (0, 3, "45")
-    assert "``crossing:ff_m40_wcs_3.0:phase_margin`` at 1.65 V could not be judged" in doc.read_text()
+    assert "ff_m40_wcs_3.0, phase_margin at 1.65 V could not be judged" in doc.read_text()
+
+
+# the crossings' decks against sign-off's own run at one of its corners
+
+SIGNOFF_VALUES = ROOT / "tests" / "cases" / "datasheet" / "spec" / "values.csv"
+EXTRACTED = ROOT / "build" / "extracted" / "amp.spice"
+
+
+def test_the_crossings_deck_gives_signoffs_figures_at_slow_hot(limits, tmp_path):
+    rows, signoff = limits
+    if not EXTRACTED.is_file():
+        pytest.fail(f"no extracted netlist at {EXTRACTED}: run make {EXTRACTED.relative_to(ROOT)}")
+    corner = next(corner for corner in signoff if corner.name == "slow_hot")
+    expected = {}
+    for line in SIGNOFF_VALUES.read_text().splitlines():
+        fields = line.split(",")
+        if len(fields) >= 3 and fields[1] == "slow_hot":
+            expected[fields[0]] = float(fields[2])
+    work = [run for run in crossings.plan(EXTRACTED, tmp_path, rows, (corner,), ROOT) if run.bench != "loop"]
+    outcomes = crossings.run_all(work, 2)
+    values = {name: value for outcome in outcomes.values() for name, value in outcome.values.items()}
+    assert all(outcome.reason is None for outcome in outcomes.values()), outcomes
+    # the case is cut from the last sign-off run (make datasheet-case), which a design change makes stale
+    assert values["iq_ua"] == pytest.approx(expected["quiescent_current"], rel=1e-3)
+    assert values["high_headroom_v"] == pytest.approx(expected["swing_high"], abs=1e-4)
+    assert values["low_headroom_v"] == pytest.approx(expected["swing_low"], abs=1e-4)
