@@ -36,3 +36,5 @@ Sign-off runs its groups side by side, so their times add up to more than its wa
 A second run, on a fresh clone of commit 9e52d74 with nothing else on the machine, took 9 min 32 s and ended with SIGNOFF PASS. The cells took 141 s, the tables and sizing 6 s, the extraction 22 s, the 714 tests 108 s and sign-off 295 s. Sign-off grew by the project's phase_margin_mismatch row, whose 120 loop runs (40 samples at each corner) bring its spec group to 196 s. The faults took 98 s.
 
 A run on a fresh clone of commit 1c6bf3c with an empty HOME, after the symbol and Verilog-A model tests joined the suite, took 12 min 9 s and ended with SIGNOFF PASS. Its lines were not stamped, so only the figures that the tools print are known: 761 tests passed with one listed miss in 164 s (the model's comparison runs five benches on the extracted amplifier, four at a time), sign-off's spec group took 261 s and its faults 102 s.
+
+A run on a fresh clone of commit c6d2ed1 with an empty HOME, after the datasheet's and the crossings' tests joined the suite and matplotlib joined the installed packages, took 13 min 11 s and ended with SIGNOFF PASS. 839 tests passed with one listed miss in 179 s, sign-off's spec group took 320 s and its faults 112 s.
