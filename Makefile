@@ -103,8 +103,7 @@ veriloga-compare: build/extracted/amp.spice
 	$(PYTHON) -m protrace.veriloga compare --doc doc/amp_model_figures.rst
 
 # the amplifier's datasheet and extraction report from the last sign-off run in build/signoff/amp,
-# and the small copy of that run on which the datasheet's test builds it (commit its logs with
-# git add -f, since .gitignore hides .log files)
+# and the small copy of that run on which the datasheet's test builds it
 
 .PHONY: datasheet datasheet-case
 datasheet: build/gds/amp.gds

@@ -17,15 +17,27 @@ SYMBOL = ROOT / "views" / "symbols" / "amp.sym"
 LEF = ROOT / "views" / "lef" / "amp.lef"
 
 
-def collect(folder=CASE, symbol=SYMBOL):
+def collect(folder, symbol=SYMBOL):
     return datasheet.collect(folder, CONFIG, Path(folder) / "route.json", symbol, LEF, "the case's run", ROOT)
+
+
+def run_folder(target):
+    """a copy of the case with its logs under the names that sign-off gives them"""
+    shutil.copytree(CASE, target)
+    for path in target.rglob(f"*.log{datasheet.CASE_LOG_SUFFIX}"):
+        path.rename(path.with_name(path.name[:-len(datasheet.CASE_LOG_SUFFIX)]))
+    return target
 
 
 @pytest.fixture
 def case(tmp_path):
-    folder = tmp_path / "run"
-    shutil.copytree(CASE, folder)
-    return folder
+    return run_folder(tmp_path / "run")
+
+
+def swap(first, second):
+    text = first.read_text()
+    first.write_text(second.read_text())
+    second.write_text(text)
 
 
 def edit(path, old, new):
@@ -46,7 +58,7 @@ def report_edit(folder, change):
 @pytest.fixture(scope="module")
 def built(tmp_path_factory):
     folder = tmp_path_factory.mktemp("datasheet")
-    data = collect()
+    data = collect(run_folder(folder / "run"))
     datasheet.build(data, folder / "amp.rst", folder / "extraction.rst", folder / "figures")
     return folder, data
 
@@ -208,11 +220,7 @@ def test_the_crossing_of_a_single_pole_loop():
 
 
 def test_swapped_loop_curves_fail(case):
-    first = case / "spec" / "loop" / "tt_vcm_1.65" / "loop_gain.txt"
-    second = case / "spec" / "loop" / "tt_vcm_2.7" / "loop_gain.txt"
-    text = first.read_text()
-    first.write_text(second.read_text())
-    second.write_text(text)
+    swap(case / "spec" / "loop" / "tt_vcm_1.65" / "loop_gain.txt", case / "spec" / "loop" / "tt_vcm_2.7" / "loop_gain.txt")
     with pytest.raises(DatasheetError, match="tt_vcm_1.65"):
         collect(case)
 
@@ -233,11 +241,7 @@ def test_a_garbled_loop_curve_fails(case):
 
 
 def test_swapped_swing_curves_fail(case):
-    first = case / "spec" / "swing" / "tt" / "swing_curve.txt"
-    second = case / "spec" / "swing" / "slow_hot" / "swing_curve.txt"
-    text = first.read_text()
-    first.write_text(second.read_text())
-    second.write_text(text)
+    swap(case / "spec" / "swing" / "tt" / "swing_curve.txt", case / "spec" / "swing" / "slow_hot" / "swing_curve.txt")
     with pytest.raises(DatasheetError, match="tt/swing_curve.txt"):
         collect(case)
 
