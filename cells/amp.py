@@ -30,12 +30,13 @@ TRANSISTORS = {
     "MSWN": (Mos(N, w=4.5, l=1, ng=1), 1),
     "MXP1": (Mos(P, w=8, l=1, ng=1), 2),
     "MXP3": (Mos(P, w=8, l=1, ng=1), 6),
+    "MKP": (Mos(N, w=0.3, l=4, ng=1), 1),
+    "MKN": (Mos(P, w=0.3, l=1, ng=1), 1),
     "MT1": (Mos(P, w=4.5, l=1, ng=1), 18),
     "MT2": (Mos(P, w=4.5, l=1, ng=1), 18),
     "MC1": (Mos(P, w=34, l=0.6, ng=4), 1),
     "MC2": (Mos(P, w=34, l=0.6, ng=4), 1),
     "MFP": (Mos(P, w=10.5, l=0.45, ng=2), 2),
-    "MFN": (Mos(N, w=5, l=0.45, ng=1), 2),
     "MAP": (Mos(P, w=10.5, l=0.45, ng=2), 2),
     "MAN": (Mos(N, w=5, l=0.45, ng=1), 2),
     "MC3": (Mos(N, w=13.5, l=1, ng=2), 2),
@@ -43,12 +44,12 @@ TRANSISTORS = {
     "MM1": (Mos(N, w=10, l=1.5, ng=1), 2),
     "MM2": (Mos(N, w=10, l=1.5, ng=1), 2),
     "MSU": (Mos(P, w=1.5, l=1, ng=1), 1),
-    "MOP": (Mos(P, w=8, l=0.45, ng=1), 8),
-    "MON": (Mos(N, w=8.5, l=0.45, ng=1), 2),
+    "MOP": (Mos(P, w=6.5, l=0.45, ng=1), 8),
+    "MON": (Mos(N, w=6.5, l=0.45, ng=1), 2),
 }
 
 # w, l and units of each branch
 MILLER_CAPACITOR = (20, 20, 1)
-NULLING_RESISTOR = (1, 6.5, 2)
+NULLING_RESISTOR = (1, 8, 2)
 
 PARAMS = topology.build(TRANSISTORS, MILLER_CAPACITOR, NULLING_RESISTOR)

@@ -284,3 +284,30 @@ def test_the_crossings_deck_gives_signoffs_figures_at_slow_hot(limits, tmp_path)
     assert values["iq_ua"] == pytest.approx(expected["quiescent_current"], rel=1e-3)
     assert values["high_headroom_v"] == pytest.approx(expected["swing_high"], abs=1e-4)
     assert values["low_headroom_v"] == pytest.approx(expected["swing_low"], abs=1e-4)
+
+
+# the crossing that had no operating point on the extracted amplifier: with both current switches
+# off, the gates of the 1:3 mirrors were held only by leakage, which at -40 C left ngspice no DC
+# solution; the keep-alive sources give them a DC path (doc/sizing.rst, "Start-up and keep-alive")
+
+SCHEMATIC = ROOT / "build" / "spice" / "amp.spice"
+COLD_FAST_LOW = ("ff_m40_wcs_3.0", "ff_m40_bcs_3.0")
+
+
+def cold_fast_low(signoff):
+    return tuple(corner for corner in crossings.crossings(signoff) if corner.name in COLD_FAST_LOW)
+
+
+@pytest.mark.parametrize("netlist", [SCHEMATIC, EXTRACTED], ids=["schematic", "extracted"])
+def test_the_cold_fast_crossings_at_the_lowest_supply_are_judged_and_met(limits, tmp_path, netlist):
+    rows, signoff = limits
+    if not netlist.is_file():
+        pytest.fail(f"no netlist at {netlist}: run make {netlist.relative_to(ROOT)}")
+    corners = cold_fast_low(signoff)
+    assert [corner.name for corner in corners] == list(COLD_FAST_LOW)
+    work = crossings.plan(netlist, tmp_path, rows, corners, ROOT)
+    outcomes = crossings.run_all(work, 2)
+    found = crossings.points(rows, corners, outcomes)
+    assert len(found) == 2 * (1 + 3 * 3 + 2)
+    assert [point.where for point in found if point.verdict == "unjudged"] == []
+    assert [f"{point.row.name} {point.where}: {point.value}" for point in crossings.missed(found)] == []

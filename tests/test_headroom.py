@@ -21,7 +21,8 @@ def operating_point(overrides=None):
 def test_every_judged_device_is_in_the_amplifier():
     judged = {device for _, device, _ in headroom.instances(PARAMS)}
     assert judged == set(headroom.SATURATED)
-    assert not judged & {"MSU", "MSWN", "MSWP", "MFP", "MFN", "MAP", "MAN", "MB0", "MPB", "MNC", "MPC"}
+    assert not judged & {"MSU", "MSWN", "MSWP", "MAP", "MAN", "MB0", "MPB", "MNC", "MPC"}
+    assert {"MFP", "MKP", "MKN"} <= judged
 
 
 def test_a_device_just_short_of_the_headroom_is_refused_by_name():
@@ -57,6 +58,16 @@ def test_a_unit_that_is_cut_off_is_not_judged():
     values = operating_point({"MN1_1": (0.2e-6, 0.01, 0.1)})
     with pytest.raises(headroom.HeadroomError, match="MN1"):
         headroom.judge(PARAMS, values, "tt and 0.6 V")
+
+
+@pytest.mark.parametrize("device", ["MKP", "MKN"])
+def test_a_keep_alive_source_just_under_its_least_current_is_refused(device):
+    sign = 1 if device == "MKP" else -1
+    values = operating_point({device: (sign * 0.099e-6, sign * 2.0, sign * 0.1)})
+    with pytest.raises(headroom.HeadroomError, match=rf"keep-alive {device} carries 99 nA"):
+        headroom.judge(PARAMS, values, "slow_hot and 1.65 V")
+    values = operating_point({device: (sign * 0.101e-6, sign * 2.0, sign * 0.1)})
+    assert device in {unit for _, unit, _ in headroom.judge(PARAMS, values, "slow_hot and 1.65 V")}
 
 
 def test_a_missing_or_garbled_figure_fails():

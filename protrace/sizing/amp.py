@@ -31,7 +31,7 @@ BRANCH_MIN = 10e-6
 # need this current at 2.7 V to keep the phase margin over mismatch
 BRANCH_DESIGN = 18e-6
 STACK = 5e-6
-IQ_OUT = 80e-6
+IQ_OUT = 65e-6
 LOAD_R = 10e3
 LOAD_C = 2e-12
 MILLER_C = 1.2e-12
@@ -54,6 +54,10 @@ HEADROOM_MIRROR_V = 0.42
 STARTUP_KICK = 100e-6
 STARTUP_LEAK = 1e-9
 
+# keep-alive current through each 1:3 mirror's input while its switch is off: a hundred times the
+# start-up device's leakage limit, so that the mirror's gate has a DC path of its own at every corner
+KEEPALIVE = 0.1e-6
+
 # group: kind, L in um, gm/ID and vds in V at tt; the cascode bias diodes are sized for a gate voltage instead
 CHOICES = {
     "bias_n": (N, 2.0, 9.0, 0.8),
@@ -74,6 +78,8 @@ CHOICES = {
     "bias_pc": (P, 1.6, None, None),
     "bias_nc": (N, 3.0, None, None),
     "startup": (P, 1.0, None, None),
+    "keepalive_n": (N, 4.0, None, None),
+    "keepalive_p": (P, 1.0, None, None),
 }
 
 UNITS = {
@@ -83,7 +89,7 @@ UNITS = {
     "MXN1": 2, "MXN3": 2 * HANDOVER, "MXP1": 2, "MXP3": 2 * HANDOVER,
     "MN1": 4, "MN2": 4, "MP1": 4, "MP2": 4,
     "MM1": 2, "MM2": 2, "MC3": 2, "MC4": 2,
-    "MFP": 2, "MAP": 2, "MFN": 2, "MAN": 2,
+    "MFP": 2, "MAP": 2, "MAN": 2,
     "MOP": 8, "MON": 2,
 }
 FINGER_MAX_UM = 10.0
@@ -192,7 +198,7 @@ def size():
         "MC3": ("cascode_n", branch_mid), "MC4": ("cascode_n", branch_mid),
         "MM1": ("mirror_sum", branch_mid + device_mid), "MM2": ("mirror_sum", branch_mid + device_mid),
         "MFP": ("floating_p", branch_mid / 2), "MAP": ("floating_p", branch_mid / 2),
-        "MFN": ("floating_n", branch_mid / 2), "MAN": ("floating_n", branch_mid / 2),
+        "MAN": ("floating_n", branch_mid / 2),
         "MOP": ("output_p", IQ_OUT), "MON": ("output_n", IQ_OUT),
     }
     for name, (choice, current) in singles.items():
@@ -222,6 +228,15 @@ def size():
     l_su = CHOICES["startup"][1]
     density = tables.at_vgs(pmos, l_su, 1.65, VDD - 0.3, "id_per_w_a_um")
     widths["MSU"] = (_round(STARTUP_KICK / density, 0.5), "startup")
+
+    # keep-alive sources, long devices at the gate voltage of their bias mirror's unit
+    for name, source, choice in (("MKP", "MB0", "keepalive_n"), ("MKN", "MPB", "keepalive_p")):
+        kind, l_k = CHOICES[choice][:2]
+        table = nmos if kind == N else pmos
+        unit_w, unit_choice = widths[source]
+        vgs = at_density(table, CHOICES[unit_choice][1], 0.8, UNIT / unit_w, "vgs_v")
+        density = tables.at_vgs(table, l_k, 0.8, vgs, "id_per_w_a_um")
+        widths[name] = (_round(KEEPALIVE / density, 0.05), choice)
 
     transistors = {}
     for name, (width, choice) in widths.items():
@@ -269,18 +284,32 @@ def mirror_gain(corner, sized, current, vds_in, vds_out):
     return 1 + (vds_out - vds_in) * gm_id / gm_gds
 
 
+def keepalive_current(params, name, corner):
+    """a keep-alive source's current from the tables, at the gate voltage of its bias mirror's unit;
+    the tables hold 10 um devices, and the narrowest keep-alive device carries about twice this"""
+    source = {"MKP": "MB0", "MKN": "MPB"}[name]
+    unit, units = _device(params, source)
+    vgs = _op(corner, (unit, units), units * UNIT, 0.8, "vgs_v")
+    device, count = _device(params, name)
+    return tables.at_vgs(_table(device.kind, corner), device.l, 0.8, vgs, "id_per_w_a_um") * device.w * count
+
+
 def rule_r1(params, corner):
     """branch current left by each top source after the 1:3 hand-over at 2.7 V"""
     unit = UNIT
     mpb, mtp, mt = (_device(params, name) for name in ("MPB", "MTP", "MT1"))
     mxn1 = _device(params, "MXN1")
     vsg_pb = _op(corner, mpb, 2 * unit, 0.8, "vgs_v")
+    # the PMOS 1:3 mirror's keep-alive current reaches the PMOS tail three times over, and the whole
+    # PMOS tail and the NMOS mirror's own keep-alive go through the NMOS 1:3 mirror
     tail_p = TAIL_UNITS * unit * mirror_gain(corner, mpb, 2 * unit, vsg_pb, VDD - 2.7)
-    vgs_xn = _op(corner, mxn1, tail_p, 0.8, "vgs_v")
+    tail_p += HANDOVER * keepalive_current(params, "MKP", corner)
+    switched = tail_p + keepalive_current(params, "MKN", corner)
+    vgs_xn = _op(corner, mxn1, switched, 0.8, "vgs_v")
     pair = _device(params, "MN1")
-    guess = tail_p * (1 + HANDOVER) / 2
+    guess = switched * (1 + HANDOVER) / 2
     stn = 2.7 - _op(corner, pair, guess, 1.0, "vgs_v")
-    added = HANDOVER * tail_p * mirror_gain(corner, mxn1, tail_p, vgs_xn, stn)
+    added = HANDOVER * switched * mirror_gain(corner, mxn1, switched, vgs_xn, stn)
     tail_n = TAIL_UNITS * unit + added
     device = tail_n / 2
     top = mt[1] * unit * mirror_gain(corner, mpb, 2 * unit, vsg_pb, HEADROOM_TOP_V)

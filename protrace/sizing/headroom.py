@@ -13,15 +13,19 @@ WORKERS = 3
 OFF_A = 0.1e-6
 
 # every device that is not diode-connected, except the current switches and the start-up device,
-# which are switches, and the floating current source and class-AB pair, whose two devices share
-# one branch current so that one of them leaves saturation whenever the common mode or the load
-# pushes the branch to one side
+# which are switches, and the floating class-AB pair, whose two devices share one branch current so
+# that one of them leaves saturation whenever the load pushes the branch to one side; the floating
+# current source, its PMOS half alone, carries the whole mirror branch and is judged
 SATURATED = (
-    "MB1", "MB2", "MB3", "MTN", "MTP", "MP3", "MP4", "MXN3", "MXP3",
-    "MN1", "MN2", "MP1", "MP2", "MT1", "MT2", "MC1", "MC2", "MC3", "MC4", "MM1", "MM2",
+    "MB1", "MB2", "MB3", "MTN", "MTP", "MP3", "MP4", "MXN3", "MXP3", "MKP", "MKN",
+    "MN1", "MN2", "MP1", "MP2", "MT1", "MT2", "MC1", "MC2", "MFP", "MC3", "MC4", "MM1", "MM2",
     "MOP", "MON",
 )
 QUANTITIES = ("ids", "vds", "vdss")
+
+# the keep-alive sources must carry at least this much at every point, or the gate of their 1:3
+# mirror is left to leakage again (a unit under OFF_A would otherwise pass as cut off)
+KEEPALIVE_A = {"MKP": 0.1e-6, "MKN": 0.1e-6}
 
 # the loaded follower of the op bench, its input moved to each common mode
 OP_BENCH = Path(__file__).resolve().parents[2] / "benches" / "op.sp"
@@ -73,6 +77,11 @@ def judge(params, values, where):
     figures = []
     for instance, device, kind in instances(params):
         ids, vds, vdss = (values[vector(instance, kind, quantity)] for quantity in QUANTITIES)
+        if device in KEEPALIVE_A and abs(ids) < KEEPALIVE_A[device]:
+            raise HeadroomError(
+                f"{params.name} at {where}: keep-alive {device} carries {abs(ids) * 1e9:.0f} nA, "
+                f"less than {KEEPALIVE_A[device] * 1e9:.0f} nA"
+            )
         if abs(ids) < OFF_A:
             continue
         figures.append((abs(vds) - abs(vdss), instance[1:], device))

@@ -38,13 +38,19 @@ CONNECTIONS = {
     "MXP1": (P, "XP", "XP", "VDD", "VDD"),
     "MXP3": (P, "STP", "XP", "VDD", "VDD"),
 
+    # keep-alive currents: away from the rails both switches are off, and without these the gate
+    # of each 1:3 mirror would be held only by leakage, with no DC path at all at -40 C
+    "MKP": (N, "XP", "IBIAS", "VSS", "VSS"),
+    "MKN": (P, "XN", "PB", "VDD", "VDD"),
+
     # summing circuit
     "MT1": (P, "F1", "PB", "VDD", "VDD"),
     "MT2": (P, "F2", "PB", "VDD", "VDD"),
     "MC1": (P, "C", "PC", "F1", "VDD"),
     "MC2": (P, "A", "PC", "F2", "VDD"),
+    # the floating current source is its PMOS half only: an NMOS half biased from the class-AB
+    # stack took the whole branch at high common mode and cut the PMOS half off (doc/sizing.rst)
     "MFP": (P, "D", "PAB", "C", "VDD"),
-    "MFN": (N, "C", "NAB", "D", "VSS"),
     "MAP": (P, "B", "PAB", "A", "VDD"),
     "MAN": (N, "A", "NAB", "B", "VSS"),
     "MC3": (N, "D", "NC", "G1", "VSS"),
@@ -73,10 +79,10 @@ PRIMITIVES = (
     ("mirror_switch_n", "mirror", ("MXN1", "MXN3")),
     ("mirror_switch_p", "mirror", ("MXP1", "MXP3")),
     ("mirror_sum_n", "mirror", ("MM1", "MM2", "MC3", "MC4")),
-    ("row_cascode_p", "row", ("MC1", "MC2", "MPC", "MSWP", "MSU")),
-    ("row_cascode_n", "row", ("MNC", "MSWN")),
+    ("row_cascode_p", "row", ("MC1", "MC2", "MPC", "MSWP", "MSU", "MKN")),
+    ("row_cascode_n", "row", ("MNC", "MSWN", "MKP")),
     ("row_classab_p", "row", ("MFP", "MAP", "MSP1", "MSP2")),
-    ("row_classab_n", "row", ("MFN", "MAN", "MSN1", "MSN2")),
+    ("row_classab_n", "row", ("MAN", "MSN1", "MSN2")),
     ("row_output_p", "row", ("MOP",)),
     ("row_output_n", "row", ("MON",)),
     ("miller_caps", "cap_array", ("CM1", "CM2")),
