@@ -217,7 +217,10 @@ def test_either_starved_side_is_the_least(swap, tmp_path):
         deck = deck.replace("xmc1.", "xmc0.").replace("xmc2.", "xmc1.").replace("xmc0.", "xmc2.")
     starved, other = ("top_left_ua", "top_right_ua") if swap else ("top_right_ua", "top_left_ua")
     figures = bench_figures(deck, tmp_path / "cmsweep", "min_branch_ua", starved, other)
-    assert figures["min_branch_ua"] == figures[starved] < amp.BRANCH_MIN * 1e6 < figures[other]
+    # the starved branch's bottom cascode carries its top cascode's current less a fraction of a
+    # nanoampere of junction leakage, so the least may be either end of that one branch
+    assert figures["min_branch_ua"] == pytest.approx(figures[starved], abs=1e-3)
+    assert figures[starved] < amp.BRANCH_MIN * 1e6 < figures[other]
 
 
 def ideal_follower(error):

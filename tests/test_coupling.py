@@ -26,17 +26,17 @@ KNOWN_MISSES = {
     ),
 
     # amp: the parts' own differences, and couplings that arise in the block's routing, which are
-    # not traced to a wire
-    ("amp", "INN-VSS", "INP-VSS"): "8.04 fF against 8.94 fF: pair_hvn alone gives 6.41 against 6.98 and passes on the 10% term",
-    ("amp", "INN-g2", "INP-g1"): "0.92 fF against 0.24 fF: routed in the block",
-    ("amp", "INN-nab", "INP-nab"): "0.16 fF against 1.17 fF: routed in the block",
-    ("amp", "f1-VSS", "f2-VSS"): "2.33 fF against 1.73 fF: pair_hvn alone gives 0.95 against 0.67",
-    ("amp", "f1-a", "f2-c"): "0.11 fF against 4.16 fF: row_cascode_p alone gives 0.10 against 4.15, its tracks put F2 beside C",
-    ("amp", "f1-pc", "f2-pc"): "6.81 fF against 0.90 fF: row_cascode_p alone gives 6.76 against 0.88, its tracks put F1 beside PC",
-    ("amp", "f1-nab", "f2-nc"): "0.37 fF against 1.68 fF: routed in the block",
-    ("amp", "g1-INP", "g2-INN"): "0.24 fF against 0.92 fF: routed in the block",
-    ("amp", "g1-d", "g2-b"): "6.75 fF against 6.02 fF: mirror_sum_n alone gives 6.69 against 5.94",
-    ("amp", "g1-b", "g2-d"): "0.16 fF against 0.94 fF: mirror_sum_n alone gives 0.11 against 0.88",
+    # not traced to a wire (figures of the extraction at commit 0944084)
+    ("amp", "INN-g2", "INP-g1"): "0.97 fF against 0.17 fF: routed in the block",
+    ("amp", "INN-nab", "INP-nab"): "0.04 fF against 1.19 fF: routed in the block",
+    ("amp", "INN-pab", "INP-pab"): "0.00 fF against 0.84 fF: routed in the block, since PAB no longer reaches row_classab_n",
+    ("amp", "f1-a", "f2-c"): "0.11 fF against 4.48 fF: row_cascode_p alone gives 0.10 against 4.46, its tracks put F2 beside C",
+    ("amp", "f1-pb", "f2-pb"): "7.84 fF against 3.94 fF: row_cascode_p alone gives 4.45 against 0.00, its track of PB, the keep-alive source MKN's gate, lies beside F1",
+    ("amp", "f1-pc", "f2-pc"): "7.32 fF against 0.94 fF: row_cascode_p alone gives 7.08 against 0.88, its tracks put F1 beside PC",
+    ("amp", "f1-nab", "f2-nc"): "0.37 fF against 1.71 fF: routed in the block",
+    ("amp", "g1-INP", "g2-INN"): "0.17 fF against 0.97 fF: routed in the block",
+    ("amp", "g1-d", "g2-b"): "6.78 fF against 5.99 fF: mirror_sum_n alone gives 6.69 against 5.94",
+    ("amp", "g1-b", "g2-d"): "0.13 fF against 0.94 fF: mirror_sum_n alone gives 0.11 against 0.88",
 }
 
 

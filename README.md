@@ -18,10 +18,10 @@ Every primitive instance of the amplifier is a cell of its own, built and signed
 | mirror_switch_n | MXN1 (XN reference), MXN3: the 1:3 switch mirror as 2 and 6 units | BABBBBAB | ptap on VSS |
 | mirror_switch_p | MXP1 (XP reference), MXP3 | BABBBBAB | ntap on VDD |
 | mirror_sum_n | MM1, MM2 and their cascodes MC3, MC4 | ABBA under CDDC | ptap on VSS |
-| row_cascode_p | MC1, MC2, MPC, MSWP, MSU | one row | ntap on VDD |
-| row_cascode_n | MNC, MSWN | one row | ptap on VSS |
-| row_classab_p | MFP, MAP, MSP1, MSP2 | one row | ntap on VDD |
-| row_classab_n | MFN, MAN, MSN1, MSN2 | one row | ptap on VSS |
+| row_cascode_p | MC1, MC2, MPC, MSWP, MSU, MKN (XN keep-alive) | one row | ntap on VDD |
+| row_cascode_n | MNC, MSWN, MKP (XP keep-alive) | one row | ptap on VSS |
+| row_classab_p | MFP (the floating current source), MAP, MSP1, MSP2 | one row | ntap on VDD |
+| row_classab_n | MAN, MSN1, MSN2 | one row | ptap on VSS |
 | row_output_p | MOP, eight units | one row | ntap on VDD |
 | row_output_n | MON, two units | one row | ptap on VSS |
 | miller_caps | CM1, CM2: one 20 x 20 um cmim unit each | side by side on one bottom plate, mirror images, no dummies | ptap on VSS |
@@ -99,7 +99,7 @@ Sign-off runs only the benches that a specification row uses. The project adds i
 | every pin centre exactly on the 0.5 um routing grid; every pin shape on drawn metal and labelled on the pin and the text purpose (datatype 25), as the kit's LVS deck reads ports; every pin label on a pin shape; no label name on two nets | `protrace.checks`, run by `make` |
 | a readable GDS: records intact up to the end of the library, only zero padding after it, every referenced cell defined | `protrace.checks`, run by `make` |
 | twin nets of every cell couple alike to every third net (or its mirror image) in sign-off's extracted netlist, within 10% or 0.5 fF; two differences in mirror_sum_n are listed misses | `protrace.coupling`, run on every cell by `tests/test_coupling.py` in `make test` |
-| every amplifier device that must stay saturated keeps at least 50 mV of vds above vdss in the loaded follower at every corner and at 0.6, 1.65 and 2.7 V | `protrace.sizing.headroom`, run by `make sizing` with ngspice |
+| every amplifier device that must stay saturated keeps at least 50 mV of vds above vdss in the loaded follower at every corner and at 0.6, 1.65 and 2.7 V, and each keep-alive source carries at least 0.1 uA there | `protrace.sizing.headroom`, run by `make sizing` with ngspice |
 | the symbol netlists to amp's port names and order, with each port's direction | `tests/test_symbol.py`, with xschem in batch mode |
 | the datasheet's plots belong to the run they are drawn from: each loop-gain curve crosses 0 dB within 2% of its run's GBW with its phase margin within 1 deg and its gain at 10 Hz within 0.1 dB, each swing curve gives its run's headroom within 1 mV, and the offset samples give the reported sigma | `protrace.datasheet`, run by `make datasheet` and by `tests/test_datasheet.py` on `tests/cases/datasheet/` |
 | the Verilog-A model's DC gain, GBW and phase margin at 0.6, 1.65 and 2.7 V, its swing and its quiescent current lie within 1 dB, 10%, 5 deg, 50 mV and 5% of the extracted amplifier's at tt | `protrace.veriloga`, run by `tests/test_veriloga.py` with OpenVAF and ngspice |
