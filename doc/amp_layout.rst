@@ -129,7 +129,7 @@ The twin bundles take most of the tracks above density: each pair takes four tra
      - 62.37 um
      - 8, with one Via3 and one Via4 to comp's Metal5 plate
 
-The extracted coupling of INP to OUT is 0.10 fF, and the extraction gives none of INN to OUT. Of 48 comparisons of a twin with a third net (each pair on its own, the third net taken as its image where the circuit or the part that holds the pair mirrors it), 38 agree within 10% or 0.5 fF. The 10 that do not are listed in ``tests/test_coupling.py`` with their values. Four come from the parts themselves (row_cascode_p puts F1 beside PC and F2 beside C, and mirror_sum_n as listed for the part alone). Two grow from pair_hvn's own figures in the block (INN and INP to VSS, 6.41 and 6.98 fF alone and 8.04 and 8.94 fF in the block, and F1 and F2 to VSS). The other four (INN and INP to G2 and G1 in both orders, INN and INP to NAB, F1 to NAB against F2 to NC, 0.68 to 1.31 fF apart) arise in the block's routing and are not traced to a wire yet.
+The extracted coupling of INP to OUT is 0.10 fF, and the extraction gives none of INN to OUT. In the extraction of commit 0944084, after the repairs described at the end of this document, 38 of 48 comparisons of a twin with a third net (each pair on its own, the third net taken as its image where the circuit or the part that holds the pair mirrors it) agree within 10% or 0.5 fF. The 10 that do not are listed in ``tests/test_coupling.py`` with their values. Five come from the parts themselves: row_cascode_p puts F1 beside PC and beside PB, the gate of its keep-alive source MKN, and F2 beside C, and mirror_sum_n gives its two as listed for the part alone. The other five (INN and INP to G2 and G1 in both orders, INN and INP to NAB and to PAB, F1 to NAB against F2 to NC, 0.80 to 1.35 fF apart) arise in the block's routing and are not traced to a wire yet. At commit d709c27, before the repairs, 38 of 48 agreed as well; INN and INP to VSS and F1 and F2 to VSS were misses then and agree now, and INN and INP to PAB and F1 and F2 to PB are new.
 
 .. list-table::
    :header-rows: 1
@@ -261,3 +261,8 @@ Swing after extraction
 The swing rows lose 8 and 13 mV after extraction, all of it to wire resistance: with every extracted resistor set to 1 mOhm the extracted amplifier gives the schematic's 0.0200 and 0.0178 V at slow_hot. Set net by net, the output's own wiring takes 5.4 mV of the high swing and 9.8 mV of the low swing, VDD's wiring 2.9 mV of the high swing and VSS's 2.9 mV of the low swing, at the 162 uA that the 10 kOhm load draws (swing bench at slow_hot, commit d709c27). OUT runs from the output devices in rows 1 and 2 to its port in row 0.
 
 OUT's first after-extraction run gave a cmsweep least branch current of 9.8 uA, with OUT routed 0.2 um wide. The two netlists agreed over the whole sweep but its last point: at an input of 3.3 V the output sat at 3.269 V, 14 mV below its devices' drains across the output's wiring (3.286 V on the schematic), and the cascode branch on the output side carried 10.2 uA instead of 12.4 uA at tt. OUT at 0.6 um brought it to 10.96 uA at that sizing, and the 18 uA branch to 16.4 uA.
+
+After the repairs
+-----------------
+
+The repairs of the crossing without an operating point, of the floating current source and of the quiescent current over mismatch (``doc/sizing.rst``) changed five parts. row_cascode_n holds the keep-alive source MKP (0.3 um by 4 um) and grew from 19 x 12 um to 27 x 12.5 um, row_cascode_p holds MKN (0.3 um by 1 um) and grew from 32.5 x 20 um to 34.5 x 20.5 um, row_classab_n lost MFN and shrank from 19.5 x 14.5 um to 16.5 x 13.5 um, the output rows shrank with the 65 uA budget (row_output_p 22.5 x 14 um, row_output_n 12 x 13 um), and the nulling resistors' 8 um units made nulling_resistors 19 x 16 um and comp 44 x 39 um. amp is 130.5 x 122.5 um, 15,986 um2, 326 um2 more than before: the widest row keeps its width, and the block grows by the 1.5 um that comp gained and 1 um more in the rows and channels (``signoff run signoff/amp.toml`` at commit e90e579, SIGNOFF PASS).

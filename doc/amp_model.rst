@@ -40,7 +40,7 @@ Model
 
 ``views/veriloga/amp.va`` holds the module protrace_amp, a two-stage macromodel with the amplifier's ports. ``views/veriloga/amp_model.spice`` wraps it in the subcircuit amp, so a deck uses it in place of the transistor-level view by loading the compiled module (``osdi amp.osdi`` in ``.spiceinit``) and including the wrapper. ``make veriloga`` compiles it with OpenVAF into ``build/veriloga/amp.osdi``. The module name carries the project's prefix to stay clear of ngspice's own models.
 
-The first stage is a transconductor gm1 that draws current from the first node, loaded by r1 and c1 to mid-supply. A Miller branch, cc in series with rz, joins the first node to OUT. The output stage is a transconductor gm2 with an output resistance ro2, and its current is limited near each rail by a triode resistance (ron_high, ron_low), so the headroom grows with the load current as the output devices' does. The output current is split between VDD and VSS around iq_out, as a class-AB stage does, so the supply current rises with the load. Each input has the gate capacitance of one device of each input pair to VSS. The IBIAS pin is a resistor that sits at the amplifier's own pin voltage with 5 uA in it.
+The first stage is a transconductor gm1 that draws current from the first node, loaded by r1 and c1 to mid-supply. A Miller branch, cc in series with rz, joins the first node to OUT. The output stage is a transconductor gm2, interpolated between the three common modes like gm1, with an output resistance ro2, and its current is limited near each rail by a triode resistance (ron_high, ron_low), so the headroom grows with the load current as the output devices' does. The output current is split between VDD and VSS around iq_out, as a class-AB stage does, so the supply current rises with the load. Each input has the gate capacitance of one device of each input pair to VSS. The IBIAS pin is a resistor that sits at the amplifier's own pin voltage with 5 uA in it.
 
 gm1, r1 and c1 are fitted at input common modes of 0.6, 1.65 and 2.7 V and interpolated between them by a quadratic in log scale, because the rail-to-rail input stage changes its operating point across the range. The input gm falls to half 0.1 V beyond either rail. The first-stage current is limited to 50 uA, the tail current after the hand-over, so the model slews at 50 uA over cc, a rate that is not fitted. The first node is clamped 0.5 V from mid-supply, so it stays bounded when the loop is open.
 
@@ -62,8 +62,8 @@ gm1, r1 and c1 are fitted at input common modes of 0.6, 1.65 and 2.7 V and inter
    * - cc, rz
      - both Miller branches as one (twice the cmim, half the rppd)
      - the parameter object at tt
-   * - gm2, ro2, iq_out
-     - output devices at 80 uA each
+   * - gm2_low, gm2_mid, gm2_high, ro2, iq_out
+     - output devices at the budget's quiescent current times the current that the class-AB stacks' bias legs deliver, and at each common mode the bench's load split between them with their product held at the quiescent current squared
      - the gm/ID tables at tt
    * - cin
      - input capacitance of each input to VSS
@@ -84,7 +84,7 @@ gm1, r1 and c1 are fitted at input common modes of 0.6, 1.65 and 2.7 V and inter
      - an instance parameter added to vos, for mismatch runs (``xdut ... amp vos_mismatch=1m``)
      - 0 by default
 
-``make veriloga-model`` fits the model to the last sign-off run in ``build/signoff/amp``. It reads the rows at tt from the run's ``spec/values.csv`` and the follower output and IBIAS voltage from its op bench log, writes them with the run's name and the sha256 of the subcircuit and the three benches to ``views/veriloga/amp_figures.json``, and writes the model, whose first lines name the generator, the run, those hashes and the figures it was fitted to. For each common mode the fit solves the model's small-signal loop gain with the bench's load and INN's capacitance on OUT, which is what the bench's double injection measures, for gm1 and r1 at a given c1, and finds c1 by bisection on the phase margin. A phase margin above what the structure gives with the least c1 (1 fF) is refused.
+``make veriloga-model`` fits the model to the last sign-off run in ``build/signoff/amp``. It reads the rows at tt from the run's ``spec/values.csv`` and the follower output and IBIAS voltage from its op bench log, writes them with the run's name and the sha256 of the subcircuit and the three benches to ``views/veriloga/amp_figures.json``, and writes the model, whose first lines name the generator, the run, those hashes and the figures it was fitted to. For each common mode the fit solves the model's small-signal loop gain with the bench's load and INN's capacitance on OUT, which is what the bench's double injection measures, for gm1 and r1 at a given c1, and finds c1 by bisection on the phase margin. A phase margin above what the structure gives with the least c1 (1 fF) is refused. The amplifier's 90.6 deg at 0.6 V in the sign-off run of commit e90e579 was above the 90.2 deg that the structure gave with one output gm at the budget's 65 uA, while an operating point of its schematic at tt gives 71.5 uA in each output device at 1.65 V and 141.6 uA and 36.6 uA under the load at 0.6 V. The structure now takes the stacks' bias-leg current (67.3 uA at 1.65 V) and the load's split at each common mode, which gives 9% more output gm at 0.6 V, and the fit holds.
 
 The model holds at tt only. It has no noise sources, no temperature or process dependence, and no fitted supply rejection or slew rate, so noise, flicker and offset spread stay with the transistor-level amplifier and its sign-off figures.
 

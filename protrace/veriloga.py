@@ -5,7 +5,7 @@ import math
 import hashlib
 import subprocess
 import sys
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 from protrace.sizing import amp as sizing
@@ -56,6 +56,12 @@ class Structure:
     output_iq: float
     slew_current: float
     input_c: float
+    # the output stage's gm at each of COMMON_MODES, under the bench's load there
+    output_gm_cm: tuple = ()
+
+    def at(self, vcm):
+        """the structure with the output stage's gm of one common mode"""
+        return replace(self, output_gm=self.output_gm_cm[COMMON_MODES.index(vcm)])
 
 
 @dataclass(frozen=True)
@@ -74,13 +80,17 @@ def design_structure(params):
     resistor = params.device("RZ1")
     branch_r = sizing.rppd_ohm(resistor.l, resistor.w, sheet) * resistor.units
 
+    # the quiescent current of the output devices: the translinear ratio of the budget, times the
+    # current that each stack's bias leg delivers at the stack's voltage
+    quiescent = sizing.IQ_OUT * sum(stack_gain(params, side) for side in ("n", "p")) / 2
+
     # the two branches (one per output gate) act as one in parallel
     output_gm = output_gds = 0.0
     for name in ("MOP", "MON"):
         sized = sizing._device(params, name)
-        gm = sizing.IQ_OUT * sizing._op(CORNER, sized, sizing.IQ_OUT, 1.65, "gm_id_per_v")
+        gm = quiescent * sizing._op(CORNER, sized, quiescent, 1.65, "gm_id_per_v")
         output_gm += gm
-        output_gds += gm / sizing._op(CORNER, sized, sizing.IQ_OUT, 1.65, "gm_gds")
+        output_gds += gm / sizing._op(CORNER, sized, quiescent, 1.65, "gm_gds")
 
     # each input drives one device of each pair, at the mid-supply current
     input_c = 0.0
@@ -94,10 +104,40 @@ def design_structure(params):
         nulling_r=branch_r / 2,
         output_gm=output_gm,
         output_r=1 / output_gds,
-        output_iq=sizing.IQ_OUT,
+        output_iq=quiescent,
         slew_current=sizing.TAIL_UNITS * sizing.UNIT * (1 + sizing.HANDOVER),
         input_c=input_c,
+        output_gm_cm=tuple(output_gm_at(params, quiescent, vcm) for vcm in COMMON_MODES),
     )
+
+
+def stack_gain(params, side):
+    """current of a class-AB stack over its budget: the NAB stack is fed by MP4 from PB, the PAB
+    stack by MB3 from IBIAS, each at the stack's two gate voltages from the supply or ground"""
+    unit = sizing.UNIT
+    stack = sum(
+        sizing._op(CORNER, sizing._device(params, name), sizing.STACK, 0.8, "vgs_v")
+        for name in (("MSN1", "MSN2") if side == "n" else ("MSP1", "MSP2"))
+    )
+    reference = sizing._device(params, "MPB" if side == "n" else "MB0")
+    diode = sizing._op(CORNER, reference, 2 * unit, 0.8, "vgs_v")
+    return sizing.mirror_gain(CORNER, reference, 2 * unit, diode, sizing.VDD - stack)
+
+
+def output_currents(quiescent, load):
+    """PMOS and NMOS output currents for a load current drawn from OUT (negative: sunk into OUT),
+    with their product held at the quiescent current squared, as the model's class-AB splits them"""
+    source = (load + math.sqrt(load * load + 4 * quiescent * quiescent)) / 2
+    return source, source - load
+
+
+def output_gm_at(params, quiescent, vcm):
+    """both output devices' gm in the follower at one common mode, with the bench's load to mid-supply"""
+    source, sink = output_currents(quiescent, (vcm - sizing.MID) / sizing.LOAD_R)
+    gm = 0.0
+    for name, current in (("MOP", source), ("MON", sink)):
+        gm += current * sizing._op(CORNER, sizing._device(params, name), current, 1.65, "gm_id_per_v")
+    return gm
 
 
 def loop_gain(stage, structure, frequency):
@@ -211,7 +251,9 @@ module {module}(vdd, vss, inp, inn, out, ibias);
     parameter real cin = {cin:.6g};
     parameter real cc = {cc:.6g};
     parameter real rz = {rz:.6g};
-    parameter real gm2 = {gm2:.6g};
+    parameter real gm2_low = {gm2_low:.6g};
+    parameter real gm2_mid = {gm2_mid:.6g};
+    parameter real gm2_high = {gm2_high:.6g};
     parameter real ro2 = {ro2:.6g};
     parameter real iq_out = {iq_out:.6g};
 
@@ -240,7 +282,7 @@ module {module}(vdd, vss, inp, inn, out, ibias);
     parameter real i2_max = 2e-3;
     parameter real i_soft = 1e-6;
 
-    real supply, vmid, vcm, vd, weight, gm1, r1, c1;
+    real supply, vmid, vcm, vd, weight, gm1, r1, c1, gm2;
     real v1, i1, i2, high, low, source, current_p, current_n, on;
 
     analog function real softplus;
@@ -284,6 +326,7 @@ module {module}(vdd, vss, inp, inn, out, ibias);
         gm1 = weight * exp(interpolate(vcm, vcm_low, vcm_mid, vcm_high, ln(gm1_low), ln(gm1_mid), ln(gm1_high)));
         r1 = exp(interpolate(vcm, vcm_low, vcm_mid, vcm_high, ln(r1_low), ln(r1_mid), ln(r1_high)));
         c1 = exp(interpolate(vcm, vcm_low, vcm_mid, vcm_high, ln(c1_low), ln(c1_mid), ln(c1_high)));
+        gm2 = exp(interpolate(vcm, vcm_low, vcm_mid, vcm_high, ln(gm2_low), ln(gm2_mid), ln(gm2_high)));
 
         I(inp, vss) <+ cin * ddt(V(inp, vss));
         I(inn, vss) <+ cin * ddt(V(inn, vss));
@@ -489,10 +532,10 @@ def swing_resistance(headroom, structure, rail):
 
 
 def parameters(targets, structure):
-    stages = {vcm: fit_stage(targets.loop[vcm], structure) for vcm in COMMON_MODES}
+    stages = {vcm: fit_stage(targets.loop[vcm], structure.at(vcm)) for vcm in COMMON_MODES}
     values = {
         "vcm_low": COMMON_MODES[0], "vcm_mid": COMMON_MODES[1], "vcm_high": COMMON_MODES[2],
-        "cc": structure.miller_c, "rz": structure.nulling_r, "gm2": structure.output_gm,
+        "cc": structure.miller_c, "rz": structure.nulling_r,
         "ro2": structure.output_r, "iq_out": structure.output_iq, "cin": structure.input_c,
         "ron_high": swing_resistance(targets.high_headroom_v, structure, "high"),
         "ron_low": swing_resistance(targets.low_headroom_v, structure, "low"),
@@ -505,6 +548,7 @@ def parameters(targets, structure):
         values[f"gm1_{label}"] = stages[vcm].gm1
         values[f"r1_{label}"] = stages[vcm].r1
         values[f"c1_{label}"] = stages[vcm].c1
+        values[f"gm2_{label}"] = structure.at(vcm).output_gm
     if values["iq_core"] <= 0:
         raise ModelError(f"a quiescent current of {targets.iq_ua:g} uA leaves nothing beside the output stage")
     if targets.ibias_v <= 0:

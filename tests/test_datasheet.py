@@ -71,8 +71,8 @@ def test_the_case_builds_a_datasheet_with_every_row(built):
     for row in rows:
         assert f"   * - {row.name}\n" in text, row.name
     assert "the case's run" in text
-    assert "     - 228.18 uA\n     - slow_hot\n     - 21.82 uA\n     - met" in text
-    assert "     - 34.994 nV/rtHz\n     - slow_hot\n     - -14.99 nV/rtHz\n     - missed" in text
+    assert "     - 211.9 uA\n     - slow_hot\n     - 38.1 uA\n     - met" in text
+    assert "     - 33.959 nV/rtHz\n     - slow_hot\n     - -13.96 nV/rtHz\n     - missed" in text
 
 
 def test_the_datasheet_has_its_four_plots(built):
@@ -93,16 +93,16 @@ def test_the_extraction_report_names_the_extractor_from_the_logs(built):
         assert "Magic 8.3 revision 629" in text
         assert "the kit's ihp-sg13g2 technology" in text
         assert "Wire resistance was extracted." in text
-        assert "29 of the block's 35 nets into 2562 resistors" in text
+        assert "29 of the block's 35 nets into 2565 resistors" in text
         assert "Netgen 1.5.321" in text
 
 
 def test_the_area_shares_are_the_parts_over_the_cell(built):
     folder, data = built
     text = (folder / "amp.rst").read_text()
-    # comp is 44 by 37.5 um in a 130.5 by 120 um cell: 1650 / 15660 = 10.54%
-    assert "   * - comp\n     - 44 by 37.5\n     - 1,650.00\n     - 10.5%" in text
-    assert "130.5 by 120 um, 15,660 um2" in text
+    # comp is 44 by 39 um in a 130.5 by 122.5 um cell: 1716 / 15986.25 = 10.73%
+    assert "   * - comp\n     - 44 by 39\n     - 1,716.00\n     - 10.7%" in text
+    assert "130.5 by 122.5 um, 15,986 um2" in text
 
 
 def test_the_offset_figures_are_the_samples_own(built):
@@ -111,7 +111,7 @@ def test_the_offset_figures_are_the_samples_own(built):
     assert len(samples) == 40
     mean = sum(samples) / len(samples)
     sigma = math.sqrt(sum((value - mean) ** 2 for value in samples) / (len(samples) - 1))
-    assert sigma == pytest.approx(3.9561122277356686, rel=1e-9)
+    assert sigma == pytest.approx(3.9341809456127605, rel=1e-9)
     assert f"sample standard deviation {sigma:.2f} mV" in (folder / "amp.rst").read_text()
 
 
@@ -131,8 +131,8 @@ def test_a_row_missing_from_the_report_fails(case):
 
 
 def test_a_value_that_does_not_parse_fails(case):
-    edit(case / "spec" / "values.csv", ",78.08836,", ",78.O8836,")
-    with pytest.raises(DatasheetError, match="'78.O8836' is not a number"):
+    edit(case / "spec" / "values.csv", ",77.14575,", ",77.I4575,")
+    with pytest.raises(DatasheetError, match="'77.I4575' is not a number"):
         collect(case)
 
 
@@ -254,7 +254,7 @@ def test_a_missing_offset_sample_fails(case):
 
 def test_a_changed_offset_sample_fails(case):
     path = case / "spec" / "offset" / "tt_sample_1" / "run.log"
-    edit(path, "vos_mv = -5", "vos_mv = -6")
+    edit(path, "vos_mv = 3.95", "vos_mv = 4.95")
     with pytest.raises(DatasheetError, match="the samples' sigma"):
         collect(case)
 

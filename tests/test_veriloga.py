@@ -35,8 +35,8 @@ def targets():
 def test_the_fit_gives_back_each_common_mode(structure, targets):
     for vcm in veriloga.COMMON_MODES:
         gain_db, gbw_mhz, pm_deg = targets.loop[vcm]
-        stage = veriloga.fit_stage(targets.loop[vcm], structure)
-        found_db, found_hz, found_deg = veriloga.figures(stage, structure)
+        stage = veriloga.fit_stage(targets.loop[vcm], structure.at(vcm))
+        found_db, found_hz, found_deg = veriloga.figures(stage, structure.at(vcm))
         assert found_db == pytest.approx(gain_db, abs=1e-3)
         assert found_hz == pytest.approx(gbw_mhz * 1e6, rel=1e-5)
         assert found_deg == pytest.approx(pm_deg, abs=0.01)
@@ -60,6 +60,25 @@ def test_the_loop_gain_against_a_hand_calculation(structure):
     # the phase falls through -90 deg in the mid band, not +90
     phase = cmath.phase(veriloga.loop_gain(stage, structure, frequency))
     assert math.degrees(phase) == pytest.approx(-90, abs=2)
+
+
+@pytest.mark.parametrize("load", [-105e-6, 105e-6])
+def test_the_output_currents_keep_the_translinear_product(load):
+    # a hand calculation: the product of the two currents stays the quiescent current squared and
+    # their difference is the load, (105 + sqrt(105^2 + 4 * 71.5^2)) / 2 = 141.2 uA and 36.2 uA for
+    # 71.5 uA; an operating point of the schematic of commit 0944084 at tt and 0.6 V, whose output
+    # devices carry 71.5 uA at 1.65 V, gives 141.6 uA and 36.6 uA
+    source, sink = veriloga.output_currents(71.5e-6, load)
+    assert source * sink == pytest.approx(71.5e-6 ** 2, rel=1e-9)
+    assert source - sink == pytest.approx(load, rel=1e-9)
+    assert sorted((source, sink)) == pytest.approx([36.2e-6, 141.2e-6], rel=2e-3)
+    assert (source > sink) is (load > 0)
+
+
+def test_the_output_stage_is_strongest_away_from_mid_supply(structure):
+    low, mid, high = structure.output_gm_cm
+    assert mid == structure.output_gm
+    assert low > mid and high > mid
 
 
 def test_a_phase_margin_above_the_structure_is_refused(structure):
