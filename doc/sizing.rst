@@ -92,7 +92,7 @@ Keep-alive
 
 Away from the rails both current switches are off, and the gates of the two 1:3 mirrors, XP and XN, then had no DC path but leakage: the start-up device's leakage into XP, the switches' off currents and the junctions. At -40 C these are femtoamperes. On the extracted amplifier at ff, -40 C and 3.0 V the op bench with either set of passives, the loop bench at 1.65 V with the wcs passives and the swing bench with the bcs passives found no operating point (``make crossings`` at commits cd8a9ff and 2479fa6): gmin stepping, source stepping and the transient operating point all failed, the last with a time step too small at the ibias node. The circuit has one state there. On the extracted netlist of commit 9cbdf60, a 10 us supply ramp with the startup bench's options settles at 212.68 uA with the output at 1.6496 V, and the operating points that converge once one solver setting is changed (gmin of 1e-13 instead of 1e-12, or a 1e12 Ohm shunt on every node) give 212.68 and 212.69 uA. Between those two solutions XP moves by 0.36 V and XN by 0.18 V, while every other net keeps its voltage within 10 uV, so only these two gates were left undetermined. Those runs are copies of the crossings' decks with the one setting added; they changed no bench.
 
-The design now gives each mirror's input a keep-alive source: MKP (sg13_hv_nmos, 0.3 um by 4 um, gate on IBIAS) sinks from XP, and MKN (sg13_hv_pmos, 0.3 um by 1 um, gate on PB) sources into XN. The sizing code sizes each at the gate voltage of its bias mirror's unit for at least 0.1 uA, a hundred times the start-up device's leakage limit, and the narrowest device the kit draws already carries more: the tables give 137 to 138 nA (MKP) and 167 nA (MKN) over the sign-off corners, and the narrow devices carry 1.3 to 2 times that, 183 to 226 nA and 228 to 335 nA, in operating points of the op bench's follower on the schematic of commit 0944084 at tt, ss and ff, at -40, 27 and 85 C, at 3.0 and 3.6 V and at each of the three common modes. MKP is 4 um long because its part's row is not the block's widest; MKN at the same length would widen the widest row by 6 um. The headroom check refuses a keep-alive source under 0.1 uA at any of its points, since a unit under 0.1 uA would otherwise pass there as cut off.
+The design now gives each mirror's input a keep-alive source: MKP (sg13_hv_nmos, 0.3 um by 4 um, gate on IBIAS) sinks from XP, and MKN (sg13_hv_pmos, 0.3 um by 1 um, gate on PB) sources into XN. The sizing code sizes each at the gate voltage of its bias mirror's unit for at least 0.1 uA, a hundred times the start-up device's leakage limit, and the narrowest device the kit draws already carries more: the tables give 137 to 138 nA (MKP) and 167 nA (MKN) over the sign-off corners, and the narrow devices carry 1.3 to 2 times that, 183 to 226 nA and 228 to 335 nA, in operating points of the op bench's follower on the schematic of commit 0944084 at tt, ss and ff, at -40, 27 and 85 C, at 3.0 and 3.6 V and at each of the three common modes. MKP is 4 um long because its part's row is not the block's widest; MKN is 1 um long because its part lies in the widest row, which a 4 um MKN widened by 6 um in a trial build. The headroom check refuses a keep-alive source under 0.1 uA at any of its points, since a unit under 0.1 uA would otherwise pass there as cut off.
 
 The PMOS mirror copies MKP's current three times into the PMOS tail, and near the upper rail the NMOS mirror copies the whole PMOS tail, MKN's current with it, three times again into the NMOS tail, so MKP's current reaches the NMOS pair nine times over there. That lowers each cascode branch at 2.7 V by about 1.3 uA at tt on the schematic (19.6 uA against 18.2 uA at a 3.2 V input in the cmsweep bench, commits 9cbdf60 and 0944084), and the sizing code's branch estimate counts both keep-alive currents at their table figures. With the keep-alive sources the extracted amplifier at ff, -40 C and 3.0 V converges with ngspice's own settings in every bench: 201.5 uA, 85.1 dB, 26.5 MHz and 83.3 deg at 1.65 V with the wcs passives, and 17.7 mV and 26.8 mV of headroom with the bcs passives (``make crossings`` at commit 0944084). ``tests/test_crossings_amp.py`` runs the op, swing and loop benches at both of these crossings in CI, on the schematic and on sign-off's extracted amplifier, and requires every point to be judged and met.
 
@@ -115,9 +115,9 @@ The sizing code simulates the loaded follower at each corner and common mode and
 The floating current source
 ---------------------------
 
-The floating current source was a PMOS half MFP and an NMOS half MFN in parallel between the mirror branch's nodes C and D, biased from the class-AB stacks like the class-AB pair. Neither half fixes the branch current, which is the top source's current less the NMOS input device's. MFN's share is set by its gate voltage, NAB less D, and MFP takes the rest. D is the summing mirror's gate voltage at its current, which the common mode moves from 20 uA at 2.7 V to 72 uA at 0.6 V, and at tt and 3.3 V D fell from 0.946 V at 0.6 V to 0.772 V at 2.7 V. MFN sat in weak inversion (gm/ID 14), where a 0.17 V step moves its current by about a factor of 120. In an operating point of the op bench's follower at tt and 3.3 V (schematic of commit 9cbdf60), MFN carried 0.3 uA of the 47.5 uA branch at 0.6 V, 2.4 uA of 41.3 uA at 1.65 V and all 20.3 uA at 2.7 V, where MFP was cut off. MFN then held the whole branch in saturation, so C had no low-impedance path: the left input device's signal reached the mirror only through C's capacitance, and the loop gain had a doublet near 5 MHz. Its 0 dB crossing moved across the doublet between neighbouring points, and on the schematic the loop bench gave 29.9 MHz at ss, 85 C, bcs passives and 3.3 V against 19.6 MHz at 3.6 V. The least GBW at 2.7 V over the crossings was 16.2 MHz (ss, 85 C, wcs passives, 3.6 V; ``make crossings`` at commit 2479fa6), 8% above the 15 MHz row.
+The floating current source was a PMOS half MFP and an NMOS half MFN in parallel between the mirror branch's nodes C and D, biased from the class-AB stacks like the class-AB pair. Neither half fixes the branch current, which is the top source's current less the NMOS input device's. MFN's share is set by its gate voltage, NAB less D, and MFP takes the rest. D is the summing mirror's gate voltage at its current, which the common mode moves from 20 uA at 2.7 V to 72 uA at 0.6 V, and at tt and 3.3 V D fell from 0.946 V at 0.6 V to 0.772 V at 2.7 V. MFN sat in weak inversion (gm/ID 14), where a 0.17 V step moves its current by about a factor of 120. In an operating point of the op bench's follower at tt and 3.3 V (schematic of commit 9cbdf60), MFN carried 0.3 uA of the 47.5 uA branch at 0.6 V, 2.4 uA of 41.3 uA at 1.65 V and all 20.3 uA at 2.7 V, where MFP was cut off. MFN then held the whole branch in saturation, so C had no low-impedance path: the left input device's signal reached the mirror only through C's capacitance, and the loop gain had the doublet near 5 MHz that the review found. Its 0 dB crossing moved across the doublet between neighbouring points, and on the schematic the loop bench gave 29.9 MHz at ss, 85 C, bcs passives and 3.3 V against 19.6 MHz at 3.6 V. The least GBW at 2.7 V over the crossings was 16.2 MHz (ss, 85 C, wcs passives, 3.6 V; ``make crossings`` at commit 2479fa6), 8% above the 15 MHz row.
 
-Both halves would conduct at every common mode only if MFN's share stayed between the 0.1 uA at which a unit counts as cut off and the whole branch over that factor of 120, and that needs the summing mirror in weak inversion, where D moves with the logarithm of the mirror's current. The noise study moves the mirror the other way, to lower gm/ID. At tt MFN carried under 6% of the branch below 2.7 V and all of it at 2.7 V, so the design takes MFN out. MFP alone carries the whole branch at every corner and common mode, in saturation, with its source C as the branch's low-impedance node, and the headroom check judges it. The repair is held to the second bar of the review: the GBW at 2.7 V must keep at least 20% above the row, 18 MHz. Over the 30 crossings on the extracted amplifier its least figure rose from 16.2 MHz to 24.3 MHz (ss, 85 C, wcs passives, 3.0 V), and the least phase margin at 2.7 V from 62.7 deg to 68.9 deg (``make crossings`` at commit 0944084). The project's own row gbw_mismatch holds the 18 MHz over 40 mismatch samples at 2.7 V at each sign-off corner in every sign-off run; its figures are in the datasheet.
+Both halves would conduct at every common mode only if MFN's share stayed between the 0.1 uA at which a unit counts as cut off and the whole branch over that factor of 120, and that needs the summing mirror in weak inversion, where D moves with the logarithm of the mirror's current. The noise study moves the mirror the other way, to lower gm/ID. At tt MFN carried under 6% of the branch below 2.7 V and all of it at 2.7 V, so the design takes MFN out. MFP alone carries the whole branch at every corner and common mode, in saturation, with its source C as the branch's low-impedance node, and the headroom check judges it. The repair is held to the second bar of the review: the GBW at 2.7 V must keep at least 20% above the row, 18 MHz. Over the 30 crossings on the extracted amplifier its least figure rose from 16.2 MHz to 24.3 MHz (ss, 85 C, wcs passives, 3.0 V), and the least phase margin at 2.7 V from 62.7 deg to 68.9 deg (``make crossings`` at commit 0944084). The project's own row gbw_mismatch holds the 18 MHz over 40 mismatch samples at 2.7 V at each sign-off corner in every sign-off run; after extraction its least figure is 25.8 MHz, at slow_hot (``signoff run signoff/amp.toml`` at commit e90e579).
 
 
 Crossings
