@@ -39,4 +39,4 @@ A run on a fresh clone of commit 1c6bf3c with an empty HOME, after the symbol an
 
 A run on a fresh clone of commit c6d2ed1 with an empty HOME, after the datasheet's and the crossings' tests joined the suite and matplotlib joined the installed packages, took 13 min 11 s and ended with SIGNOFF PASS. 839 tests passed with one listed miss in 179 s, sign-off's spec group took 320 s and its faults 112 s.
 
-A run on a fresh clone of commit 9da93ef with an empty HOME, after the repairs added the cold fast crossings' tests on the schematic and the extracted amplifier and the project's rows gbw_mismatch (shared with phase_margin_mismatch's loop runs) and quiescent_current_mismatch (40 op runs), took 14 min 6 s and ended with SIGNOFF PASS. 846 tests passed with one listed miss in 242 s, sign-off's spec group took 303 s and its faults 106 s. Other work ran on the machine during the run.
+A run on a fresh clone of commit 9da93ef with an empty HOME, after the repairs added the cold fast crossings' tests on the schematic and the extracted amplifier and the project's rows gbw_mismatch (shared with phase_margin_mismatch's loop runs) and quiescent_current_mismatch (40 op runs), took 14 min 6 s and ended with SIGNOFF PASS. 846 tests passed with one listed miss in 242 s, sign-off's spec group took 303 s and its faults 106 s.
