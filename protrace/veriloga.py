@@ -85,11 +85,11 @@ def design_structure(params):
     quiescent = sizing.IQ_OUT * sum(stack_gain(params, side) for side in ("n", "p")) / 2
 
     # the two branches (one per output gate) act as one in parallel
-    output_gm = output_gds = 0.0
+    output_gm_cm = tuple(output_gm_at(params, quiescent, vcm) for vcm in COMMON_MODES)
+    output_gds = 0.0
     for name in ("MOP", "MON"):
         sized = sizing._device(params, name)
         gm = quiescent * sizing._op(CORNER, sized, quiescent, 1.65, "gm_id_per_v")
-        output_gm += gm
         output_gds += gm / sizing._op(CORNER, sized, quiescent, 1.65, "gm_gds")
 
     # each input drives one device of each pair, at the mid-supply current
@@ -102,12 +102,12 @@ def design_structure(params):
     return Structure(
         miller_c=2 * branch_c,
         nulling_r=branch_r / 2,
-        output_gm=output_gm,
+        output_gm=output_gm_cm[COMMON_MODES.index(sizing.MID)],
         output_r=1 / output_gds,
         output_iq=quiescent,
         slew_current=sizing.TAIL_UNITS * sizing.UNIT * (1 + sizing.HANDOVER),
         input_c=input_c,
-        output_gm_cm=tuple(output_gm_at(params, quiescent, vcm) for vcm in COMMON_MODES),
+        output_gm_cm=output_gm_cm,
     )
 
 

@@ -55,8 +55,10 @@ STARTUP_KICK = 100e-6
 STARTUP_LEAK = 1e-9
 
 # keep-alive current through each 1:3 mirror's input while its switch is off: a hundred times the
-# start-up device's leakage limit, so that the mirror's gate has a DC path of its own at every corner
-KEEPALIVE = 0.1e-6
+# start-up device's leakage limit, so that the mirror's gate has a DC path of its own at every corner;
+# the headroom check refuses less; each source takes its gate from a bias mirror's unit
+KEEPALIVE = headroom.KEEPALIVE_LEAST_A
+KEEPALIVE_SOURCES = {"MKP": ("MB0", "keepalive_n"), "MKN": ("MPB", "keepalive_p")}
 
 # group: kind, L in um, gm/ID and vds in V at tt; the cascode bias diodes are sized for a gate voltage instead
 CHOICES = {
@@ -230,12 +232,9 @@ def size():
     widths["MSU"] = (_round(STARTUP_KICK / density, 0.5), "startup")
 
     # keep-alive sources, long devices at the gate voltage of their bias mirror's unit
-    for name, source, choice in (("MKP", "MB0", "keepalive_n"), ("MKN", "MPB", "keepalive_p")):
-        kind, l_k = CHOICES[choice][:2]
-        table = nmos if kind == N else pmos
+    for name, (source, choice) in KEEPALIVE_SOURCES.items():
         unit_w, unit_choice = widths[source]
-        vgs = at_density(table, CHOICES[unit_choice][1], 0.8, UNIT / unit_w, "vgs_v")
-        density = tables.at_vgs(table, l_k, 0.8, vgs, "id_per_w_a_um")
+        density = _keepalive_density("tt", CHOICES[choice][:2], CHOICES[unit_choice][1], unit_w)
         widths[name] = (_round(KEEPALIVE / density, 0.05), choice)
 
     transistors = {}
@@ -284,14 +283,19 @@ def mirror_gain(corner, sized, current, vds_in, vds_out):
     return 1 + (vds_out - vds_in) * gm_id / gm_gds
 
 
+def _keepalive_density(corner, device, unit_l, unit_w):
+    """ID/W of a keep-alive device (kind, L) at the gate voltage of a bias unit of UNIT current"""
+    kind, l_k = device
+    vgs = at_density(_table(kind, corner), unit_l, 0.8, UNIT / unit_w, "vgs_v")
+    return tables.at_vgs(_table(kind, corner), l_k, 0.8, vgs, "id_per_w_a_um")
+
+
 def keepalive_current(params, name, corner):
     """a keep-alive source's current from the tables, at the gate voltage of its bias mirror's unit;
-    the tables hold 10 um devices, and the narrowest keep-alive device carries about twice this"""
-    source = {"MKP": "MB0", "MKN": "MPB"}[name]
-    unit, units = _device(params, source)
-    vgs = _op(corner, (unit, units), units * UNIT, 0.8, "vgs_v")
+    the tables hold 10 um devices, and the narrowest keep-alive devices carry 1.3 to 2 times this"""
+    unit, _ = _device(params, KEEPALIVE_SOURCES[name][0])
     device, count = _device(params, name)
-    return tables.at_vgs(_table(device.kind, corner), device.l, 0.8, vgs, "id_per_w_a_um") * device.w * count
+    return _keepalive_density(corner, (device.kind, device.l), unit.l, unit.w) * device.w * count
 
 
 def rule_r1(params, corner):

@@ -24,8 +24,10 @@ SATURATED = (
 QUANTITIES = ("ids", "vds", "vdss")
 
 # the keep-alive sources must carry at least this much at every point, or the gate of their 1:3
-# mirror is left to leakage again (a unit under OFF_A would otherwise pass as cut off)
-KEEPALIVE_A = {"MKP": 0.1e-6, "MKN": 0.1e-6}
+# mirror is left to leakage again (a unit under OFF_A would otherwise pass as cut off); the sizing
+# code sizes them for the same current
+KEEPALIVE = ("MKP", "MKN")
+KEEPALIVE_LEAST_A = 0.1e-6
 
 # the loaded follower of the op bench, its input moved to each common mode
 OP_BENCH = Path(__file__).resolve().parents[2] / "benches" / "op.sp"
@@ -77,10 +79,10 @@ def judge(params, values, where):
     figures = []
     for instance, device, kind in instances(params):
         ids, vds, vdss = (values[vector(instance, kind, quantity)] for quantity in QUANTITIES)
-        if device in KEEPALIVE_A and abs(ids) < KEEPALIVE_A[device]:
+        if device in KEEPALIVE and abs(ids) < KEEPALIVE_LEAST_A:
             raise HeadroomError(
                 f"{params.name} at {where}: keep-alive {device} carries {abs(ids) * 1e9:.0f} nA, "
-                f"less than {KEEPALIVE_A[device] * 1e9:.0f} nA"
+                f"less than {KEEPALIVE_LEAST_A * 1e9:.0f} nA"
             )
         if abs(ids) < OFF_A:
             continue
