@@ -181,7 +181,7 @@ The extracted coupling of INP to OUT is 0.10 fF, and the extraction gives none o
      - none
      - 15,660 um2
 
-Every binding row is met after extraction at tt, slow_hot and fast_cold and at the three common modes. The stretch rows noise_1mhz, flicker_corner, offset_sigma and area_target are missed. The sizing does not aim at noise or offset yet, and the area is 57% above the plan's target. Over the 40 samples at 2.7 V the extracted GBW stays between 20.5 and 44.8 MHz at the three corners, which no row judges. The planted shorted_classab_pair raises the quiescent current to 1,844 to 2,991 uA over the three corners, and halved_miller_cap leaves 30.8 deg at fast_cold and 2.7 V.
+Every binding row is met after extraction at tt, slow_hot and fast_cold, each at its own condition (the loop rows at the three common modes, the quiescent current at 1.65 V). The stretch rows noise_1mhz, flicker_corner, offset_sigma and area_target are missed. The sizing does not aim at noise or offset yet, and the area is 57% above the plan's target. Over the 40 samples at 2.7 V the extracted GBW stays between 20.5 and 44.8 MHz at the three corners, which no row judges. The planted shorted_classab_pair raises the quiescent current to 1,844 to 2,991 uA over the three corners, and halved_miller_cap leaves 30.8 deg at fast_cold and 2.7 V.
 
 Phase margin after extraction
 -----------------------------

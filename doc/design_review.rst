@@ -77,3 +77,8 @@ A design review of the architecture came before any design work. It worked by re
      - serious
      - The CDL view writes M cards for MOS devices, C cards with the cap_cmim model and R cards with the rppd model and the bulk as third terminal, and leaves out a dummy whose every terminal sits on one net, as the deck's extraction does.
      - The kit's deck on every cell in ``make`` (16 of 16 cells match), and a test that runs it on a MOS row, miller_caps, nulling_resistors and comp and sees a 1% wider or narrower device of each kind fail.
+   * - R14
+     - After extraction, the quiescent current, judged at 1.65 V only, read as holding over the input range, yet exceeds the limit near its upper end.
+     - minor
+     - Datasheet and crossings document name the 1.65 V condition.
+     - Datasheet and crossings tests.

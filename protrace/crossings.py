@@ -9,7 +9,7 @@ import subprocess
 import sys
 import time
 import tomllib
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 from protrace.datasheet import margin
@@ -20,6 +20,10 @@ CELL = "amp"
 BENCHES = {"op": "benches/op.sp", "swing": "benches/swing.sp", "loop": "benches/loop.sp"}
 SUPPLIES = (3.0, 3.3, 3.6)
 WORKERS = 4
+
+# the benches that hold the amplifier's input at one level, which the doc names with their rows
+LEVELLED = ("op",)
+LEVEL = re.compile(r"^vin\s+inp\s+0\s+(\S+)\s*$", re.I | re.M)
 
 # the grid of crossings, from which the sign-off corners are left out
 GRID = (
@@ -57,6 +61,7 @@ class Row:
     minimum: float | None
     maximum: float | None
     common_modes: tuple
+    level: float | None = None
 
     @property
     def limit(self):
@@ -111,8 +116,13 @@ class Point:
         return "met" if self.margin >= 0 else "miss"
 
     @property
+    def level(self):
+        """the input common mode of the point: its loop run's, or the one level of its bench"""
+        return self.row.level if self.vcm is None else self.vcm
+
+    @property
     def where(self):
-        return self.crossing + ("" if self.vcm is None else f" at {self.vcm:g} V")
+        return self.crossing + ("" if self.level is None else f" at {self.level:g} V")
 
 
 def _toml_number(value, path, name, key):
@@ -190,6 +200,26 @@ def read_limits(path):
     if not corners:
         raise CrossingError(f"{path}: no sign-off corner")
     return rows, corners
+
+
+def input_level(text, source):
+    """the one level at which a bench holds the amplifier's input"""
+    found = LEVEL.findall(text)
+    if len(found) != 1:
+        raise CrossingError(f"{source}: expected one line 'vin inp 0 LEVEL', found {len(found)}")
+    try:
+        level = float(found[0])
+    except ValueError:
+        raise CrossingError(f"{source}: the input level {found[0]!r} is not a number") from None
+    if not math.isfinite(level):
+        raise CrossingError(f"{source}: the input level {found[0]!r} is not a finite number")
+    return level
+
+
+def with_levels(rows, root=Path(".")):
+    """the rows, each of a levelled bench with its bench's input level"""
+    levels = {bench: input_level((Path(root) / BENCHES[bench]).read_text(), BENCHES[bench]) for bench in LEVELLED}
+    return [replace(row, level=levels[row.bench]) if row.bench in levels else row for row in rows]
 
 
 def crossing_name(process, temp, passives, vdd):
@@ -359,6 +389,8 @@ def _heading(row):
     text = f"{LABELS.get(row.name, row.name)} ({row.unit})"
     if row.common_modes != (None,):
         text += " at " + ", ".join(f"{vcm:g}" for vcm in row.common_modes) + " V"
+    elif row.level is not None:
+        text += f" at {row.level:g} V"
     return text
 
 
@@ -371,10 +403,19 @@ def describe(point):
 
 def _finding(point):
     row = point.row
-    where = "" if point.vcm is None else f"at {point.vcm:g} V "
+    where = "" if point.level is None else f"at {point.level:g} V "
     if point.value is None:
         return f"{where}could not be judged. The {row.bench} run reports ``{point.reason}``."
     return f"{where}gives {formatted(point.value, row.unit)} {row.unit} against {row.limit}."
+
+
+def _quiescent_condition(rows):
+    """the one common mode of the quiescent current's runs, which the datasheet qualifies"""
+    current = [row for row in rows if row.name == "quiescent_current" and row.level is not None]
+    if not current:
+        return ""
+    return (f" The quiescent current is measured at {current[0].level:g} V only; toward either end of the input"
+            " range it is higher (see the datasheet).")
 
 
 def render(rows, corners, found, run):
@@ -385,10 +426,11 @@ def render(rows, corners, found, run):
         GENERATOR,
         "",
         f"Measured by {run}. Sign-off judges the amplifier at its three corners only, and these runs cover the"
-        " rest of the operating range. The ss and ff processes run at -40 and 85 C with the wcs and with the bcs"
-        " passives, and tt runs at 27 C with the typ, wcs and bcs passives, each at 3.0, 3.3 and 3.6 V. A crossing"
-        " is named by its process, temperature (m for minus), passives and supply. The op and swing benches run"
-        " once at each crossing and the loop bench at each common mode of its rows, one ngspice process per run.",
+        f" rest of the process, supply, temperature and passive range.{_quiescent_condition(rows)} The ss and ff"
+        " processes run at -40 and 85 C with the wcs and with the bcs passives, and tt runs at 27 C with the typ,"
+        " wcs and bcs passives, each at 3.0, 3.3 and 3.6 V. A crossing is named by its process, temperature (m for"
+        " minus), passives and supply. The op and swing benches run once at each crossing and the loop bench at"
+        " each common mode of its rows, one ngspice process per run.",
         "",
         ".. list-table:: Figures at each crossing",
         "   :header-rows: 1",
@@ -485,6 +527,7 @@ def main(argv=None):
         if not netlist.is_file():
             raise CrossingError(f"no netlist at {netlist}")
         rows, signoff = read_limits(arguments.limits)
+        rows = with_levels(rows)
         corners = crossings(signoff)
         revision = commit()
 

@@ -600,6 +600,17 @@ def _spec_rows(judged):
     return lines
 
 
+def _quiescent_condition(judged):
+    """the quiescent current's dependence on the input common mode, which the row's one condition leaves out"""
+    rows = [item.row for item in judged if item.row.name == "quiescent_current"]
+    if len(rows) != 1 or rows[0].maximum is None:
+        raise DatasheetError("the run judges no quiescent_current row with a maximum")
+    row = rows[0]
+    return ("The quiescent current depends on the input common mode. The row is judged at 1.65 V, near its "
+            "least, where both input pairs conduct. It rises toward either end of the input range, and near the "
+            f"upper end it exceeds {row.maximum:g} {row.unit}, the bias included, at every corner.")
+
+
 def render(data):
     run, judged, extraction = data["run"], data["judged"], data["extraction"]
     figures = data["figures_folder"]
@@ -629,6 +640,7 @@ def render(data):
                         for corner in data["corners"])
     out += [f"The specification's rows, which gate the release, at the corners {corners}:", ""]
     out += _table(header, _spec_rows([item for item in judged if not item.row.stretch]), widths)
+    out += [_quiescent_condition(judged), ""]
     out += ["The specification's stretch rows print on every run and gate nothing. The pending list names "
             "each missed one with its figure and reason.", ""]
     out += _table(header, _spec_rows([item for item in judged if item.row.stretch and not item.row.own]), widths)

@@ -169,6 +169,54 @@ def test_the_doc_lists_a_miss_with_its_figure():
     assert "* ss_85_wcs_3.0, dc_gain at 0.6 V gives 69.9 dB against min 70 dB." in text
 
 
+# the input level of the op bench
+
+def test_the_quiescent_current_takes_the_op_benchs_input_level(limits):
+    rows, _ = limits
+    by_name = {row.name: row for row in crossings.with_levels(rows, ROOT)}
+    assert by_name["quiescent_current"].level == 1.65
+    assert by_name["dc_gain"].level is None and by_name["swing_high"].level is None
+
+
+@pytest.mark.parametrize("lines, reason", [
+    ("vdd vdd 0 3.3\n", "found 0"),
+    ("vin inp 0 1.65\nvin inp 0 1.2\n", "found 2"),
+    ("vin inp 0 mid\n", "is not a number"),
+    ("vin inp 0 nan\n", "is not a finite number"),
+])
+def test_a_bench_without_one_readable_input_level_fails(lines, reason):
+    with pytest.raises(crossings.CrossingError, match=reason):
+        crossings.input_level("amp quiescent current\n" + lines, "benches/op.sp")
+
+
+def test_the_doc_names_the_quiescent_currents_common_mode():
+    corners, outcomes = outcomes_with_a_failed_loop()
+    current = crossings.replace(CURRENT, level=1.65)
+    found = crossings.points([GAIN, current], corners, outcomes)
+    text = crossings.render([GAIN, current], corners, found, "``make crossings`` at commit 0000000")
+    assert "     - Quiescent current (uA) at 1.65 V\n" in text
+    assert "     - 231.0 uA\n     - ff_m40_wcs_3.0 at 1.65 V\n" in text[text.index("Worst point"):]
+    assert ("cover the rest of the process, supply, temperature and passive range. The quiescent current is"
+            " measured at 1.65 V only; toward either end of the input range it is higher (see the datasheet).") in text
+
+
+def test_an_unjudged_point_of_the_op_bench_names_its_common_mode():
+    corners, outcomes = outcomes_with_a_failed_loop()
+    outcomes["ff_m40_wcs_3.0", "op", None] = crossings.Outcome({}, "Error: no such vector iq_ua")
+    current = crossings.replace(CURRENT, level=1.65)
+    found = crossings.points([current], corners, outcomes)
+    text = crossings.render([current], corners, found, "``make crossings`` at commit 0000000")
+    assert "* ff_m40_wcs_3.0, quiescent_current at 1.65 V could not be judged." in text
+
+
+def test_a_row_without_a_level_names_no_common_mode():
+    corners, outcomes = outcomes_with_a_failed_loop()
+    found = crossings.points([CURRENT], corners, outcomes)
+    text = crossings.render([CURRENT], corners, found, "``make crossings`` at commit 0000000")
+    assert "     - Quiescent current (uA)\n" in text
+    assert "measured at" not in text
+
+
 # printed figures
 
 def fake_ngspice(monkeypatch, stdout):

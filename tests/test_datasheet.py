@@ -75,6 +75,22 @@ def test_the_case_builds_a_datasheet_with_every_row(built):
     assert "     - 33.959 nV/rtHz\n     - slow_hot\n     - -13.96 nV/rtHz\n     - missed" in text
 
 
+def test_the_quiescent_current_names_its_common_mode_after_the_binding_rows(built):
+    folder, _ = built
+    text = (folder / "amp.rst").read_text()
+    note = text.index("The quiescent current depends on the input common mode.")
+    assert text.index("   * - quiescent_current\n") < note < text.index("The specification's stretch rows")
+    assert "The row is judged at 1.65 V" in text[note:]
+    assert "near the upper end it exceeds 250 uA, the bias included, at every corner." in text[note:]
+
+
+def test_a_datasheet_without_the_quiescent_current_row_fails(built):
+    _, data = built
+    judged = [item for item in data["judged"] if item.row.name != "quiescent_current"]
+    with pytest.raises(DatasheetError, match="quiescent_current"):
+        datasheet.render({**data, "judged": judged})
+
+
 def test_the_datasheet_has_its_four_plots(built):
     folder, _ = built
     text = (folder / "amp.rst").read_text()
